@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# Makefile  Arete-Ramp netlists, sequencer view, demo and tests
+# ---------------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON     ?= python3
+CONFIGS    := $(wildcard signoff/*.toml)
+CELLS      := preamp integrator comparator dac bias
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
+VVP        := build/sequencer/sequencer.vvp build/sequencer/sequencer_pair.vvp
+DEMO_DCAP  ?= 100
+
+.PHONY: all build netlists sequencer demo test unit signoff clean
+
+all: build demo
+
+build: netlists sequencer
+
+# ---------------------------------------------------------------------------
+# Netlists from xschem
+# ---------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl "set top_is_subckt 1" \
+	    -o $(CURDIR)/build/netlist $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Sequencer view for d_cosim
+# ---------------------------------------------------------------------------
+
+sequencer: $(VVP)
+
+build/sequencer/sequencer.vvp: $(RTL)
+	@mkdir -p build/sequencer
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
+
+build/sequencer/sequencer_pair.vvp: $(RTL)
+	@mkdir -p build/sequencer
+	iverilog -g2012 -Wall -s sequencer_cosim_pair -o $@ $(RTL)
+
+# ---------------------------------------------------------------------------
+# Demo conversion at typical
+# ---------------------------------------------------------------------------
+
+demo: build
+	signoff sim signoff/arete_ramp.toml convert --corner tt --at dcap=$(DEMO_DCAP)
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: build unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* ---------------------------------------------------------------------------
+* sensor.spice  MEMS pressure sensor and its excitation
+* ---------------------------------------------------------------------------
+
+* Differential sense capacitors on the rotor
+* dcap is C(inp) - C(inn) in fF, positive when INP has the larger capacitance.
+.subckt sensor inp inn rotor dcap=0
+csense_p   rotor inp   {1p + dcap*0.5e-15}
+csense_n   rotor inn   {1p - dcap*0.5e-15}
+cpar_p     inp   0     2p
+cpar_n     inn   0     2p
+.ends sensor
+
+* Excitation, 1.2 V square wave at 80 kHz
+* The first edge (rising) is at delay; edges then alternate every 6.25 us.
+* The rotor and the EXC pin see the same waveform through their own drivers.
+.subckt excitation rotor exc delay=0 level=1.2 edge=5n rsource=1k
+vexc       drive 0     pulse(0 {level} {delay} {edge} {edge} {6.25u - edge} 12.5u)
+rrotor     drive rotor {rsource}
+rpin       drive exc   {rsource}
+.ends excitation
+
+* Bench clock, 1.28 MHz with 2 ns edges through 100 ohm
+.subckt clock clk delay=0 level=1.2
+vclk       drive 0     pulse(0 {level} {delay} 2n 2n {390.625n - 2n} 781.25n)
+rclk       drive clk   100
+.ends clock
+
+* Bias reference, 5 uA sourced into IBIAS while PD is low
+* The current follows PD linearly between the rails, so it has real edges.
+.subckt reference vdda ibias pd iref=5u
+bref       vdda  ibias i = {iref} * max(0, min(1, 1 - v(pd) / max(v(vdda), 0.1)))
+.ends reference

@@ -1,0 +1,36 @@
+Arete-Ramp power bench
+* ---------------------------------------------------------------------------
+* power.sp  Analog supply power while converting
+* ---------------------------------------------------------------------------
+
+.include benches/lib/sensor.spice
+.include spice/arete_ramp.spice
+
+.param dcap  = 250
+.param tclk  = 781.25n
+.param tpd   = 2u
+.param tstop = {72 * tclk}
+
+* Supplies, clock, reference
+vdda   vdda   0  {vdd}
+vddd   vddd   0  {vddd}
+xclk   clk    clock level={vddd}
+vpd    pd_src 0  pwl(0 {vddd} {tpd} {vddd} {tpd + 2n} 0)
+rpd    pd_src pd 1k
+xref   vdda   ibias pd reference
+
+* Sensor
+xexc   rotor  exc  excitation delay={3.5 * tclk - 2.5n}
+xsen   inp    inn  rotor sensor dcap={dcap}
+
+xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid arete_ramp
+
+* Average over four frames once VALID is high
+* The frames run from 6 clocks after the first excitation edge is seen.
+.options method=gear reltol=1e-3
+.save i(vdda) v(valid)
+.tran 50n {tstop}
+.meas tran idda avg i(vdda) from={38 * tclk} to={70 * tclk}
+.meas tran pwr  param='-idda * vdd * 1e6'
+
+.end

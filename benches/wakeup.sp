@@ -1,0 +1,54 @@
+Arete-Ramp wakeup bench
+* ---------------------------------------------------------------------------
+* wakeup.sp  Wake-up against a circuit never powered down
+* ---------------------------------------------------------------------------
+
+.include benches/lib/sensor.spice
+.include spice/arete_ramp.spice
+
+.param dcap  = 200
+.param tclk  = 781.25n
+.param tref  = 2u
+.param twake = {38.3 * tclk}
+.param tstop = {200 * tclk}
+
+* Supplies and clock
+vdda   vdda   0  {vdd}
+vddd   vddd   0  {vddd}
+xclk   clk    clock level={vddd}
+
+* Power-down of both circuits
+* The reference starts while EXC is low, and the circuit under test is
+* released while EXC is high, so the two align on opposite edges.
+vpd    pd_src   0  pwl(0 {vddd} {tref} {vddd} {tref + 2n} 0)
+rpd    pd_src   pd   1k
+vpdb   pdb_src  0  pwl(0 {vddd} {twake} {vddd} {twake + 2n} 0)
+rpdb   pdb_src  pd_b 1k
+xref   vdda  ibias   pd   reference
+xrefb  vdda  ibias_b pd_b reference
+
+* One rotor drives both sensors
+xexc   rotor  exc    excitation delay={3.5 * tclk - 2.5n}
+xsen   inp    inn    rotor sensor dcap={dcap}
+xsenb  inp_b  inn_b  rotor sensor dcap={dcap}
+
+xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
++      ibias_b pd_b inp_b inn_b code3_b code2_b code1_b code0_b strobe_b valid_b
++      arete_ramp_pair
+
+.options method=gear reltol=1e-3
+.save v(clk) v(pd_b) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
++     v(strobe_b) v(valid_b) v(code3_b) v(code2_b) v(code1_b) v(code0_b)
++     v(xdut.xfirst.prep) v(xdut.xfirst.pren) v(xdut.xsecond.prep) v(xdut.xsecond.pren)
+.tran 50n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wakeup.txt v(clk) v(pd_b) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
++ v(strobe_b) v(valid_b) v(code3_b) v(code2_b) v(code1_b) v(code0_b)
++ v(xdut.xfirst.prep) v(xdut.xfirst.pren) v(xdut.xsecond.prep) v(xdut.xsecond.pren)
+.endc
+
+.end

@@ -1,0 +1,195 @@
+// ---------------------------------------------------------------------------
+// sequencer.sv  Arete-Ramp conversion sequencer
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer (
+  input  logic       clk,
+  input  logic       pd,
+  input  logic       exc,
+  input  logic       cmp,
+  output logic       rst,
+  output logic       swap,
+  output logic       chop,
+  output logic       ph1,
+  output logic       dac_on,
+  output logic       dac_dir,
+  output logic       irst,
+  output logic       cmp_clk,
+  output logic [3:0] code,
+  output logic       strobe,
+  output logic       valid
+);
+
+  localparam logic [2:0] LAST_CLOCK  = 3'd7;
+  localparam logic [2:0] FIRST_VALID = 3'd4;
+
+  // PD release synchronizer
+  logic [1:0] run_sync;
+  logic       run;
+  logic       flushed;
+
+  always_ff @(posedge clk or posedge pd)
+    if (pd) run_sync <= 2'b00;
+    else    run_sync <= {run_sync[0], 1'b1};
+
+  assign run = run_sync[1];
+
+  // The EXC pipeline is not reset, so the edge history follows EXC while PD
+  // is high. flushed masks the detector for one clock after release in case
+  // the clock was stopped during power-down.
+  always_ff @(posedge clk or posedge pd)
+    if (pd) flushed <= 1'b0;
+    else    flushed <= run;
+
+  // Excitation synchronizer and edge history
+  logic exc_meta, exc_sync, exc_history, edge_seen;
+
+  always_ff @(posedge clk) begin
+    exc_meta    <= exc;
+    exc_sync    <= exc_meta;
+    exc_history <= exc_sync;
+  end
+
+  assign edge_seen = flushed && (exc_sync != exc_history);
+
+  // Frame alignment
+  logic       aligned;
+  logic [2:0] count;
+  logic [2:0] frame;
+  logic       frame_odd;
+  logic       edge_expected, realign, missing;
+
+  // Every edge seen is the opposite of the history, so after a dropped
+  // toggle the next edge cannot have the wrong polarity without a missing
+  // edge first, and a missing edge drops the alignment.
+  assign edge_expected = aligned && (count == LAST_CLOCK);
+  assign realign       = edge_seen && (!aligned || count != LAST_CLOCK);
+  assign missing       = edge_expected && !edge_seen;
+
+  always_ff @(posedge clk or posedge pd)
+    if (pd) begin
+      aligned   <= 1'b0;
+      count     <= 3'd0;
+      frame     <= 3'd0;
+      frame_odd <= 1'b0;
+    end else if (realign) begin
+      aligned   <= 1'b1;
+      count     <= 3'd0;
+      frame     <= 3'd1;
+      frame_odd <= 1'b0;
+    end else if (missing) begin
+      aligned   <= 1'b0;
+      count     <= 3'd0;
+      frame     <= 3'd0;
+    end else if (aligned) begin
+      count <= count + 3'd1;
+      if (count == LAST_CLOCK) begin
+        frame_odd <= !frame_odd;
+        if (frame < FIRST_VALID) frame <= frame + 3'd1;
+      end
+    end
+
+  // Phase I and integrator reset
+  logic first_frame;
+  logic phase_two;
+
+  assign first_frame = (frame == 3'd1);
+  assign phase_two   = aligned && count[2];
+
+  always_ff @(posedge clk or posedge pd)
+    if (pd) begin
+      ph1  <= 1'b0;
+      irst <= 1'b1;
+    end else begin
+      ph1  <= (realign || (aligned && !missing && (count == LAST_CLOCK || !count[2])))
+              && !(aligned && count == 3'd3);
+      irst <= !((aligned && !realign && !missing) && !(first_frame && count != LAST_CLOCK));
+    end
+
+  // Half-clock pulses
+  // Each pulse is the XOR of a flop toggled on the falling edge and its copy
+  // taken on the next rising edge, so it lasts exactly the CLK low time.
+  logic dac_toggle, dac_copy, rst_toggle, rst_copy;
+  logic rst_pulse;
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd) begin
+      dac_toggle <= 1'b0;
+      rst_toggle <= 1'b0;
+    end else begin
+      if (phase_two) dac_toggle <= !dac_toggle;
+      if (aligned && (count == 3'd4 || (first_frame && !count[2]))) rst_toggle <= !rst_toggle;
+    end
+
+  always_ff @(posedge clk or posedge pd)
+    if (pd) begin
+      dac_copy <= 1'b0;
+      rst_copy <= 1'b0;
+    end else begin
+      dac_copy <= dac_toggle;
+      rst_copy <= rst_toggle;
+    end
+
+  assign dac_on    = dac_toggle ^ dac_copy;
+  assign rst_pulse = rst_toggle ^ rst_copy;
+
+  // The preamplifier is held in reset from PD release until the frame is
+  // aligned, and its CMFB is refreshed on every clock of the first frame up
+  // to the edge. rst stays low in power-down, because the reset switches
+  // would join the preamplifier's power-down pull-ups to the grounded vcm.
+  assign rst = rst_pulse || (run && !aligned);
+
+  // Decisions, chop and swap
+  logic [3:0] decisions;
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd) begin
+      dac_dir   <= 1'b0;
+      decisions <= 4'd0;
+      chop      <= 1'b0;
+      swap      <= 1'b0;
+    end else begin
+      if (phase_two) begin
+        dac_dir   <= cmp;
+        decisions <= {decisions[2:0], cmp};
+      end
+      if (!aligned || count == LAST_CLOCK) chop <= exc_sync;
+      if (aligned && count == 3'd4 && frame_odd) swap <= !swap;
+    end
+
+  // Comparator clock
+  // Only the rising edges 4 to 7 of a frame clock the comparator. The
+  // enable changes while CLK is low, so the gated clock has no glitch.
+  logic compare_enable;
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd) compare_enable <= 1'b0;
+    else    compare_enable <= aligned && (count == 3'd3 || (count[2] && count != LAST_CLOCK));
+
+  assign cmp_clk = clk && compare_enable;
+
+  // Code, strobe and valid
+  logic [2:0] ones;
+
+  assign ones = {2'b00, decisions[0]} + {2'b00, decisions[1]}
+              + {2'b00, decisions[2]} + {2'b00, decisions[3]};
+
+  always_ff @(posedge clk or posedge pd)
+    if (pd) begin
+      code   <= 4'd0;
+      strobe <= 1'b0;
+      valid  <= 1'b0;
+    end else begin
+      strobe <= 1'b0;
+      if (realign || missing) begin
+        valid <= 1'b0;
+      end else if (edge_expected) begin
+        code   <= {ones, 1'b0} - 4'd4;
+        strobe <= 1'b1;
+        valid  <= (frame == FIRST_VALID);
+      end
+    end
+
+endmodule

@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------
+# waveforms.py  Synthetic whole-circuit waveforms with known codes
+# ---------------------------------------------------------------------------
+
+import numpy as np
+
+PERIOD = 781.25e-9
+LOGIC = 1.2
+STEP = PERIOD / 16
+
+
+def frame_signals(codes, valid_from, residues, first_frame=6, suffix="", release_clock=2.5):
+    """Columns of a circuit whose frame k ends at clock first_frame + 8 (k + 1).
+
+    codes[k] is the code loaded at that frame end, VALID rises with code valid_from,
+    and residues[k] (counts) is the integrator output in the last clock before it.
+    The integrator is then driven far away right after each frame end, so a read
+    taken after the edge instead of before it gives a wrong answer.
+    """
+    frames = len(codes)
+    clocks = first_frame + 8 * (frames + 1) + 4
+    # Coarse grid plus points beside every clock edge, where the signals step
+    edges = np.arange(1, clocks) * PERIOD
+    time = np.unique(np.concatenate([np.arange(0, clocks * PERIOD, STEP), edges - 0.5e-9, edges + 0.5e-9]))
+    clock_index = np.floor(time / PERIOD + 1e-9).astype(int)
+    phase = time / PERIOD - clock_index
+
+    columns = {"clk": np.where(phase < 0.5, LOGIC, 0.0)}
+    columns["pd" + suffix] = np.where(time < release_clock * PERIOD, LOGIC, 0.0)
+    strobe = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    bits = {name: np.zeros_like(time) for name in ("code3", "code2", "code1", "code0")}
+    difference = np.zeros_like(time)
+    count_volts = 2 * 1e-6 * PERIOD / 2 / 5.6e-12
+
+    for k, code in enumerate(codes):
+        end = first_frame + 8 * (k + 1)
+        after = clock_index >= end
+        strobe = np.where(clock_index == end, LOGIC, strobe)
+        word = code & 0xF
+        for position, name in enumerate(("code3", "code2", "code1", "code0")):
+            level = LOGIC if (word >> (3 - position)) & 1 else 0.0
+            bits[name] = np.where(after, level, bits[name])
+        valid = np.where(after, LOGIC if k >= valid_from else 0.0, valid)
+        difference = np.where(clock_index == end - 1, residues[k] * count_volts, difference)
+        difference = np.where(clock_index == end, 5 * count_volts, difference)
+
+    columns["strobe" + suffix] = strobe
+    columns["valid" + suffix] = valid
+    for name, values in bits.items():
+        columns[name + suffix] = values
+    return time, columns, difference
+
+
+def write(path, time, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *(f"v({name})" for name in names)]) + "\n")
+        np.savetxt(handle, np.column_stack([time, *(columns[name] for name in names)]), fmt="%.9e")
