@@ -19,11 +19,12 @@ rsupply_d supply_d vdda_d 1
 
 * Clock and power-down
 xc        clk      clock  level={vdd}
-vpd_on    pd_on    0      0
-vpd_off   pd_off   0      {vdd}
+vpd_low   pd_low   0      0
+vpd_high  pd_high  0      {vdd}
 
-* Inputs around vdd/2 through 1 kOhm. The sign changes at every falling clock
-* edge, negative for the decision at 1 clock and positive at 2 clocks.
+* Differential inputs of +-1 mV and +-0.1 V around vdd/2 through 1 kOhm. The
+* sign changes at every falling clock edge, negative for the decision at 1 clock
+* and positive at 2 clocks.
 vin_sp    in_sp    0      pulse({vdd/2 - small/2} {vdd/2 + small/2} {1.5*tclk} 2n 2n {tclk - 2n} {2*tclk})
 vin_sn    in_sn    0      pulse({vdd/2 + small/2} {vdd/2 - small/2} {1.5*tclk} 2n 2n {tclk - 2n} {2*tclk})
 vin_lp    in_lp    0      pulse({vdd/2 - large/2} {vdd/2 + large/2} {1.5*tclk} 2n 2n {tclk - 2n} {2*tclk})
@@ -33,9 +34,9 @@ rin_sn    in_sn    inn_s  1k
 rin_lp    in_lp    inp_l  1k
 rin_ln    in_ln    inn_l  1k
 
-xsmall    vdda_s 0 inp_s inn_s clk pd_on  q_s comparator
-xlarge    vdda_l 0 inp_l inn_l clk pd_on  q_l comparator
-xdown     vdda_d 0 inp_l inn_l clk pd_off q_d comparator
+xsmall    vdda_s 0 inp_s inn_s clk pd_low  q_s comparator
+xlarge    vdda_l 0 inp_l inn_l clk pd_low  q_l comparator
+xdown     vdda_d 0 inp_l inn_l clk pd_high q_d comparator
 
 .options method=gear reltol=1e-4
 .tran 0.1n {6.5*tclk}

@@ -11,7 +11,7 @@ vref      vref    0       {vdd/2}
 rref      vref    vcm     2k
 cref      vcm     0       20p
 
-* Controls, static with ph1 and chop high so both chopper halves are used
+* Static controls, chop high so the crossed chopper switches are in the loop
 vph1      ph1     0       {vdd}
 vchop     chop    0       {vdd}
 virst     irst    0       0

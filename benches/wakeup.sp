@@ -9,8 +9,8 @@ Arete-Ramp wakeup bench
 .param dcap  = 200
 .param tclk  = 781.25n
 .param tref  = 2u
-.param twake = {38.3 * tclk}
-.param tstop = {200 * tclk}
+.param twake = {20.3 * tclk}
+.param tstop = {194 * tclk}
 
 * Supplies and clock
 vdda   vdda   0  {vdd}
@@ -36,7 +36,9 @@ xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 +      ibias_b pd_b inp_b inn_b code3_b code2_b code1_b code0_b strobe_b valid_b
 +      arete_ramp_pair
 
-.options method=gear reltol=1e-3
+* rshunt keeps nodes that a switch or a latch leaves floating defined. Without
+* it the transient stopped on a time step too small at a comparator strobe.
+.options method=gear reltol=1e-3 rshunt=1e12
 .save v(clk) v(pd_b) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(strobe_b) v(valid_b) v(code3_b) v(code2_b) v(code1_b) v(code0_b)
 +     v(xdut.xfirst.prep) v(xdut.xfirst.pren) v(xdut.xsecond.prep) v(xdut.xsecond.pren)

@@ -44,3 +44,137 @@ and fix, so that it is not repeated. Figures name the run that showed them.
      - The CMFB refresh on every clock of the first frame ran on past 5.5.
      - The first frame refreshes at 0.5 to 4.5 only, so its excitation edge
        is kept.
+   * - A whole-circuit transient stopped on a time step too small about 15 ns
+       after a comparator strobe, with "trouble with node pd".
+     - Nodes left floating by switches and the StrongARM's precharge phase
+       gave Newton no defined solution at reltol 1e-3.
+     - .options rshunt=1e12 in the whole-circuit benches. Tightening reltol to
+       1e-4 also passed but doubled the CPU time.
+   * - The preamplifier drew 8.9 µA in power-down at ff_hot in the powerdown
+       bench.
+     - rst was high in power-down, so the reset switches joined the outputs,
+       pulled to VDDA in power-down, to vcm, pulled to ground.
+     - The sequencer holds rst low until PD release is synchronized.
+
+2 Preamplifier
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The .noise operating point had the outputs at 0.24 V and the CMFB node at
+       −4.5 V.
+     - The bench's DC holder on the CMFB node was unclamped and dragged the
+       mirror gate through the reset switch.
+     - The holder is clamped between 0.2 V and VDDA with a gain of 2.
+   * - Output noise was 255 nV/√Hz, about 31 nV/√Hz at the amplifier input.
+     - Flicker noise of a small pair, and weak-inversion folding sinks whose gm
+       exceeded the pair's.
+     - Pair enlarged to 80 µm², sinks 16u/6u in strong inversion, tail 28 µA,
+       top sources 8u/4u.
+   * - Noise at ff_hot was 29 nV/√Hz.
+     - Shot noise of off power-down clamps on the inputs and gate tunnelling in
+       2u/1u swap switches.
+     - Input clamps removed and swap switches made 1u/0.5u (21.6 nV/√Hz).
+   * - vcm supplied about 4 µA to the outputs during reset.
+     - The folding sinks did not match the pair plus top-source current.
+     - Sink width trimmed, leaving 0.4 µA.
+   * - The PMOS cascode bias came out at 0.05 V.
+     - Its bias diode was too weak.
+     - Diode resized, cascode bias now 0.48 V.
+   * - Power-down leakage at ff_hot was 205 nA.
+     - Minimum-length control receivers and the cascode stack under the output
+       clamps.
+     - Receivers lengthened to 1 µm (140 nA). Still open at the macro level.
+   * - Bias trims moved the output common mode to −50 mV at ss_cold.
+     - A narrow sink reference did not track the sinks.
+     - The 2.5u/6u sink reference restored (within ±16 mV over the corners).
+   * - A 1807 µm rppd load measured 918 kΩ instead of 940 kΩ.
+     - End resistance of the rppd model.
+     - l = 1851 µm gives 940 kΩ.
+   * - The demodulated output is 4.7 % below 1.2 V × ΔC / C_f at tt.
+     - The loop gain under the 940 kΩ load is only about 21, because the NMOS
+       cascode side gives about 3 MΩ.
+     - Not fixed. The model takes the loaded gain from preamp_gain.
+
+3 Integrator and comparator
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - Loss of 1.7e-4 of the residue per frame, DC gain 78 dB.
+     - A cascode at 0.1 V drain-source voltage and low NMOS gm/gds.
+     - Wider second-stage driver (20/2), pair and cascode at L = 4, loads at
+       L = 8 (7.1e-5 per frame at tt).
+   * - The output common mode rose 140 mV at ±0.3 V of swing.
+     - A split-pair CMFB saturates with differential swing.
+     - Resistive common-mode sensing, 4 MΩ rppd per side, into one CMFB pair.
+   * - Common-mode phase margin of 25° after resistive sensing.
+     - The distributed capacitance of the long rppd put a pole near the
+       common-mode crossover.
+     - 0.3 pF cap_cmim across each sense resistor.
+   * - Output common mode 40 mV high.
+     - The CMFB tail was in triode because the W = 0.5, L = 8 pair had too high
+       a Vgs.
+     - CMFB pair W = 1, L = 4.
+   * - Common-mode phase margin of 51°.
+     - 3 pF of PMOS load gates on the CMFB node.
+     - Loads 4/8.
+   * - The comparator never resolved 1 mV.
+     - A NAND SR latch loaded the StrongARM nodes unequally, depending on its
+       state.
+     - Equal inverters on both latch nodes and a NOR3 latch.
+   * - Strobe delay of 26.6 ns at tt.
+     - The inverter threshold below VDDA/2 stretched the RC delay.
+     - R from 200 kΩ to 130 kΩ (17 ns at tt, 14 to 20 ns over the corners).
+   * - The first-stage cascode had 13 mV of drain-source voltage at ss_cold.
+     - A diode-stack cascode bias rises at cold while the first-stage output
+       falls.
+     - Cascode bias from a PMOS follower on the tail node. Still only 80 mV at
+       ss_cold, open.
+   * - integrator_loop printed a 424° margin at ss_cold.
+     - Continuous phase unwrapping.
+     - The bench reads 0 when the phase at the crossover is above 0. The
+       common-mode margin at ss_cold is open (pm_cm = 0).
+   * - integrator_step stopped on a time step too small at reltol 1e-4.
+     - Not identified.
+     - reltol 1e-5, vntol 1 µV, abstol 1 pA in that bench.
+
+4 DAC and bias
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - vcm took 11.8 µs to settle, and the DAC sink woke several µs after the
+       source.
+     - The 5 pF gate-filter capacitors slewed on the 1 µA reference, and the
+       NMOS branch waited for the PMOS one.
+     - Filter capacitors cut to 2.5 pF behind 200 kΩ (vcm settles in 7 µs).
+   * - `on` lagged `dir` by 9.4 ns and pulses were 6 ns too wide (+1.5 %
+       charge).
+     - 2 µm inverters with 50 fF loads and weak PMOS.
+     - Loads removed, L = 1.5 µm, PMOS 1 µm wide (3.5 ns lag, 390.0 fC).
+   * - The PMOS source ran 2.6 % below the NMOS sink.
+     - The source device sat at 0.25 V drain-source voltage against its diode
+       at 0.62 V.
+     - A weaker cascode-gate diode (1u/20u) gives 0.37 V and 0.6 %.
+   * - A switch gate net named gnd would have been tied to ground.
+     - gnd is a reserved node name in ngspice.
+     - Renamed gdumpn.
+   * - vcm sits 35 mV high in bias_wakeup.
+     - 0.49 µA from the preamplifier's held reset into the divider's 75 kΩ.
+     - Open. In conversion the reset is on for a sixteenth of the frame.

@@ -10,19 +10,18 @@ per 6.25 µs conversion. Decimated over 20 ms, the code stream is meant to resol
 ## 1 Block diagram
 
 ```
-            EXC ──────────────────────────────┐
-             │                                │
-  rotor ─┬─ C_INP ─ INP ─┐   ┌──────────┐     │     ┌──────────────┐
-         │               ├──►│ preamp   ├──prep/pren──►│ integrator   ├──intp/intn──► comparator ─ cmp ─┐
-         └─ C_INN ─ INN ─┘   │ C_f, C_b │     │     │ R, C_int     │                                   │
-                             └──────────┘     │     └──────▲───────┘                                   │
-                                  ▲           │       sump/sumn                                        │
-                                  │           │     ┌──────┴──────┐                                    │
-  IBIAS ──► bias ─ ib_pre, ib_int, ib_dac, vcm, vcmi │ dac         │◄── dac_on, dac_dir ──┐            │
-                                              │     └─────────────┘                       │            │
-                                              └──► sequencer (SystemVerilog) ◄────────────┴── CLK, PD ◄┘
-                                                     rst swap chop ph1 irst cmp_clk
-                                                     CODE[3:0] STROBE VALID
+                 EXC (1.2 V, 80 kHz)
+                  │
+   sensor  INP ──►┌──────────┐ prep/pren ┌─────────────┐ intp/intn ┌────────────┐
+   C_INP,  INN ──►│ preamp   ├──────────►│ integrator  ├──────────►│ comparator │
+   C_INN          └────▲─────┘           └──────▲──────┘           └─────┬──────┘
+                       │ rst swap chop          │ ph1 chop irst    cmp_clk│ cmp
+                       │                 ┌──────┴──────┐                 │
+   IBIAS ──► bias ─────┼─────────────────┤ dac         │◄─ dac_on        │
+   (ib, vcm, vcmi)     │                 └─────────────┘   dac_dir       │
+                       │                                     ▲           │
+   CLK, PD ──────────► sequencer (SystemVerilog) ────────────┴───────────┘
+                       └──► CODE[3:0], STROBE, VALID
 ```
 
 ## 2 Results
