@@ -50,6 +50,15 @@ and fix, so that it is not repeated. Figures name the run that showed them.
        gave Newton no defined solution at reltol 1e-3.
      - .options rshunt=1e12 in the whole-circuit benches. Tightening reltol to
        1e-4 also passed but doubled the CPU time.
+   * - With rshunt, the convert run at ΔC = −250 fF still stopped on a time step
+       too small at 95.3 µs, 14 ns after a comparator clock edge, as the
+       strobe rose.
+     - The StrongARM's internal nodes carried no wiring capacitance, so the
+       regeneration ran on device capacitance alone, faster than the time
+       step control could follow.
+     - Estimated wire loads of 5 fF on the comparator's internal nets (pair
+       drains, latch nodes, tail and strobe chain). The same run then reached
+       95.5 µs in 253 s of CPU at reltol 1e-3.
    * - The preamplifier drew 8.9 µA in power-down at ff_hot in the powerdown
        bench.
      - rst was high in power-down, so the reset switches joined the outputs,

@@ -266,3 +266,36 @@ C {lab_pin.sym} 1840 970 0 1 {name=l165 lab=vdda}
 C {lab_pin.sym} 1800 1000 0 0 {name=l166 lab=hold_b}
 C {lab_pin.sym} 1840 1030 0 1 {name=l167 lab=q}
 C {lab_pin.sym} 1840 1000 0 1 {name=l168 lab=vdda}
+T {Wire loads} -150 1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -20 1220 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+T {diffa wiring} 0 1230 0 0 0.15 0.15 {}
+C {lab_pin.sym} -20 1190 0 0 {name=lw0a lab=diffa}
+C {lab_pin.sym} -20 1250 0 0 {name=lw0b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 240 1220 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+T {diffb wiring} 260 1230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 240 1190 0 0 {name=lw1a lab=diffb}
+C {lab_pin.sym} 240 1250 0 0 {name=lw1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 1220 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+T {latcha wiring} 520 1230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 500 1190 0 0 {name=lw2a lab=latcha}
+C {lab_pin.sym} 500 1250 0 0 {name=lw2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 760 1220 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+T {latchb wiring} 780 1230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 760 1190 0 0 {name=lw3a lab=latchb}
+C {lab_pin.sym} 760 1250 0 0 {name=lw3b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1020 1220 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+T {tail wiring} 1040 1230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 1190 0 0 {name=lw4a lab=tail}
+C {lab_pin.sym} 1020 1250 0 0 {name=lw4b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1220 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+T {strobe wiring} 1300 1230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1280 1190 0 0 {name=lw5a lab=strobe}
+C {lab_pin.sym} 1280 1250 0 0 {name=lw5b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1540 1220 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+T {strobe_n wiring} 1560 1230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1540 1190 0 0 {name=lw6a lab=strobe_n}
+C {lab_pin.sym} 1540 1250 0 0 {name=lw6b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1220 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+T {strobe_b wiring} 1820 1230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1800 1190 0 0 {name=lw7a lab=strobe_b}
+C {lab_pin.sym} 1800 1250 0 0 {name=lw7b lab=vss}
