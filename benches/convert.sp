@@ -35,9 +35,9 @@ cload0 code0  0 50f
 cloads strobe 0 50f
 cloadv valid  0 50f
 
-* rshunt keeps nodes that a switch or a latch leaves floating defined. Without
-* it the transient stopped on a time step too small at a comparator strobe.
-.options method=gear reltol=1e-3 rshunt=1e12
+* rshunt keeps nodes that a switch or a latch leaves floating defined, and
+* reltol 3e-4 is the loosest that got past every comparator strobe.
+.options method=gear reltol=3e-4 rshunt=1e12
 .save v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(xdut.xcore.intp) v(xdut.xcore.intn)
 .tran 50n {tstop}

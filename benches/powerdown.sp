@@ -24,9 +24,9 @@ xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 
 * Taken from a transient, since a failed operating point would leave
 * latches undefined. The window covers two excitation periods.
-* rshunt keeps nodes that a switch or a latch leaves floating defined. Without
-* it the transient stopped on a time step too small at a comparator strobe.
-.options method=gear reltol=1e-3 rshunt=1e12
+* rshunt keeps nodes that a switch or a latch leaves floating defined, and
+* reltol 3e-4 is the loosest that got past every comparator strobe.
+.options method=gear reltol=3e-4 rshunt=1e12
 .save i(vdda)
 .tran 50n {tstop}
 .meas tran idda avg i(vdda) from=15u to=40u

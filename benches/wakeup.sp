@@ -36,9 +36,9 @@ xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 +      ibias_b pd_b inp_b inn_b code3_b code2_b code1_b code0_b strobe_b valid_b
 +      arete_ramp_pair
 
-* rshunt keeps nodes that a switch or a latch leaves floating defined. Without
-* it the transient stopped on a time step too small at a comparator strobe.
-.options method=gear reltol=1e-3 rshunt=1e12
+* rshunt keeps nodes that a switch or a latch leaves floating defined, and
+* reltol 3e-4 is the loosest that got past every comparator strobe.
+.options method=gear reltol=3e-4 rshunt=1e12
 .save v(clk) v(pd_b) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(strobe_b) v(valid_b) v(code3_b) v(code2_b) v(code1_b) v(code0_b)
 +     v(xdut.xfirst.prep) v(xdut.xfirst.pren) v(xdut.xsecond.prep) v(xdut.xsecond.pren)

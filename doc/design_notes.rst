@@ -59,6 +59,14 @@ and fix, so that it is not repeated. Figures name the run that showed them.
      - Estimated wire loads of 5 fF on the comparator's internal nets (pair
        drains, latch nodes, tail and strobe chain). The same run then reached
        95.5 µs in 253 s of CPU at reltol 1e-3.
+   * - Even with those loads, convert at ss_cold (both signs) and ff_hot
+       (−250 fF) and the wakeup bench at tt stopped on a time step too small
+       at a comparator strobe at reltol 1e-3.
+     - Not found. Every stop fell 14 to 15 ns after a comparator clock edge,
+       as the strobe rose.
+     - reltol 3e-4 in the whole-circuit benches. The wakeup case then ran past
+       its stop at 1.3 times the CPU time, where reltol 1e-4 took more than
+       1.7 times.
    * - The preamplifier drew 8.9 µA in power-down at ff_hot in the powerdown
        bench.
      - rst was high in power-down, so the reset switches joined the outputs,
