@@ -12,9 +12,17 @@ RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 VVP        := build/sequencer/sequencer.vvp build/sequencer/sequencer_pair.vvp
 DEMO_DCAP  ?= 100
 
-.PHONY: all build netlists sequencer demo test unit signoff clean
+.PHONY: all deps build netlists sequencer demo test unit signoff clean
 
-all: build demo
+all: deps build demo
+
+# ---------------------------------------------------------------------------
+# Python packages of the measurement scripts and tests
+# ---------------------------------------------------------------------------
+
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 build: netlists sequencer
 
@@ -50,12 +58,13 @@ build/sequencer/sequencer_pair.vvp: $(RTL)
 
 demo: build
 	signoff sim signoff/arete_ramp.toml convert --corner tt --at dcap=$(DEMO_DCAP)
+	@cat build/signoff/arete_ramp.sim.convert/spec/convert/tt*/post.log
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: build unit signoff
+test: deps build unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

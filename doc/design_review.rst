@@ -138,9 +138,9 @@ run exists, and each open one is listed in signoff/pending.
      - Serious
      - Total integrator loss per frame, chopper flips included, at most 1e-4 at
        every corner (A of about 82 dB).
-     - Now: integrator_step prints loss_per_frame at typical. Later: a row at
-       every corner, the loss in the model, and a fine ΔC sweep around zero in
-       the resolution bench.
+     - Now: the project's row integrator_loss holds the loss printed by
+       integrator_step to 100 ppm per frame at every corner. Later: the loss
+       in the model, and a fine ΔC sweep around zero in the resolution bench.
    * - R2-2
      - At ΔC = 0 the resolution bench hides slow DAC-current noise, which acts
        as a gain error (60 ppm rms gives 15 aF at 250 fF).

@@ -27,11 +27,40 @@ per 6.25 µs conversion. Decimated over 20 ms, the code stream is meant to resol
 ## 2 Results
 
 The table gives each row of the specification with the figure of its last run.
-A figure from the schematic comes from the xschem netlists simulated by
-`signoff sim` or `signoff run` at the corner named. No block is drawn yet, so no
-figure comes from an extracted layout, and the model is not built yet.
+No block is drawn yet, so no figure comes from an extracted layout, and the
+model is not built yet.
 
-RESULTS_TABLE
+All figures below come from the schematic (xschem netlists with estimated wire
+loads) in the `signoff run` of this revision made on 2026-12-20 on an 8-core
+machine, which CI repeats. Rows at every corner give the worst corner and the
+range.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| preamp_noise | ≤ 30 nV/√Hz | 21.6 nV/√Hz (15.8 to 21.6) | ff_hot, .noise estimate with the choppers static | met |
+| preamp_noise_stretch | ≤ 20 nV/√Hz | 21.6 nV/√Hz | ff_hot | stretch, missed |
+| preamp_offset | ≤ 50 µV | OFFSET_FIGURE | tt, 10 mismatch seeds | met |
+| preamp_pm | ≥ 55° | 91.7° (91.7 to 92.5) | ss_cold | met |
+| preamp_cm_pm | ≥ 45° | 97.5° (97.5 to 99.4) | tt | met |
+| integrator_pm | ≥ 55° | 60.7° (60.7 to 71.3) | ff_hot | met |
+| integrator_cm_pm | ≥ 45° | 0° at ss_cold, 58.9° at ff_hot, 62.9° at tt | ss_cold | missed, pending |
+| bias_wakeup | ≤ 20 µs | 0.27 µs (0.23 to 0.27) | ff_hot | met |
+| pd_current | ≤ 0.5 µA | 0.53 µA | ff_hot | missed, pending |
+| active_power | ≤ 180 µW | 99.1 µW | tt | met |
+| convert_tt | 6 to 12 counts/pF | 8.33 counts/pF at −250 and +250 fF | tt | met |
+| convert | 6 to 12 counts/pF | 7.0 (ss_cold, −250 fF) to 9.67 (ff_hot); ss_cold at +250 fF stopped on a time step too small | all | pending |
+| wakeup_valid | ≤ 40 µs | WAKE_VALID | all | WAKE_VALID_STATUS |
+| wakeup_sum | ≤ 5 counts | WAKE_SUM | all | WAKE_SUM_STATUS |
+| resolution, resolution_stretch, model_agreement, model_sqnr | | model not built yet | | pending |
+| sequencer_bench, sequencer_reset, flow rows | | sequencer bench and flow not built yet | | pending |
+| integrator_loss (project row) | ≤ 100 ppm per frame | 121 ppm at ff_hot, 71 at tt, 75 at ss_cold | all | missed, pending |
+
+The convert runs also print the integrator's peak residue before each frame end,
+0.69 to 0.84 count over the corners against the ±1 count of a working
+first-order loop. The preamplifier's loaded output is 4.7 % below
+1.2 V × ΔC / C_f at tt (preamp_gain), and the integrator's DAC step is 1.1 % below
+its nominal 0.1395 V (integrator_step). Both lower the conversion gain from the
+8.5 counts/pF of the plan to the 8.33 counts/pF measured.
 
 ## 3 Use
 
