@@ -103,8 +103,7 @@ module sequencer (
       ph1  <= 1'b0;
       irst <= 1'b1;
     end else begin
-      ph1  <= (realign || (aligned && !missing && (count == LAST_CLOCK || !count[2])))
-              && !(aligned && count == 3'd3);
+      ph1  <= realign || (aligned && !missing && (count == LAST_CLOCK || count < 3'd3));
       irst <= !((aligned && !realign && !missing) && !(first_frame && count != LAST_CLOCK));
     end
 

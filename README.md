@@ -39,7 +39,7 @@ range.
 |---|---|---|---|---|
 | preamp_noise | ≤ 30 nV/√Hz | 21.6 nV/√Hz (15.8 to 21.6) | ff_hot, .noise estimate with the choppers static | met |
 | preamp_noise_stretch | ≤ 20 nV/√Hz | 21.6 nV/√Hz | ff_hot | stretch, missed |
-| preamp_offset | ≤ 50 µV | OFFSET_FIGURE | tt, 10 mismatch seeds | met |
+| preamp_offset | ≤ 50 µV | 0.29 µV, worst of 10 seeds | tt, 10 mismatch seeds | met |
 | preamp_pm | ≥ 55° | 91.7° (91.7 to 92.5) | ss_cold | met |
 | preamp_cm_pm | ≥ 45° | 97.5° (97.5 to 99.4) | tt | met |
 | integrator_pm | ≥ 55° | 60.7° (60.7 to 71.3) | ff_hot | met |
@@ -49,18 +49,23 @@ range.
 | active_power | ≤ 180 µW | 99.1 µW | tt | met |
 | convert_tt | 6 to 12 counts/pF | 8.33 counts/pF at −250 and +250 fF | tt | met |
 | convert | 6 to 12 counts/pF | 7.0 (ss_cold, −250 fF) to 9.67 (ff_hot); ss_cold at +250 fF stopped on a time step too small | all | pending |
-| wakeup_valid | ≤ 40 µs | WAKE_VALID | all | WAKE_VALID_STATUS |
-| wakeup_sum | ≤ 5 counts | WAKE_SUM | all | WAKE_SUM_STATUS |
+| wakeup_valid | ≤ 40 µs | 32.6 µs at tt and ff_hot; ss_cold stopped on a time step too small at 146 µs | all | pending |
+| wakeup_sum | ≤ 5 counts | 0 counts at tt and ff_hot; ss_cold stopped as above | all | pending |
 | resolution, resolution_stretch, model_agreement, model_sqnr | | model not built yet | | pending |
 | sequencer_bench, sequencer_reset, flow rows | | sequencer bench and flow not built yet | | pending |
 | integrator_loss (project row) | ≤ 100 ppm per frame | 121 ppm at ff_hot, 71 at tt, 75 at ss_cold | all | missed, pending |
+
+The wakeup bench also prints the preamplifier output common mode two clocks after
+the third frame's excitation edge against the circuit that never powered down
+(DR-4): 0.08 mV at tt and 0.6 mV at ff_hot.
 
 The convert runs also print the integrator's peak residue before each frame end,
 0.69 to 0.84 count over the corners against the ±1 count of a working
 first-order loop. The preamplifier's loaded output is 4.7 % below
 1.2 V × ΔC / C_f at tt (preamp_gain), and the integrator's DAC step is 1.1 % below
-its nominal 0.1395 V (integrator_step). Both lower the conversion gain from the
-8.5 counts/pF of the plan to the 8.33 counts/pF measured.
+its nominal 0.1395 V (integrator_step). Both lower the conversion gain below the
+plan's 8.5 counts/pF. The mean of 24 codes resolves the gain only to about
+0.17 counts/pF, because the residue carries up to one count between frames.
 
 ## 3 Use
 
@@ -82,7 +87,20 @@ listed in signoff/pending, which CI prints.
 
 ## 4 Simulation time
 
-CPU_TIMES
+A whole-circuit run is slow because each of its 250 or so PSP transistors costs
+about 8 µs of CPU per iteration, and the comparator and DAC edges need many
+short steps. The CPU times below were read in the `signoff run` of 2026-12-20
+on the 8-core machine, with eight runs sharing the cores, so a run alone is
+somewhat faster. Both miss the plan's budget and stay listed in
+signoff/pending.
+
+| Run | CPU time | Plan's budget |
+|---|---|---|
+| convert, one run of 24 codes after wake-up (181 µs) | 14.7 to 15.5 min | 4 min |
+| wakeup, two whole circuits (152 µs) | 25 to 26 min | 8 min |
+| whole `signoff run` | 42 min wall on 8 cores | |
+
+Every bench uses one thread, and signoff runs them in parallel on all cores.
 
 ## 5 Repository
 
