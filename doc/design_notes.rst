@@ -73,6 +73,13 @@ and fix, so that it is not repeated. Figures name the run that showed them.
        pulled to VDDA in power-down, to vcm, pulled to ground.
      - The sequencer holds rst low until PD release is synchronized.
 
+   * - A misplaced excitation edge that realigned the frame at clock 3 would
+       have left ph1 low for the new frame's phase I. This was found by
+       reading the RTL, not by a run.
+     - The term that ends phase I at clock 3 overrode the realignment term.
+     - ph1 is set by a realignment before the clock-3 term is looked at. The
+       whole-circuit benches never realign, so their waveforms are unchanged.
+
 2 Preamplifier
 --------------
 
