@@ -98,7 +98,7 @@ signoff/pending.
 |---|---|---|
 | convert, one run of 24 codes after wake-up (181 µs) | 14.7 to 15.5 min | 4 min |
 | wakeup, two whole circuits (152 µs) | 25 to 26 min | 8 min |
-| whole `signoff run` | 42 min wall on 8 cores | |
+| whole `signoff run` | 42 min wall on 8 cores (37 min in the `.ci/run` of a clean clone) | |
 
 Every bench uses one thread, and signoff runs them in parallel on all cores.
 
