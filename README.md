@@ -96,7 +96,7 @@ signoff/pending.
 
 | Run | CPU time | Plan's budget |
 |---|---|---|
-| convert, one run of 24 codes after wake-up (181 µs) | 14.7 to 15.5 min | 4 min |
+| convert, one run of 24 codes after wake-up (181 µs) | 14.7 to 15.5 min (12.1 min for `make demo` with the cores less loaded) | 4 min |
 | wakeup, two whole circuits (152 µs) | 25 to 26 min | 8 min |
 | whole `signoff run` | 42 min wall on 8 cores (37 min in the `.ci/run` of a clean clone) | |
 
