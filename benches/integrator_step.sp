@@ -72,7 +72,7 @@ bcm       cm      0       v = (v(outp) + v(outn)) / 2
 .meas tran held_1      find v(diff) at = 24.21875u
 .meas tran held_5      find v(diff) at = 49.21875u
 .meas tran loss_per_frame param = '(held_1 - held_5) / (4 * held_1)'
-.meas tran loss_ppm    param = 'abs(held_1 - held_5) / (4 * abs(held_1)) * 1e6'
+.meas tran loss_ppm    param = 'abs(loss_per_frame) * 1e6'
 
 * Full swing, frame 8 should add half of what frame 7 added
 .meas tran swing_7a    find v(diff) at = 56.25u
