@@ -81,23 +81,88 @@ def valid_codes(time, columns, logic_high, count, suffix=""):
     return reads[valid][:count], chosen
 
 
-def residues(time, columns, instants, logic_high, before=3e-9):
-    """Differential integrator output in counts just before each frame end.
+def differential(columns, prefix="xdut.xcore."):
+    return columns[prefix + "intp"] - columns[prefix + "intn"]
 
-    The frame end is the last CLK rising edge before each instant (a STROBE read).
+
+def nearest_edges(edges, instants, window=CLOCK_PERIOD / 4):
+    """The CLK rising edge nearest to each instant, which must lie within the window."""
+    if len(edges) == 0:
+        raise WaveformError("no CLK edge")
+    index = np.clip(np.searchsorted(edges, instants), 1, len(edges) - 1)
+    before, after = edges[index - 1], edges[index]
+    nearest = np.where(np.abs(instants - before) <= np.abs(after - instants), before, after)
+    if np.any(np.abs(nearest - instants) > window):
+        raise WaveformError("a frame boundary lies off the CLK edges")
+    return nearest
+
+
+# The integrator is read 0.45 clock after a rising edge, settled and just
+# before the DAC pulse that starts at the falling edge.
+SETTLED = 0.45
+
+
+def frame_balance(time, columns, logic_high, frames, prefix="xdut.xcore."):
+    """Charge balance over the first frames valid frames.
+
+    Frame k's integrator value r[k] is read after its phase I, before its first
+    DAC pulse, so r[k + 1] = r[k] - code[k] + x[k + 1] for the input x in counts.
+    One count is measured as the mean DAC step of the phase II clocks.
     """
-    clock_edges = crossings(time, columns["clk"], logic_high / 2)
-    ends = []
-    for instant in instants:
-        earlier = clock_edges[clock_edges < instant - CLOCK_PERIOD / 8]
-        if len(earlier) == 0:
-            raise WaveformError(f"no CLK edge before {instant:.4g} s")
-        ends.append(earlier[-1])
-    difference = columns["xdut.xcore.intp"] - columns["xdut.xcore.intn"]
-    return sample(time, difference, np.array(ends) - before) / COUNT_VOLTS
+    half = logic_high / 2
+    reads, all_codes, valid = decode(time, columns, logic_high)
+    strobe_rises = reads - CLOCK_PERIOD / 4
+    edges = crossings(time, columns["clk"], half)
+    ends = nearest_edges(edges, strobe_rises)
+    difference = differential(columns, prefix)
+
+    first = np.flatnonzero(valid)
+    if len(first) == 0:
+        raise WaveformError("no valid code")
+    first = first[0]
+    if first == 0:
+        raise WaveformError("the first valid frame has no frame before it")
+    chosen = np.arange(first, first + frames)
+    if chosen[-1] >= len(ends) or not np.all(valid[chosen]):
+        raise WaveformError(f"fewer than {frames} valid codes")
+
+    # Start of frame k is the end of frame k - 1
+    starts = ends[first - 1:first + frames]
+    readings = starts + (4 + SETTLED) * CLOCK_PERIOD
+    if readings[-1] > time[-1]:
+        raise WaveformError("the run ends before the last frame's phase I")
+
+    steps = []
+    for start in starts[:-1]:
+        settled = sample(time, difference, start + (np.arange(4, 8) + SETTLED) * CLOCK_PERIOD)
+        steps.extend(np.abs(np.diff(settled)))
+    count_volts = float(np.mean(steps))
+    if count_volts <= 0:
+        raise WaveformError("the DAC never stepped the integrator")
+
+    before = sample(time, difference, readings) / count_volts
+    code_sum = int(np.sum(all_codes[chosen]))
+    return {
+        "codes": all_codes[chosen],
+        "starts": starts,
+        "count_volts": count_volts,
+        "before_phase2": before,
+        "increment": (code_sum + before[-1] - before[0]) / frames,
+        "after_phase2": before[:-1] - all_codes[chosen],
+    }
 
 
-def gain_counts_per_pf(codes, dcap_ff):
-    if dcap_ff == 0:
-        raise WaveformError("the gain needs a non-zero dcap")
-    return float(np.mean(codes)) / (dcap_ff * 1e-3)
+def settle_errors(time, columns, logic_high, starts, count_volts, prefix="xdut.xcore."):
+    """Integrator movement between each comparator strobe and its settled value, in counts."""
+    half = logic_high / 2
+    strobes = crossings(time, columns[prefix + "xcmp.strobe"], half)
+    strobes = strobes[(strobes > starts[0]) & (strobes < starts[-1])]
+    if len(strobes) == 0:
+        raise WaveformError("no comparator strobe inside the frames")
+    edges = crossings(time, columns["clk"], half)
+    launched = np.array([edges[edges <= instant][-1] for instant in strobes])
+    if np.any(strobes - launched > SETTLED * CLOCK_PERIOD):
+        raise WaveformError("a comparator strobe comes after the settled reading")
+    difference = differential(columns, prefix)
+    moved = sample(time, difference, launched + SETTLED * CLOCK_PERIOD) - sample(time, difference, strobes)
+    return np.abs(moved) / count_volts

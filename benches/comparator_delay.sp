@@ -51,6 +51,10 @@ xdown     vdda_d 0 inp_l inn_l clk pd_high q_d comparator
 .meas tran delay_rise_100mv trig v(clk) val = {vdd/2} rise = 3 targ v(q_l) val = {vdd/2} rise = 1 td = {1.9*tclk}
 .meas tran delay_fall_100mv trig v(clk) val = {vdd/2} rise = 4 targ v(q_l) val = {vdd/2} fall = 1 td = {2.9*tclk}
 
+* Latest decision after its clock edge, which the sequencer registers at the
+* falling edge 390 ns later
+.meas tran decision_ns param = 'max(max(delay_rise_1mv, delay_fall_1mv), max(delay_rise_100mv, delay_fall_100mv)) * 1e9'
+
 * Decisions, 1 for inp > inn, read late in the clock
 .meas tran q_at_neg_1mv   find v(q_s) at = {1.4*tclk}
 .meas tran q_at_pos_1mv   find v(q_s) at = {2.4*tclk}

@@ -8,8 +8,8 @@ Arete-Ramp convert bench
 
 .param dcap  = 250
 .param tclk  = 781.25n
-.param tpd   = 2u
-.param tstop = {232 * tclk}
+.param tpd   = 1u
+.param tstop = {100 * tclk}
 
 * Supplies, clock, reference
 vdda   vdda   0  {vdd}
@@ -36,10 +36,10 @@ cloads strobe 0 50f
 cloadv valid  0 50f
 
 * rshunt keeps nodes that a switch or a latch leaves floating defined, and
-* reltol 3e-4 is the loosest that got past every comparator strobe.
-.options method=gear reltol=3e-4 rshunt=1e12
+* reltol 3e-4 and looser stopped at comparator decisions at ss_cold.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
-+     v(xdut.xcore.intp) v(xdut.xcore.intn)
++     v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.strobe)
 .tran 50n {tstop}
 
 .control
@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata convert.txt v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.xcore.intp) v(xdut.xcore.intn)
++ v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.strobe)
 .endc
 
 .end

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# convert_post.py  Gain and residue of the convert bench
+# convert_post.py  Gain, residue and strobe settling of the convert bench
 # ---------------------------------------------------------------------------
 
 import os
@@ -10,25 +10,31 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codes  # noqa: E402
 
-CODES_AFTER_WAKEUP = 24
-COLUMNS = ("clk", "pd", "strobe", "valid", *codes.CODE_BITS, "xdut.xcore.intp", "xdut.xcore.intn")
+BALANCED_FRAMES = 6
+COLUMNS = ("clk", "pd", "strobe", "valid", *codes.CODE_BITS,
+           "xdut.xcore.intp", "xdut.xcore.intn", "xdut.xcore.xcmp.strobe")
 
 
 def report(path, dcap_ff, logic_high):
+    if dcap_ff == 0:
+        raise codes.WaveformError("the gain needs a non-zero dcap")
     time, columns = codes.read_wrdata(path, COLUMNS)
-    reads, chosen = codes.valid_codes(time, columns, logic_high, CODES_AFTER_WAKEUP)
-    residue = codes.residues(time, columns, reads, logic_high)
+    balance = codes.frame_balance(time, columns, logic_high, BALANCED_FRAMES)
+    settling = codes.settle_errors(time, columns, logic_high, balance["starts"], balance["count_volts"])
     release = codes.crossings(time, columns["pd"], logic_high / 2, rising=False)
     valid_rise = codes.crossings(time, columns["valid"], logic_high / 2)
     if len(release) == 0 or len(valid_rise) == 0:
         raise codes.WaveformError("no PD release or no VALID rise")
     return {
-        "gain": codes.gain_counts_per_pf(chosen, dcap_ff),
-        "code_mean": float(np.mean(chosen)),
-        "code_sum": int(np.sum(chosen)),
-        "residue_peak": float(np.max(np.abs(residue))),
+        "gain": balance["increment"] / (dcap_ff * 1e-3),
+        "code_mean": float(np.mean(balance["codes"])),
+        "code_sum": int(np.sum(balance["codes"])),
+        "residue_peak": float(np.max(np.abs(balance["after_phase2"]))),
+        "residue_mean": float(np.mean(balance["after_phase2"])),
+        "settle_error": float(np.max(settling)),
+        "count_mv": balance["count_volts"] * 1e3,
         "valid_delay": (valid_rise[0] - release[0]) * 1e6,
-    }, chosen
+    }, balance["codes"]
 
 
 def main():

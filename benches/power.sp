@@ -8,8 +8,8 @@ Arete-Ramp power bench
 
 .param dcap  = 250
 .param tclk  = 781.25n
-.param tpd   = 2u
-.param tstop = {72 * tclk}
+.param tpd   = 1u
+.param tstop = {55 * tclk}
 
 * Supplies, clock, reference
 vdda   vdda   0  {vdd}
@@ -25,14 +25,14 @@ xsen   inp    inn  rotor sensor dcap={dcap}
 
 xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid arete_ramp
 
-* Average over four frames once VALID is high
-* The frames run from 6 clocks after the first excitation edge is seen.
+* Average over two frames once VALID is high
+* Frames start at clocks 6 + 8k, 5.5 clocks before their excitation edge.
 * rshunt keeps nodes that a switch or a latch leaves floating defined, and
-* reltol 3e-4 is the loosest that got past every comparator strobe.
-.options method=gear reltol=3e-4 rshunt=1e12
+* reltol 3e-4 and looser stopped at comparator decisions at ss_cold.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save i(vdda) v(valid)
 .tran 50n {tstop}
-.meas tran idda avg i(vdda) from={38 * tclk} to={70 * tclk}
+.meas tran idda avg i(vdda) from={38 * tclk} to={54 * tclk}
 .meas tran pwr  param='-idda * vdd * 1e6'
 
 .end

@@ -17,6 +17,8 @@ import codes  # noqa: E402
 import convert_post  # noqa: E402
 import waveforms  # noqa: E402
 
+FRAME_COLUMNS = ("clk", "strobe", "valid", *codes.CODE_BITS)
+
 CASES = os.path.join(HERE, "cases")
 
 
@@ -33,7 +35,7 @@ def convert_file(tmp_path, sequence, valid_from=3, residues=None):
 def test_decode_signed_codes(tmp_path):
     sequence = [0, 4, -4, 2, -2, 0]
     path = convert_file(tmp_path, sequence, valid_from=0)
-    time, columns = codes.read_wrdata(path, convert_post.COLUMNS)
+    time, columns = codes.read_wrdata(path, FRAME_COLUMNS)
     _, decoded, valid = codes.decode(time, columns, waveforms.LOGIC)
     assert list(decoded) == sequence
     assert valid.all()
@@ -42,37 +44,74 @@ def test_decode_signed_codes(tmp_path):
 def test_valid_codes_start_with_valid(tmp_path):
     sequence = [-4, -4, -4, 2, 4, 0, -2, 2]
     path = convert_file(tmp_path, sequence, valid_from=3)
-    time, columns = codes.read_wrdata(path, convert_post.COLUMNS)
+    time, columns = codes.read_wrdata(path, FRAME_COLUMNS)
     _, chosen = codes.valid_codes(time, columns, waveforms.LOGIC, 5)
     assert list(chosen) == [2, 4, 0, -2, 2]
 
 
-def test_gain_known_answer_and_sign():
-    assert codes.gain_counts_per_pf(np.array([2, 2, 2, 2]), 250) == pytest.approx(8.0)
-    assert codes.gain_counts_per_pf(np.array([-2, -2, -2, 0]), -250) == pytest.approx(6.0)
-    with pytest.raises(codes.WaveformError):
-        codes.gain_counts_per_pf(np.array([0]), 0)
+def loop_file(tmp_path, increment, frames=10, **options):
+    time, columns, truth_codes, truth_residues = waveforms.loop_signals(increment, frames, **options)
+    path = tmp_path / "convert.txt"
+    waveforms.write(path, time, columns)
+    return path, truth_codes, truth_residues
 
 
-def test_report_of_convert_bench(tmp_path):
-    sequence = [0, 0, 0] + [2, 2, 4, 2] * 6
-    residues = [0.1] * 3 + [0.5, -0.75, 0.25, 0.0] * 6
-    path = convert_file(tmp_path, sequence, valid_from=3, residues=residues)
+def test_gain_from_charge_balance(tmp_path):
+    path, truth_codes, truth_residues = loop_file(tmp_path, 2.08)
     figures, chosen = convert_post.report(path, 250, waveforms.LOGIC)
-    assert len(chosen) == 24
-    assert figures["code_mean"] == pytest.approx(2.5)
-    assert figures["gain"] == pytest.approx(10.0)
-    assert figures["code_sum"] == 60
-    # The residue is read before the frame end, where the test places 0.75 at most.
-    assert figures["residue_peak"] == pytest.approx(0.75, abs=0.02)
-    # VALID rises at the end of frame 3: clock 6 + 32, PD released at clock 2.5.
-    assert figures["valid_delay"] == pytest.approx((38 - 2.5) * waveforms.PERIOD * 1e6, abs=0.05)
+    assert list(chosen) == list(truth_codes[3:9])
+    assert figures["residue_mean"] == pytest.approx(np.mean(truth_residues[3:9]), abs=0.02)
+    assert figures["gain"] == pytest.approx(8.32, rel=0.005)
+    assert figures["count_mv"] == pytest.approx(140, rel=0.02)
+    # The plain mean carries up to a count of residue over six frames.
+    assert figures["code_mean"] == pytest.approx(np.mean(truth_codes[3:9]))
 
 
-def test_too_few_valid_codes(tmp_path):
-    path = convert_file(tmp_path, [2] * 10, valid_from=3)
-    with pytest.raises(codes.WaveformError, match="valid codes"):
+def test_gain_sign_follows_dcap(tmp_path):
+    path, _, _ = loop_file(tmp_path, -2.08)
+    negative, _ = convert_post.report(path, -250, waveforms.LOGIC)
+    swapped, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    assert negative["gain"] == pytest.approx(8.32, rel=0.005)
+    assert swapped["gain"] == pytest.approx(-8.32, rel=0.005)
+
+
+@pytest.mark.parametrize("increment", [1.37, -1.37])
+def test_residue_peak_either_sign(tmp_path, increment):
+    path, _, truth_residues = loop_file(tmp_path, increment)
+    figures, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    assert figures["residue_peak"] == pytest.approx(np.max(np.abs(truth_residues[3:9])), abs=0.03)
+
+
+def test_settle_error_of_a_lagging_integrator(tmp_path):
+    # A one-count ramp over half a clock into a 100 ns lag leaves 0.2509 count
+    # behind at its end, seen 150 ns later against the reading at 0.45 clock.
+    path, _, _ = loop_file(tmp_path, 2.08, tau=100e-9, strobe_delay=150e-9)
+    figures, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    period = waveforms.PERIOD * 1e9
+    expected = 0.2509 * (np.exp(-150 / 100) - np.exp(-0.45 * period / 100))
+    assert figures["settle_error"] == pytest.approx(expected, rel=0.1)
+
+    path, _, _ = loop_file(tmp_path, 2.08, tau=100e-9, strobe_delay=300e-9)
+    later, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    assert later["settle_error"] < figures["settle_error"] / 4
+
+
+def test_strobe_after_the_settled_reading_fails(tmp_path):
+    path, _, _ = loop_file(tmp_path, 2.08, strobe_delay=360e-9)
+    with pytest.raises(codes.WaveformError, match="after the settled"):
         convert_post.report(path, 250, waveforms.LOGIC)
+
+
+def test_run_too_short_for_the_balance(tmp_path):
+    path, _, _ = loop_file(tmp_path, 2.08, frames=7)
+    with pytest.raises(codes.WaveformError):
+        convert_post.report(path, 250, waveforms.LOGIC)
+
+
+def test_zero_dcap_has_no_gain(tmp_path):
+    path, _, _ = loop_file(tmp_path, 0.5)
+    with pytest.raises(codes.WaveformError, match="non-zero"):
+        convert_post.report(path, 0, waveforms.LOGIC)
 
 
 def test_missing_column(tmp_path):

@@ -57,3 +57,68 @@ def write(path, time, columns):
     with open(path, "w") as handle:
         handle.write(" ".join(["time", *(f"v({name})" for name in names)]) + "\n")
         np.savetxt(handle, np.column_stack([time, *(columns[name] for name in names)]), fmt="%.9e")
+
+
+def loop_signals(increment, frames, valid_from=3, first_frame=6, tau=100e-9, strobe_delay=150e-9,
+                 count_volts=0.14, release_clock=2.5):
+    """A first-order loop with an ideal quantizer, seen through a lagging integrator.
+
+    Phase I ramps the integrator by increment counts over clocks 0 to 4 of a frame,
+    each phase II clock n decides at n + strobe_delay and ramps one count against
+    the decision from n + 0.5 to n + 1. The output lags the ideal state by tau.
+    Returns the columns, the differential output and the ideal codes and residues.
+    """
+    clocks = first_frame + 8 * (frames + 1) + 6
+    step = PERIOD / 64
+    time = np.arange(0, clocks * PERIOD, step)
+    position = time / PERIOD
+
+    state = np.zeros_like(time)
+    strobe_cmp = np.zeros_like(time)
+    level = 0.0
+    codes, residues = [], []
+    for k in range(frames + 1):
+        start = first_frame + 8 * k
+        phase1 = (position >= start) & (position < start + 4)
+        state = np.where(phase1, level + increment * (position - start) / 4, state)
+        level += increment
+        code = 0
+        for n in range(4, 8):
+            decision = 1 if level > 0 else -1
+            code += decision
+            edge = start + n
+            hold = (position >= edge) & (position < edge + 0.5)
+            ramp = (position >= edge + 0.5) & (position < edge + 1)
+            state = np.where(hold, level, state)
+            state = np.where(ramp, level - decision * (position - edge - 0.5) * 2, state)
+            level -= decision
+            strobe_cmp = np.where((position >= edge + strobe_delay / PERIOD) & (position < edge + 0.5),
+                                  LOGIC, strobe_cmp)
+        codes.append(code)
+        residues.append(level)
+    state = np.where(position >= first_frame + 8 * (frames + 1), level, state)
+
+    lagged = np.zeros_like(state)
+    share = 1 - np.exp(-step / tau)
+    for index in range(1, len(state)):
+        lagged[index] = lagged[index - 1] + (state[index] - lagged[index - 1]) * share
+
+    clock_index = np.floor(position + 1e-9).astype(int)
+    columns = {"clk": np.where(position - clock_index < 0.5, LOGIC, 0.0),
+               "pd": np.where(position < release_clock, LOGIC, 0.0)}
+    strobe = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    bits = {name: np.zeros_like(time) for name in ("code3", "code2", "code1", "code0")}
+    for k, code in enumerate(codes):
+        end = first_frame + 8 * (k + 1)
+        after = clock_index >= end
+        strobe = np.where(clock_index == end, LOGIC, strobe)
+        for position_bit, name in enumerate(("code3", "code2", "code1", "code0")):
+            bits[name] = np.where(after, LOGIC if ((code & 0xF) >> (3 - position_bit)) & 1 else 0.0, bits[name])
+        valid = np.where(after, LOGIC if k >= valid_from else 0.0, valid)
+    columns.update(strobe=strobe, valid=valid, **bits)
+    columns["xdut.xcore.xcmp.strobe"] = strobe_cmp
+    difference = lagged * count_volts
+    columns["xdut.xcore.intp"] = difference / 2
+    columns["xdut.xcore.intn"] = -difference / 2
+    return time, columns, np.array(codes), np.array(residues)

@@ -29,48 +29,48 @@ C {lab_pin.sym} 280 -320 0 1 {name=l8 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -320 0 0 {name=MG1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -350 0 1 {name=l9 lab=vdda}
 C {lab_pin.sym} 500 -320 0 0 {name=l10 lab=clk}
-C {lab_pin.sym} 540 -290 0 1 {name=l11 lab=gate_b}
+C {lab_pin.sym} 540 -290 0 1 {name=l11 lab=delay}
 C {lab_pin.sym} 540 -320 0 1 {name=l12 lab=vdda}
-T {NAND, clk gated by pd} 500 -275 0 0 0.15 0.15 {}
+T {NAND, fast pull-up resets delay} 500 -275 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -320 0 0 {name=MG2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -350 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 760 -320 0 0 {name=l14 lab=pd_b}
-C {lab_pin.sym} 800 -290 0 1 {name=l15 lab=gate_b}
+C {lab_pin.sym} 800 -290 0 1 {name=l15 lab=delay}
 C {lab_pin.sym} 800 -320 0 1 {name=l16 lab=vdda}
-T {NAND, clk gated by pd} 760 -275 0 0 0.15 0.15 {}
+T {NAND, fast pull-up resets delay} 760 -275 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -320 0 0 {name=MG3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -350 0 1 {name=l17 lab=gate_b}
+C {lab_pin.sym} 1060 -350 0 1 {name=l17 lab=delay}
 C {lab_pin.sym} 1020 -320 0 0 {name=l18 lab=clk}
 C {lab_pin.sym} 1060 -290 0 1 {name=l19 lab=stack}
 C {lab_pin.sym} 1060 -320 0 1 {name=l20 lab=vss}
-T {NAND, clk gated by pd} 1020 -275 0 0 0.15 0.15 {}
+T {NAND, pull-down through R1} 1020 -275 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -320 0 0 {name=MG4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -350 0 1 {name=l21 lab=stack}
 C {lab_pin.sym} 1280 -320 0 0 {name=l22 lab=pd_b}
-C {lab_pin.sym} 1320 -290 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1320 -290 0 1 {name=l23 lab=rdis}
 C {lab_pin.sym} 1320 -320 0 1 {name=l24 lab=vss}
-T {NAND, clk gated by pd} 1280 -275 0 0 0.15 0.15 {}
+T {NAND, pull-down through R1} 1280 -275 0 0 0.15 0.15 {}
 T {Strobe delay} -150 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1 w=0.5e-6 l=252.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -130 0 1 {name=l25 lab=gate_b}
-C {lab_pin.sym} 0 -70 0 1 {name=l26 lab=delay}
-T {RC for 10 to 30 ns strobe delay} -20 -55 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 -100 0 0 {name=C1 model=cap_cmim w=8.51e-6 l=8.51e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1 w=0.5e-6 l=650e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -130 0 1 {name=l25 lab=rdis}
+C {lab_pin.sym} 0 -70 0 1 {name=l26 lab=vss}
+T {RC, 170 to 330 ns strobe delay} -20 -55 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 260 -100 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -130 0 1 {name=l27 lab=delay}
 C {lab_pin.sym} 260 -70 0 1 {name=l28 lab=vss}
-T {RC for 10 to 30 ns strobe delay} 240 -55 0 0 0.15 0.15 {}
+T {RC, 170 to 330 ns strobe delay} 240 -55 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -100 0 0 {name=MI2N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -130 0 1 {name=l29 lab=strobe_b}
 C {lab_pin.sym} 500 -100 0 0 {name=l30 lab=delay}
 C {lab_pin.sym} 540 -70 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 540 -100 0 1 {name=l32 lab=vss}
-T {long L limits crowbar on slow edge} 500 -55 0 0 0.15 0.15 {}
+T {long L, threshold near VDDA/2} 500 -55 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -100 0 0 {name=MI2P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -130 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 760 -100 0 0 {name=l34 lab=delay}
 C {lab_pin.sym} 800 -70 0 1 {name=l35 lab=strobe_b}
 C {lab_pin.sym} 800 -100 0 1 {name=l36 lab=vdda}
-T {long L limits crowbar on slow edge} 760 -55 0 0 0.15 0.15 {}
+T {long L, threshold near VDDA/2} 760 -55 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -100 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -130 0 1 {name=l37 lab=strobe_n}
 C {lab_pin.sym} 1020 -100 0 0 {name=l38 lab=strobe_b}
