@@ -34,8 +34,8 @@ vmint  lint   ib_int 0
 vmdac  ldac   ib_dac 0
 
 * Every consumer is its own cell with static controls: preamp and integrator
-* held in reset, dac idle, comparator clock low. With its reset held the preamp
-* sources about 0.5 uA into vcm, which lifts vcm by about 35 mV at tt.
+* held in reset, dac idle, comparator clock low. vcm and vcmi are read against
+* their divider ratios of vdda (0.5 and 0.3) under these loads.
 xs     pinp pinn rotor sensor dcap=0
 rrotor rotor  0  1k
 rexc   exc    0  1k
@@ -55,8 +55,15 @@ xdac   vload 0 dacon dacdir pd ldac vcm sump sumn dac
 rclk   clk    0  100
 xcmp   vload 0 iout iout_n clk pd q comparator
 
+* Top-level wire loads
+xw_vcm    vcm    0  cparasitic c=80f
+xw_vcmi   vcmi   0  cparasitic c=30f
+xw_ibpre  ib_pre 0  cparasitic c=30f
+xw_ibint  ib_int 0  cparasitic c=30f
+xw_ibdac  ib_dac 0  cparasitic c=30f
+
 .options method=gear reltol=1e-4
-.save i(vmpre) i(vmint) i(vmdac) i(vdda) v(vcm) v(vcmi)
+.save i(vmpre) i(vmint) i(vmdac) i(vdda) v(vdda) v(vcm) v(vcmi)
 
 .control
 * PD falls at 2 us
@@ -93,6 +100,8 @@ let ib_int_ua   = iint[last]*1e6
 let ib_dac_ua   = idac[last]*1e6
 let vcm_v       = v(vcm)[last]
 let vcmi_v      = v(vcmi)[last]
+let vcm_error   = abs(vcm_v - 0.5*v(vdda)[last])*1e3
+let vcmi_error  = abs(vcmi_v - 0.3*v(vdda)[last])*1e3
 let idd_ua      = -ivdd*1e6
 let idd_pd_ua   = -ivdd_pd*1e6
 echo "settle = $&settle"
@@ -106,6 +115,8 @@ echo "ib_int_ua = $&ib_int_ua"
 echo "ib_dac_ua = $&ib_dac_ua"
 echo "vcm_v = $&vcm_v"
 echo "vcmi_v = $&vcmi_v"
+echo "vcm_error = $&vcm_error"
+echo "vcmi_error = $&vcmi_error"
 echo "idd_ua = $&idd_ua"
 echo "idd_pd_ua = $&idd_pd_ua"
 .endc

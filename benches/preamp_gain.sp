@@ -53,23 +53,59 @@ vsum      sum_drive 0         {vdd/2}
 rsum      sum_drive sum       100
 
 * ---------------------------------------------------------------------------
+* Feedback capacitor copy
+* ---------------------------------------------------------------------------
+* A copy of C_f gives its value at the corner, so that the gain error is
+* taken against 1.2 V x dcap / C_f of this run rather than the typical C_f.
+vcref     cref      0         dc 0 ac 1
+xcref     cref      0         cap_cmim w=20u l=20u m=1
+
+* ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
+* dcap and the typical C_f carried into the control block as node voltages
+vdcap     dcap_value 0        {dcap}
+vcf       cf_value  0         {cf*1e15}
+
 .options method=gear reltol=1e-4
-.save v(outp) v(outn) v(xdut.tb1) v(xdut.tb2)
-.tran 2n {4*tframe + 4*tclk} 0 5n
+
+.control
+tran 2n 28.125u 0 5n
 
 * Frames 1 and 2 follow a rising and a falling edge with swap high, frames 3
-* and 4 the same with swap low.
-.meas tran vd_rise_swap find par('v(outp)-v(outn)') at={1*tframe + 3.9*tclk}
-.meas tran vd_fall_swap find par('v(outp)-v(outn)') at={2*tframe + 3.9*tclk}
-.meas tran vd_rise      find par('v(outp)-v(outn)') at={3*tframe + 3.9*tclk}
-.meas tran vd_fall      find par('v(outp)-v(outn)') at={4*tframe + 3.9*tclk}
-.meas tran vd_expect    param='1.2*dcap*1f/cf'
-.meas tran vd_ratio     param='vd_rise/vd_expect'
-.meas tran vout_cm      find par('(v(outp)+v(outn))/2') at={4*tframe + 3.9*tclk}
-.meas tran vtop_1       min v(xdut.tb1) from=100n
-.meas tran vtop_2       min v(xdut.tb2) from=100n
-.meas tran vtop_min     param='min(vtop_1, vtop_2)'
+* and 4 the same with swap low. Each is read 3.9 clocks after its frame start.
+let vd  = v(outp) - v(outn)
+let vcm_out = (v(outp) + v(outn))/2
+meas tran vd_rise_swap find vd at=9.296875u
+meas tran vd_fall_swap find vd at=15.546875u
+meas tran vd_rise      find vd at=21.796875u
+meas tran vd_fall      find vd at=28.046875u
+meas tran vout_cm      find vcm_out at=28.046875u
+meas tran vtop_1       min v(xdut.tb1) from=100n
+meas tran vtop_2       min v(xdut.tb2) from=100n
+let dcap_f    = v(dcap_value)[0]*1e-15
+let vd_expect = 1.2*dcap_f/(v(cf_value)[0]*1e-15)
+let vd_ratio  = vd_rise/vd_expect
+let vtop_min  = min(vtop_1, vtop_2)
+
+* C_f of this corner from its copy
+ac lin 1 80k 80k
+let cf_run       = mag(i(vcref))/(2*pi*frequency)
+let vd_expect_cf = 1.2*tran1.dcap_f/cf_run
+let ratio_rise   = tran1.vd_rise/vd_expect_cf
+let ratio_fall   = tran1.vd_fall/vd_expect_cf
+let gain_error   = 100*max(abs(ratio_rise - 1), abs(ratio_fall - 1))
+
+let vd_rise_swap = tran1.vd_rise_swap
+let vd_fall_swap = tran1.vd_fall_swap
+let vd_rise      = tran1.vd_rise
+let vd_fall      = tran1.vd_fall
+let vd_expect    = tran1.vd_expect
+let vd_ratio     = tran1.vd_ratio
+let vout_cm      = tran1.vout_cm
+let vtop_min     = tran1.vtop_min
+print vd_rise_swap vd_fall_swap vd_rise vd_fall vd_expect vd_ratio vout_cm vtop_min
+print cf_run ratio_rise ratio_fall gain_error
+.endc
 
 .end

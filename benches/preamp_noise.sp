@@ -75,6 +75,8 @@ xcref     cref      0         cap_cmim w=20u l=20u m=1
 * ---------------------------------------------------------------------------
 .control
 * input node capacitance over C_f
+* C_f hangs on von and vop, so its current is taken there rather than after
+* the demodulator, whose drop under the resistor load would bias the result.
 alter @vdiff[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
@@ -82,7 +84,7 @@ ac lin 1 80k 80k
 let omega = 2*pi*frequency
 let cf = mag(i(vcref))/omega
 let vg = (v(inp) - v(inn))/2
-let vo = (v(outn) - v(outp))/2
+let vo = (v(xdut.von) - v(xdut.vop))/2
 let noise_gain = real((1/j(omega*cf) + vo)/vg)
 
 alter @vdiff[acmag] = 1

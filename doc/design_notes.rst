@@ -202,3 +202,55 @@ and fix, so that it is not repeated. Figures name the run that showed them.
    * - vcm sits 35 mV high in bias_wakeup.
      - 0.49 µA from the preamplifier's held reset into the divider's 75 kΩ.
      - Open. In conversion the reset is on for a sixteenth of the frame.
+
+5 Comparator strobe and whole-circuit runs
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The comparator decided 15 ns after each DAC pulse, while the integrator
+       still moved by 0.05 count on average and up to 0.12 count.
+     - The 17 ns RC strobe delay was sized for the StrongARM alone. A tt run
+       of 64 clocks shows the integrator within 0.02 count of its final value
+       only about 145 ns after a DAC pulse ends.
+     - The clock gate's pull-down now runs through the delay resistor (650 µm
+       rppd) into a 20 × 20 µm cap_cmim, while its pull-up resets the delay
+       node at once. The strobe comes 175 ns (ff_hot), 233 ns (tt) and
+       328 ns (ss_cold) after the clock edge (comparator_delay). convert
+       prints the integrator's movement after each strobe, 0.0055 (tt),
+       0.0059 (ss_cold) and 0.013 count (ff_hot) at +250 fF (schematic run of
+       2026-12-21).
+   * - A first try with a 550 µm delay resistor left 0.026 count of settling at
+       ff_hot.
+     - The OTA is no faster at ff_hot, where the fast passives shorten the RC.
+     - 650 µm.
+   * - A Schmitt trigger after the RC made the strobe delay spread 2.4 times
+       between ss_cold and ff_hot when it sat directly on the RC node.
+     - Its falling threshold is VDDA minus the PMOS threshold, not VDDA/2.
+     - The long-channel inverter stays first, with its threshold near VDDA/2.
+       The Schmitt trigger was then dropped, because it made no difference to
+       the stops below.
+   * - ss_cold runs stopped on a time step too small 20 to 30 ns after a
+       comparator clock edge with the old strobe, and 200 to 330 ns after it
+       with the new one, at reltol 3e-4 ("cause unrecorded" or "trouble with
+       node").
+     - Reproduced in seconds with three comparators clocked for 40 clocks: a
+       stop came at a strobe's rise or fall at reltol 1e-3, 3e-4 and even
+       1e-4, and only reltol 3e-5 passed 30 µs. The clock gate and RC with
+       plain inverters never stopped. Adding the StrongARM, or a Schmitt
+       trigger, did. The solver (KLU or sparse), rshunt (1e9 to 1e12), cshunt,
+       gmin, chgtol, itl4, the gear order, the maximum step (2 to 50 ns) and
+       the supply's series resistance only moved the stop. The kit's PSP103
+       and r3_cmc run as OSDI devices, which in this ngspice have no device
+       convergence test and no voltage limiting, so a regenerative node can be
+       accepted far from its solution. No change of the circuit (tail
+       precharge, equalizers, longer or weaker devices, extra node
+       capacitance) removed it in the stress run.
+     - Not removed at its root. The whole-circuit benches run at reltol 1e-4,
+       where convert completed at tt, ss_cold and ff_hot at +250 fF with this
+       comparator. The cost is about 1.3 times that of reltol 3e-4.

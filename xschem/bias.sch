@@ -71,60 +71,60 @@ C {lab_pin.sym} 1520 700 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 700 0 0 {name=l34 sig_type=std_logic lab=ibias}
 T {1 finger} 1540 740 0 0 0.15 0.15 {}
 T {Common-mode divider} -40 820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPDIV l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPDIV l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l35 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 990 0 1 {name=l36 sig_type=std_logic lab=dtop}
 C {lab_pin.sym} 20 960 0 1 {name=l37 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 960 0 0 {name=l38 sig_type=std_logic lab=pdi}
-T {wide, 0.1 % of divider} 40 1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 960 0 0 {name=RDIV1 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {wide for 1 mV drop, 0.3 um for off leakage} 40 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 960 0 0 {name=RDIV1 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 930 0 1 {name=l39 sig_type=std_logic lab=dtop}
 C {lab_pin.sym} 300 990 0 1 {name=l40 sig_type=std_logic lab=d1}
-T {30k unit, 4 uA string} 340 1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 960 0 0 {name=RDIV2 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15k unit, 8 uA string} 340 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 960 0 0 {name=RDIV2 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 930 0 1 {name=l41 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 600 990 0 1 {name=l42 sig_type=std_logic lab=d2}
-T {30k unit, 4 uA string} 640 1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 960 0 0 {name=RDIV3 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15k unit, 8 uA string} 640 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 960 0 0 {name=RDIV3 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 930 0 1 {name=l43 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 900 990 0 1 {name=l44 sig_type=std_logic lab=d3}
-T {30k unit, 4 uA string} 940 1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 960 0 0 {name=RDIV4 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15k unit, 8 uA string} 940 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 960 0 0 {name=RDIV4 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 930 0 1 {name=l45 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1200 990 0 1 {name=l46 sig_type=std_logic lab=d4}
-T {30k unit, 4 uA string} 1240 1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 960 0 0 {name=RDIV5 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15k unit, 8 uA string} 1240 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1500 960 0 0 {name=RDIV5 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 930 0 1 {name=l47 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 1500 990 0 1 {name=l48 sig_type=std_logic lab=vcm}
-T {30k unit, 4 uA string} 1540 1000 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1180 0 0 {name=RDIV6 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15k unit, 8 uA string} 1540 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1180 0 0 {name=RDIV6 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1150 0 1 {name=l49 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 0 1210 0 1 {name=l50 sig_type=std_logic lab=d6}
-T {30k unit, 4 uA string} 40 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 1180 0 0 {name=RDIV7 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15k unit, 8 uA string} 40 1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 1180 0 0 {name=RDIV7 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1150 0 1 {name=l51 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 300 1210 0 1 {name=l52 sig_type=std_logic lab=vcmi}
-T {30k unit, 4 uA string} 340 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 1180 0 0 {name=RDIV8 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15k unit, 8 uA string} 340 1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 1180 0 0 {name=RDIV8 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1150 0 1 {name=l53 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 600 1210 0 1 {name=l54 sig_type=std_logic lab=d8}
-T {30k unit, 4 uA string} 640 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 1180 0 0 {name=RDIV9 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15k unit, 8 uA string} 640 1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 1180 0 0 {name=RDIV9 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1150 0 1 {name=l55 sig_type=std_logic lab=d8}
 C {lab_pin.sym} 900 1210 0 1 {name=l56 sig_type=std_logic lab=d9}
-T {30k unit, 4 uA string} 940 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1180 0 0 {name=RDIV10 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15k unit, 8 uA string} 940 1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 1180 0 0 {name=RDIV10 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1150 0 1 {name=l57 sig_type=std_logic lab=d9}
 C {lab_pin.sym} 1200 1210 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {30k unit, 4 uA string} 1240 1220 0 0 0.15 0.15 {}
+T {15k unit, 8 uA string} 1240 1220 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 1180 0 0 {name=CCM model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1150 0 1 {name=l59 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1500 1210 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {10 pF, 0.75 us with 75k} 1540 1220 0 0 0.15 0.15 {}
+T {10 pF, 0.37 us with 37.5k} 1540 1220 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CCMI model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l61 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 0 1430 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {5 pF, 0.25 us with 50k} 40 1440 0 0 0.15 0.15 {}
+T {5 pF, 0.16 us with 31.5k} 40 1440 0 0 0.15 0.15 {}
 T {Power-down} -40 1520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1660 0 0 {name=MPPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 1 {name=l63 sig_type=std_logic lab=vdda}

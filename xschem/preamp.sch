@@ -107,13 +107,13 @@ C {lab_pin.sym} 880 1000 0 0 {name=l54 lab=ncas}
 C {lab_pin.sym} 920 1030 0 1 {name=l55 lab=fb}
 C {lab_pin.sym} 920 1000 0 1 {name=l56 lab=vss}
 T {matched to MN5} 990 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MP3 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MP3 l=4u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 1 {name=l57 lab=vdda}
 C {lab_pin.sym} 880 1200 0 0 {name=l58 lab=ctl}
 C {lab_pin.sym} 920 1230 0 1 {name=l59 lab=ta}
 C {lab_pin.sym} 920 1200 0 1 {name=l60 lab=vdda}
-T {4 uA top source, long for flicker} 990 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=MP4 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top source, balances MN5 with ctl at ib} 990 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=MP4 l=4u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l61 lab=vdda}
 C {lab_pin.sym} 880 1400 0 0 {name=l62 lab=ctl}
 C {lab_pin.sym} 920 1430 0 1 {name=l63 lab=tb}
@@ -185,18 +185,18 @@ C {sg13g2_pr/cap_cmim.sym} 2700 200 0 0 {name=Ccm2 model=cap_cmim w=8u l=8u m=1 
 C {lab_pin.sym} 2700 170 0 1 {name=l103 lab=vop}
 C {lab_pin.sym} 2700 230 0 1 {name=l104 lab=ctl}
 T {matched to Ccm1} 2790 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MN7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MN7 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 370 0 1 {name=l105 lab=ctl}
 C {lab_pin.sym} 2680 400 0 0 {name=l106 lab=rsti}
 C {lab_pin.sym} 2720 430 0 1 {name=l107 lab=ib}
 C {lab_pin.sym} 2720 400 0 1 {name=l108 lab=vss}
-T {refresh ctl to the mirror gate} 2790 390 0 0 0.15 0.15 {}
+T {narrow, sees 1.3 V in power-down} 2790 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 600 0 0 {name=MP7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 570 0 1 {name=l109 lab=ib}
 C {lab_pin.sym} 2680 600 0 0 {name=l110 lab=rstb}
 C {lab_pin.sym} 2720 630 0 1 {name=l111 lab=ctl}
 C {lab_pin.sym} 2720 600 0 1 {name=l112 lab=vdda}
-T {pmos half, node near 0.64 V} 2790 590 0 0 0.15 0.15 {}
+T {pmos half carries the refresh near 0.64 V} 2790 590 0 0 0.15 0.15 {}
 T {Baseline capacitors and swap} 3560 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=Cb1 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 1 {name=l113 lab=tb1}
@@ -206,68 +206,68 @@ C {sg13g2_pr/cap_cmim.sym} 3600 200 0 0 {name=Cb2 model=cap_cmim w=25.8u l=25.8u
 C {lab_pin.sym} 3600 170 0 1 {name=l115 lab=tb2}
 C {lab_pin.sym} 3600 230 0 1 {name=l116 lab=bp2}
 T {matched to Cb1} 3690 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 400 0 0 {name=MN12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 400 0 0 {name=MN12 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 370 0 1 {name=l117 lab=inp}
 C {lab_pin.sym} 3580 400 0 0 {name=l118 lab=swapb}
 C {lab_pin.sym} 3620 430 0 1 {name=l119 lab=tb1}
 C {lab_pin.sym} 3620 400 0 1 {name=l120 lab=vss}
-T {at vcmi, small gate area for tunnelling noise} 3690 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=MN13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 um keeps tb above 0 V on an edge} 3690 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=MN13 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 570 0 1 {name=l121 lab=inn}
 C {lab_pin.sym} 3580 600 0 0 {name=l122 lab=swapb}
 C {lab_pin.sym} 3620 630 0 1 {name=l123 lab=tb2}
 C {lab_pin.sym} 3620 600 0 1 {name=l124 lab=vss}
 T {matched to MN12} 3690 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 800 0 0 {name=MN14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 800 0 0 {name=MN14 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 770 0 1 {name=l125 lab=inn}
 C {lab_pin.sym} 3580 800 0 0 {name=l126 lab=swapi}
 C {lab_pin.sym} 3620 830 0 1 {name=l127 lab=tb1}
 C {lab_pin.sym} 3620 800 0 1 {name=l128 lab=vss}
 T {matched to MN12} 3690 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1000 0 0 {name=MN15 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1000 0 0 {name=MN15 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 970 0 1 {name=l129 lab=inp}
 C {lab_pin.sym} 3580 1000 0 0 {name=l130 lab=swapi}
 C {lab_pin.sym} 3620 1030 0 1 {name=l131 lab=tb2}
 C {lab_pin.sym} 3620 1000 0 1 {name=l132 lab=vss}
 T {matched to MN12} 3690 990 0 0 0.15 0.15 {}
 T {Baseline drivers, NOR of exc and pd} 4460 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MP10 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MP10 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 -30 0 1 {name=l133 lab=vdda}
 C {lab_pin.sym} 4480 0 0 0 {name=l134 lab=pdi}
 C {lab_pin.sym} 4520 30 0 1 {name=l135 lab=nx1}
 C {lab_pin.sym} 4520 0 0 1 {name=l136 lab=vdda}
-T {series pull-up, slow edge} 4590 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 200 0 0 {name=MP11 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {power-down gate, long for leakage} 4590 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 200 0 0 {name=MP11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 170 0 1 {name=l137 lab=nx1}
 C {lab_pin.sym} 4480 200 0 0 {name=l138 lab=exc}
 C {lab_pin.sym} 4520 230 0 1 {name=l139 lab=bp1}
 C {lab_pin.sym} 4520 200 0 1 {name=l140 lab=vdda}
-T {series pull-up, slow edge} 4590 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 400 0 0 {name=MN16 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {edge within a few ns of the sensor} 4590 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 400 0 0 {name=MN16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 370 0 1 {name=l141 lab=bp1}
 C {lab_pin.sym} 4480 400 0 0 {name=l142 lab=exc}
 C {lab_pin.sym} 4520 430 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 4520 400 0 1 {name=l144 lab=vss}
-T {weak pull-down keeps tb1 above -0.2 V} 4590 390 0 0 0.15 0.15 {}
+T {edge within a few ns of the sensor} 4590 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 600 0 0 {name=MN17 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 570 0 1 {name=l145 lab=bp1}
 C {lab_pin.sym} 4480 600 0 0 {name=l146 lab=pdi}
 C {lab_pin.sym} 4520 630 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 4520 600 0 1 {name=l148 lab=vss}
 T {holds bp1 low in power-down} 4590 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 800 0 0 {name=MP12 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 800 0 0 {name=MP12 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 770 0 1 {name=l149 lab=vdda}
 C {lab_pin.sym} 4480 800 0 0 {name=l150 lab=pdi}
 C {lab_pin.sym} 4520 830 0 1 {name=l151 lab=nx2}
 C {lab_pin.sym} 4520 800 0 1 {name=l152 lab=vdda}
 T {matched to MP10} 4590 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1000 0 0 {name=MP13 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1000 0 0 {name=MP13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 970 0 1 {name=l153 lab=nx2}
 C {lab_pin.sym} 4480 1000 0 0 {name=l154 lab=exc}
 C {lab_pin.sym} 4520 1030 0 1 {name=l155 lab=bp2}
 C {lab_pin.sym} 4520 1000 0 1 {name=l156 lab=vdda}
 T {matched to MP11} 4590 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1200 0 0 {name=MN18 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1200 0 0 {name=MN18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 1170 0 1 {name=l157 lab=bp2}
 C {lab_pin.sym} 4480 1200 0 0 {name=l158 lab=exc}
 C {lab_pin.sym} 4520 1230 0 1 {name=l159 lab=vss}
@@ -329,18 +329,18 @@ C {lab_pin.sym} 5420 1430 0 1 {name=l195 lab=outn}
 C {lab_pin.sym} 5420 1400 0 1 {name=l196 lab=vdda}
 T {matched to MP20} 5490 1390 0 0 0.15 0.15 {}
 T {Control receivers} 6260 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 0 0 0 {name=MN24 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 0 0 0 {name=MN24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 -30 0 1 {name=l197 lab=rstb}
 C {lab_pin.sym} 6280 0 0 0 {name=l198 lab=rst}
 C {lab_pin.sym} 6320 30 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 6320 0 0 1 {name=l200 lab=vss}
-T {slow receiver, less leakage than minimum} 6390 -10 0 0 0.15 0.15 {}
+T {minimum length leaks least} 6390 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6300 200 0 0 {name=MP24 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 170 0 1 {name=l201 lab=vdda}
 C {lab_pin.sym} 6280 200 0 0 {name=l202 lab=rst}
 C {lab_pin.sym} 6320 230 0 1 {name=l203 lab=rstb}
 C {lab_pin.sym} 6320 200 0 1 {name=l204 lab=vdda}
-T {slow receiver, less leakage than minimum} 6390 190 0 0 0.15 0.15 {}
+T {long pmos leaks least} 6390 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6300 400 0 0 {name=MN25 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 370 0 1 {name=l205 lab=rsti}
 C {lab_pin.sym} 6280 400 0 0 {name=l206 lab=rstb}
@@ -353,78 +353,129 @@ C {lab_pin.sym} 6280 600 0 0 {name=l210 lab=rstb}
 C {lab_pin.sym} 6320 630 0 1 {name=l211 lab=rsti}
 C {lab_pin.sym} 6320 600 0 1 {name=l212 lab=vdda}
 T {drives switch gates in about 10 ns} 6390 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 800 0 0 {name=MN26 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 800 0 0 {name=MN26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 770 0 1 {name=l213 lab=swapb}
 C {lab_pin.sym} 6280 800 0 0 {name=l214 lab=swap}
 C {lab_pin.sym} 6320 830 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 6320 800 0 1 {name=l216 lab=vss}
-T {slow receiver, less leakage than minimum} 6390 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 1000 0 0 {name=MP26 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum length leaks least} 6390 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 1000 0 0 {name=MP26 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 970 0 1 {name=l217 lab=vdda}
 C {lab_pin.sym} 6280 1000 0 0 {name=l218 lab=swap}
-C {lab_pin.sym} 6320 1030 0 1 {name=l219 lab=swapb}
+C {lab_pin.sym} 6320 1030 0 1 {name=l219 lab=nsw1}
 C {lab_pin.sym} 6320 1000 0 1 {name=l220 lab=vdda}
-T {slow receiver, less leakage than minimum} 6390 990 0 0 0.15 0.15 {}
+T {doubled for the series pair, long for leakage} 6390 990 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6300 1200 0 0 {name=MN27 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 1170 0 1 {name=l221 lab=swapi}
 C {lab_pin.sym} 6280 1200 0 0 {name=l222 lab=swapb}
 C {lab_pin.sym} 6320 1230 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 6320 1200 0 1 {name=l224 lab=vss}
 T {drives switch gates in about 10 ns} 6390 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 1400 0 0 {name=MP27 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 1400 0 0 {name=MP27 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 1370 0 1 {name=l225 lab=vdda}
 C {lab_pin.sym} 6280 1400 0 0 {name=l226 lab=swapb}
-C {lab_pin.sym} 6320 1430 0 1 {name=l227 lab=swapi}
+C {lab_pin.sym} 6320 1430 0 1 {name=l227 lab=nsw2}
 C {lab_pin.sym} 6320 1400 0 1 {name=l228 lab=vdda}
-T {drives switch gates in about 10 ns} 6390 1390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 1600 0 0 {name=MN28 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {doubled for the series pair, gates in about 10 ns} 6390 1390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 1600 0 0 {name=MN28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 1570 0 1 {name=l229 lab=chopb}
 C {lab_pin.sym} 6280 1600 0 0 {name=l230 lab=chop}
 C {lab_pin.sym} 6320 1630 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 6320 1600 0 1 {name=l232 lab=vss}
-T {slow receiver, less leakage than minimum} 6390 1590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 1800 0 0 {name=MP28 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum length leaks least} 6390 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 1800 0 0 {name=MP28 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 1770 0 1 {name=l233 lab=vdda}
 C {lab_pin.sym} 6280 1800 0 0 {name=l234 lab=chop}
-C {lab_pin.sym} 6320 1830 0 1 {name=l235 lab=chopb}
+C {lab_pin.sym} 6320 1830 0 1 {name=l235 lab=nch1}
 C {lab_pin.sym} 6320 1800 0 1 {name=l236 lab=vdda}
-T {slow receiver, less leakage than minimum} 6390 1790 0 0 0.15 0.15 {}
+T {doubled for the series pair, long for leakage} 6390 1790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6300 2000 0 0 {name=MN29 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 1970 0 1 {name=l237 lab=chopi}
 C {lab_pin.sym} 6280 2000 0 0 {name=l238 lab=chopb}
 C {lab_pin.sym} 6320 2030 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 6320 2000 0 1 {name=l240 lab=vss}
 T {drives switch gates in about 10 ns} 6390 1990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 2200 0 0 {name=MP29 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 2200 0 0 {name=MP29 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 2170 0 1 {name=l241 lab=vdda}
 C {lab_pin.sym} 6280 2200 0 0 {name=l242 lab=chopb}
-C {lab_pin.sym} 6320 2230 0 1 {name=l243 lab=chopi}
+C {lab_pin.sym} 6320 2230 0 1 {name=l243 lab=nch2}
 C {lab_pin.sym} 6320 2200 0 1 {name=l244 lab=vdda}
-T {drives switch gates in about 10 ns} 6390 2190 0 0 0.15 0.15 {}
+T {doubled for the series pair, gates in about 10 ns} 6390 2190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6300 2400 0 0 {name=MN30 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 2370 0 1 {name=l245 lab=pdb}
 C {lab_pin.sym} 6280 2400 0 0 {name=l246 lab=pd}
 C {lab_pin.sym} 6320 2430 0 1 {name=l247 lab=vss}
 C {lab_pin.sym} 6320 2400 0 1 {name=l248 lab=vss}
-T {slow receiver, less leakage than minimum} 6390 2390 0 0 0.15 0.15 {}
+T {on through power-down} 6390 2390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6300 2600 0 0 {name=MP30 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 2570 0 1 {name=l249 lab=vdda}
 C {lab_pin.sym} 6280 2600 0 0 {name=l250 lab=pd}
 C {lab_pin.sym} 6320 2630 0 1 {name=l251 lab=pdb}
 C {lab_pin.sym} 6320 2600 0 1 {name=l252 lab=vdda}
-T {slow receiver, less leakage than minimum} 6390 2590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 2800 0 0 {name=MN31 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long pmos leaks least} 6390 2590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 2800 0 0 {name=MN31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 2770 0 1 {name=l253 lab=pdi}
 C {lab_pin.sym} 6280 2800 0 0 {name=l254 lab=pdb}
 C {lab_pin.sym} 6320 2830 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 6320 2800 0 1 {name=l256 lab=vss}
-T {drives switch gates in about 10 ns} 6390 2790 0 0 0.15 0.15 {}
+T {minimum length leaks least} 6390 2790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6300 3000 0 0 {name=MP31 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 2970 0 1 {name=l257 lab=vdda}
 C {lab_pin.sym} 6280 3000 0 0 {name=l258 lab=pdb}
 C {lab_pin.sym} 6320 3030 0 1 {name=l259 lab=pdi}
 C {lab_pin.sym} 6320 3000 0 1 {name=l260 lab=vdda}
 T {drives switch gates in about 10 ns} 6390 2990 0 0 0.15 0.15 {}
+T {Power-down gating of swap and chop} 6710 -120 0 0 0.3 0.3 {}
+T {The swap and chop receivers are NOR gates with pdi, so that every swap and} 6710 -80 0 0 0.15 0.15 {}
+T {demodulator switch is off in power-down and no switch gate sees 1.3 V.} 6710 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6750 0 0 0 {name=MP39 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6770 -30 0 1 {name=l309 lab=nsw1}
+C {lab_pin.sym} 6730 0 0 0 {name=l310 lab=pdi}
+C {lab_pin.sym} 6770 30 0 1 {name=l311 lab=swapb}
+C {lab_pin.sym} 6770 0 0 1 {name=l312 lab=vdda}
+T {matched to MP26} 6840 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6750 200 0 0 {name=MN39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6770 170 0 1 {name=l313 lab=swapb}
+C {lab_pin.sym} 6730 200 0 0 {name=l314 lab=pdi}
+C {lab_pin.sym} 6770 230 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 6770 200 0 1 {name=l316 lab=vss}
+T {minimum, holds a gate line low} 6840 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6750 400 0 0 {name=MP40 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6770 370 0 1 {name=l317 lab=nsw2}
+C {lab_pin.sym} 6730 400 0 0 {name=l318 lab=pdi}
+C {lab_pin.sym} 6770 430 0 1 {name=l319 lab=swapi}
+C {lab_pin.sym} 6770 400 0 1 {name=l320 lab=vdda}
+T {matched to MP27} 6840 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6750 600 0 0 {name=MN40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6770 570 0 1 {name=l321 lab=swapi}
+C {lab_pin.sym} 6730 600 0 0 {name=l322 lab=pdi}
+C {lab_pin.sym} 6770 630 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 6770 600 0 1 {name=l324 lab=vss}
+T {minimum, holds a gate line low} 6840 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6750 800 0 0 {name=MP41 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6770 770 0 1 {name=l325 lab=nch1}
+C {lab_pin.sym} 6730 800 0 0 {name=l326 lab=pdi}
+C {lab_pin.sym} 6770 830 0 1 {name=l327 lab=chopb}
+C {lab_pin.sym} 6770 800 0 1 {name=l328 lab=vdda}
+T {matched to MP28} 6840 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6750 1000 0 0 {name=MN41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6770 970 0 1 {name=l329 lab=chopb}
+C {lab_pin.sym} 6730 1000 0 0 {name=l330 lab=pdi}
+C {lab_pin.sym} 6770 1030 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 6770 1000 0 1 {name=l332 lab=vss}
+T {minimum, holds a gate line low} 6840 990 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6750 1200 0 0 {name=MP42 l=1u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6770 1170 0 1 {name=l333 lab=nch2}
+C {lab_pin.sym} 6730 1200 0 0 {name=l334 lab=pdi}
+C {lab_pin.sym} 6770 1230 0 1 {name=l335 lab=chopi}
+C {lab_pin.sym} 6770 1200 0 1 {name=l336 lab=vdda}
+T {matched to MP29} 6840 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6750 1400 0 0 {name=MN42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6770 1370 0 1 {name=l337 lab=chopi}
+C {lab_pin.sym} 6730 1400 0 0 {name=l338 lab=pdi}
+C {lab_pin.sym} 6770 1430 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 6770 1400 0 1 {name=l340 lab=vss}
+T {minimum, holds a gate line low} 6840 1390 0 0 0.15 0.15 {}
 T {Power-down clamps} 7160 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7200 0 0 0 {name=MP32 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7220 -30 0 1 {name=l261 lab=vdda}
@@ -432,30 +483,30 @@ C {lab_pin.sym} 7180 0 0 0 {name=l262 lab=pdb}
 C {lab_pin.sym} 7220 30 0 1 {name=l263 lab=ib}
 C {lab_pin.sym} 7220 0 0 1 {name=l264 lab=vdda}
 T {mirror gates to vdda, long for leakage} 7290 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 200 0 0 {name=MP33 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7220 170 0 1 {name=l265 lab=vdda}
-C {lab_pin.sym} 7180 200 0 0 {name=l266 lab=pdb}
-C {lab_pin.sym} 7220 230 0 1 {name=l267 lab=ctl}
-C {lab_pin.sym} 7220 200 0 1 {name=l268 lab=vdda}
-T {holds the CMFB capacitors near 0 V} 7290 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 200 0 0 {name=MN33 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 170 0 1 {name=l265 lab=ctl}
+C {lab_pin.sym} 7180 200 0 0 {name=l266 lab=pdi}
+C {lab_pin.sym} 7220 230 0 1 {name=l267 lab=von}
+C {lab_pin.sym} 7220 200 0 1 {name=l268 lab=vss}
+T {ctl to von, off at -0.6 V Vgs, no drift} 7290 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7200 400 0 0 {name=MP34 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7220 370 0 1 {name=l269 lab=vdda}
 C {lab_pin.sym} 7180 400 0 0 {name=l270 lab=pdb}
 C {lab_pin.sym} 7220 430 0 1 {name=l271 lab=pcas}
 C {lab_pin.sym} 7220 400 0 1 {name=l272 lab=vdda}
 T {cascode gate to vdda} 7290 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 600 0 0 {name=MP35 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7220 570 0 1 {name=l273 lab=vdda}
-C {lab_pin.sym} 7180 600 0 0 {name=l274 lab=pdb}
-C {lab_pin.sym} 7220 630 0 1 {name=l275 lab=von}
-C {lab_pin.sym} 7220 600 0 1 {name=l276 lab=vdda}
-T {output to vdda with ctl} 7290 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 800 0 0 {name=MP36 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7220 770 0 1 {name=l277 lab=vdda}
-C {lab_pin.sym} 7180 800 0 0 {name=l278 lab=pdb}
-C {lab_pin.sym} 7220 830 0 1 {name=l279 lab=vop}
-C {lab_pin.sym} 7220 800 0 1 {name=l280 lab=vdda}
-T {matched to MP35} 7290 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 600 0 0 {name=MN35 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 570 0 1 {name=l273 lab=von}
+C {lab_pin.sym} 7180 600 0 0 {name=l274 lab=pdi}
+C {lab_pin.sym} 7220 630 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 7220 600 0 1 {name=l276 lab=vss}
+T {output to vss with ctl} 7290 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 800 0 0 {name=MN36 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 770 0 1 {name=l277 lab=vop}
+C {lab_pin.sym} 7180 800 0 0 {name=l278 lab=pdi}
+C {lab_pin.sym} 7220 830 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 7220 800 0 1 {name=l280 lab=vss}
+T {matched to MN35} 7290 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1000 0 0 {name=MN37 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 970 0 1 {name=l281 lab=nb}
 C {lab_pin.sym} 7180 1000 0 0 {name=l282 lab=pdi}
@@ -468,44 +519,23 @@ C {lab_pin.sym} 7180 1200 0 0 {name=l286 lab=pdi}
 C {lab_pin.sym} 7220 1230 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 7220 1200 0 1 {name=l288 lab=vss}
 T {cascode gate to vss} 7290 1190 0 0 0.15 0.15 {}
-T {Wire loads} 8060 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 8100 -30 0 1 {name=l289 lab=inp}
 C {lab_pin.sym} 8100 30 0 1 {name=l290 lab=vss}
 T {routing estimate} 8190 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 200 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 8100 170 0 1 {name=l291 lab=inn}
 C {lab_pin.sym} 8100 230 0 1 {name=l292 lab=vss}
 T {routing estimate} 8190 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 400 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 8100 370 0 1 {name=l293 lab=von}
 C {lab_pin.sym} 8100 430 0 1 {name=l294 lab=vss}
 T {routing estimate} 8190 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 600 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 8100 570 0 1 {name=l295 lab=vop}
 C {lab_pin.sym} 8100 630 0 1 {name=l296 lab=vss}
 T {routing estimate} 8190 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 800 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 8100 770 0 1 {name=l297 lab=outp}
 C {lab_pin.sym} 8100 830 0 1 {name=l298 lab=vss}
 T {routing estimate} 8190 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 1000 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 8100 970 0 1 {name=l299 lab=outn}
 C {lab_pin.sym} 8100 1030 0 1 {name=l300 lab=vss}
 T {routing estimate} 8190 990 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 1200 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 8100 1170 0 1 {name=l301 lab=tb1}
 C {lab_pin.sym} 8100 1230 0 1 {name=l302 lab=vss}
 T {routing estimate} 8190 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 1400 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 8100 1370 0 1 {name=l303 lab=tb2}
 C {lab_pin.sym} 8100 1430 0 1 {name=l304 lab=vss}
 T {routing estimate} 8190 1390 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 1600 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 8100 1570 0 1 {name=l305 lab=bp1}
 C {lab_pin.sym} 8100 1630 0 1 {name=l306 lab=vss}
 T {routing estimate} 8190 1590 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 8100 1800 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 8100 1770 0 1 {name=l307 lab=bp2}
 C {lab_pin.sym} 8100 1830 0 1 {name=l308 lab=vss}
 T {routing estimate} 8190 1790 0 0 0.15 0.15 {}
