@@ -12,7 +12,7 @@ RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 VVP        := build/sequencer/sequencer.vvp build/sequencer/sequencer_pair.vvp
 DEMO_DCAP  ?= 100
 
-.PHONY: all deps build netlists sequencer demo test unit signoff clean
+.PHONY: all deps build netlists sequencer layout plots demo test unit signoff crossings mismatch clean
 
 all: deps build demo
 
@@ -24,7 +24,7 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-build: netlists sequencer
+build: netlists sequencer layout
 
 # ---------------------------------------------------------------------------
 # Netlists from xschem
@@ -37,6 +37,22 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl "set top_is_subckt 1" \
 	    -o $(CURDIR)/build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Preamplifier layout from its KLayout script
+# ---------------------------------------------------------------------------
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/preamp.gds
+
+build/layout/preamp.gds: layout/preamp.py
+	@mkdir -p build/layout
+	klayout -zz -r layout/preamp.py -rd output=$@
+
+plots: build/layout/preamp.gds
+	klayout -zz -r layout/preamp_png.py -rd gds=build/layout/preamp.gds -rd png=doc/preamp_layout.png
 
 # ---------------------------------------------------------------------------
 # Sequencer view for d_cosim
@@ -75,6 +91,19 @@ signoff: build
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Recorded runs outside CI
+# ---------------------------------------------------------------------------
+
+CROSSINGS      := ss_cold_fastrc,ss_hot,ff_hot_lowv,ff_cold_slowrc,sf_cold,fs_cold
+CROSSING_BENCH := preamp_loop preamp_noise integrator_loop integrator_step bias_wakeup comparator_delay dac_charge
+
+crossings: build
+	signoff sim corners/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) --out build/crossings
+
+mismatch: build
+	signoff sim corners/mismatch.toml convert --samples 5 --out build/mismatch
 
 clean:
 	rm -rf build

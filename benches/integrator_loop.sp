@@ -97,5 +97,16 @@ if phase_at_cm > 0
   let pm_cm = 0
 end
 print pm_cm
+
+* Cascode headroom at the operating point: the least Vds - Vdsat of the
+* first-stage, tail and sink cascodes, in mV
+op
+let marg_m3  = @n.xdut.xm3.nsg13_lv_nmos[vds]  - @n.xdut.xm3.nsg13_lv_nmos[vdss]
+let marg_m4  = @n.xdut.xm4.nsg13_lv_nmos[vds]  - @n.xdut.xm4.nsg13_lv_nmos[vdss]
+let marg_m7c = @n.xdut.xm7c.nsg13_lv_nmos[vds] - @n.xdut.xm7c.nsg13_lv_nmos[vdss]
+let marg_m10c = @n.xdut.xm10c.nsg13_lv_nmos[vds] - @n.xdut.xm10c.nsg13_lv_nmos[vdss]
+let marg_m11c = @n.xdut.xm11c.nsg13_lv_nmos[vds] - @n.xdut.xm11c.nsg13_lv_nmos[vdss]
+let cascode_margin = 1000 * min(min(min(marg_m3, marg_m4), marg_m7c), min(marg_m10c, marg_m11c))
+print cascode_margin
 .endc
 .end

@@ -181,48 +181,48 @@ C {lab_pin.sym} 1520 1660 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 1660 0 0 {name=l102 sig_type=std_logic lab=pdi}
 T {clamp, low leakage} 1540 1700 0 0 0.15 0.15 {}
 T {Input receivers} -40 1780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MPPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MPPD1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l103 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1950 0 1 {name=l104 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 20 1920 0 1 {name=l105 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 1920 0 0 {name=l106 sig_type=std_logic lab=pd}
-T {minimum inverter} 40 1960 0 0 0.15 0.15 {}
+T {long L, low leakage at ff_hot} 40 1960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1920 0 0 {name=MNPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1890 0 1 {name=l107 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 320 1950 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1920 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1920 0 0 {name=l110 sig_type=std_logic lab=pd}
 T {minimum inverter} 340 1960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1920 0 0 {name=MPPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1920 0 0 {name=MPPD2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1890 0 1 {name=l111 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 1950 0 1 {name=l112 sig_type=std_logic lab=pdi}
 C {lab_pin.sym} 620 1920 0 1 {name=l113 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 1920 0 0 {name=l114 sig_type=std_logic lab=pdb}
-T {minimum inverter} 640 1960 0 0 0.15 0.15 {}
+T {long L, low leakage at ff_hot} 640 1960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1920 0 0 {name=MNPD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1890 0 1 {name=l115 sig_type=std_logic lab=pdi}
 C {lab_pin.sym} 920 1950 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1920 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 1920 0 0 {name=l118 sig_type=std_logic lab=pdb}
 T {minimum inverter} 940 1960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=MPDIR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1920 0 0 {name=MPDIR1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1890 0 1 {name=l119 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 1950 0 1 {name=l120 sig_type=std_logic lab=dirb}
 C {lab_pin.sym} 1220 1920 0 1 {name=l121 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 1920 0 0 {name=l122 sig_type=std_logic lab=dir}
-T {minimum inverter} 1240 1960 0 0 0.15 0.15 {}
+T {long L, low leakage at ff_hot} 1240 1960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1920 0 0 {name=MNDIR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1890 0 1 {name=l123 sig_type=std_logic lab=dirb}
 C {lab_pin.sym} 1520 1950 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1920 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 1920 0 0 {name=l126 sig_type=std_logic lab=dir}
 T {minimum inverter} 1540 1960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2140 0 0 {name=MPDIR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2140 0 0 {name=MPDIR2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2110 0 1 {name=l127 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 2170 0 1 {name=l128 sig_type=std_logic lab=dirx}
 C {lab_pin.sym} 20 2140 0 1 {name=l129 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 2140 0 0 {name=l130 sig_type=std_logic lab=dirb}
-T {minimum inverter} 40 2180 0 0 0.15 0.15 {}
+T {long L, low leakage at ff_hot} 40 2180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2140 0 0 {name=MNDIR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2110 0 1 {name=l131 sig_type=std_logic lab=dirx}
 C {lab_pin.sym} 320 2170 0 1 {name=l132 sig_type=std_logic lab=vss}
@@ -230,62 +230,62 @@ C {lab_pin.sym} 320 2140 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2140 0 0 {name=l134 sig_type=std_logic lab=dirb}
 T {minimum inverter} 340 2180 0 0 0.15 0.15 {}
 T {on delay behind dir} -40 2260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPON1 l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPON1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l135 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 2430 0 1 {name=l136 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 20 2400 0 1 {name=l137 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 2400 0 0 {name=l138 sig_type=std_logic lab=on}
-T {long channel, chain near 3.5 ns} 40 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2400 0 0 {name=MNON1 l=1.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long channel, chain near 3 ns} 40 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2400 0 0 {name=MNON1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2370 0 1 {name=l139 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 320 2430 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2400 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2400 0 0 {name=l142 sig_type=std_logic lab=on}
-T {long channel, chain near 3.5 ns} 340 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MPON2 l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short L, long-L NMOS leak at ff_hot} 340 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MPON2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 1 {name=l143 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 2430 0 1 {name=l144 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 620 2400 0 1 {name=l145 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 2400 0 0 {name=l146 sig_type=std_logic lab=on1}
-T {long channel, chain near 3.5 ns} 640 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=MNON2 l=1.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long channel, chain near 3 ns} 640 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=MNON2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2370 0 1 {name=l147 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 920 2430 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2400 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 2400 0 0 {name=l150 sig_type=std_logic lab=on1}
-T {long channel, chain near 3.5 ns} 940 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MPON3 l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short L, long-L NMOS leak at ff_hot} 940 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MPON3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 1 {name=l151 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 2430 0 1 {name=l152 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 1220 2400 0 1 {name=l153 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 2400 0 0 {name=l154 sig_type=std_logic lab=on2}
-T {long channel, chain near 3.5 ns} 1240 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=MNON3 l=1.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long channel, chain near 3 ns} 1240 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=MNON3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2370 0 1 {name=l155 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 1520 2430 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 2400 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 2400 0 0 {name=l158 sig_type=std_logic lab=on2}
-T {long channel, chain near 3.5 ns} 1540 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2620 0 0 {name=MPON4 l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short L, long-L NMOS leak at ff_hot} 1540 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2620 0 0 {name=MPON4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2590 0 1 {name=l159 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 2650 0 1 {name=l160 sig_type=std_logic lab=ond}
 C {lab_pin.sym} 20 2620 0 1 {name=l161 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 2620 0 0 {name=l162 sig_type=std_logic lab=on3}
-T {long channel, chain near 3.5 ns} 40 2660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2620 0 0 {name=MNON4 l=1.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long channel, chain near 3 ns} 40 2660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2620 0 0 {name=MNON4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2590 0 1 {name=l163 sig_type=std_logic lab=ond}
 C {lab_pin.sym} 320 2650 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2620 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2620 0 0 {name=l166 sig_type=std_logic lab=on3}
-T {long channel, chain near 3.5 ns} 340 2660 0 0 0.15 0.15 {}
+T {short L, long-L NMOS leak at ff_hot} 340 2660 0 0 0.15 0.15 {}
 T {Switch decode} -40 2740 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MPAGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MPAGN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2850 0 1 {name=l167 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 2910 0 1 {name=l168 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 20 2880 0 1 {name=l169 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 2880 0 0 {name=l170 sig_type=std_logic lab=ond}
 T {minimum gate} 40 2920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2880 0 0 {name=MPBGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2880 0 0 {name=MPBGN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2850 0 1 {name=l171 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 2910 0 1 {name=l172 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 320 2880 0 1 {name=l173 sig_type=std_logic lab=vdda}
@@ -303,13 +303,13 @@ C {lab_pin.sym} 920 2910 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2880 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 2880 0 0 {name=l182 sig_type=std_logic lab=dirx}
 T {minimum gate} 940 2920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2880 0 0 {name=MPAGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2880 0 0 {name=MPAGP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2850 0 1 {name=l183 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 2910 0 1 {name=l184 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 1220 2880 0 1 {name=l185 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 2880 0 0 {name=l186 sig_type=std_logic lab=ond}
 T {minimum gate} 1240 2920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2880 0 0 {name=MPBGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2880 0 0 {name=MPBGP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2850 0 1 {name=l187 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1520 2910 0 1 {name=l188 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 1520 2880 0 1 {name=l189 sig_type=std_logic lab=vdda}
@@ -327,48 +327,48 @@ C {lab_pin.sym} 320 3130 0 1 {name=l196 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 3100 0 1 {name=l197 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 3100 0 0 {name=l198 sig_type=std_logic lab=dirb}
 T {minimum gate} 340 3140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3100 0 0 {name=MPSNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3100 0 0 {name=MPSNP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3070 0 1 {name=l199 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 3130 0 1 {name=l200 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 620 3100 0 1 {name=l201 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 3100 0 0 {name=l202 sig_type=std_logic lab=gpn}
-T {minimum inverter} 640 3140 0 0 0.15 0.15 {}
+T {long L, low leakage at ff_hot} 640 3140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3100 0 0 {name=MNSNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3070 0 1 {name=l203 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 920 3130 0 1 {name=l204 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 3100 0 1 {name=l205 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 3100 0 0 {name=l206 sig_type=std_logic lab=gpn}
 T {minimum inverter} 940 3140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3100 0 0 {name=MPSNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3100 0 0 {name=MPSNN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3070 0 1 {name=l207 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 3130 0 1 {name=l208 sig_type=std_logic lab=gnn}
 C {lab_pin.sym} 1220 3100 0 1 {name=l209 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 3100 0 0 {name=l210 sig_type=std_logic lab=gpp}
-T {minimum inverter} 1240 3140 0 0 0.15 0.15 {}
+T {long L, low leakage at ff_hot} 1240 3140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3100 0 0 {name=MNSNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3070 0 1 {name=l211 sig_type=std_logic lab=gnn}
 C {lab_pin.sym} 1520 3130 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 3100 0 1 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 3100 0 0 {name=l214 sig_type=std_logic lab=gpp}
 T {minimum inverter} 1540 3140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3320 0 0 {name=MPDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3320 0 0 {name=MPDN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3290 0 1 {name=l215 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 3350 0 1 {name=l216 sig_type=std_logic lab=gdumpn}
 C {lab_pin.sym} 20 3320 0 1 {name=l217 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 3320 0 0 {name=l218 sig_type=std_logic lab=ond}
-T {minimum inverter} 40 3360 0 0 0.15 0.15 {}
+T {long L, low leakage at ff_hot} 40 3360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3320 0 0 {name=MNDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3290 0 1 {name=l219 sig_type=std_logic lab=gdumpn}
 C {lab_pin.sym} 320 3350 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 3320 0 1 {name=l221 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 3320 0 0 {name=l222 sig_type=std_logic lab=ond}
 T {minimum inverter} 340 3360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3320 0 0 {name=MPDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3320 0 0 {name=MPDP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3290 0 1 {name=l223 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 3350 0 1 {name=l224 sig_type=std_logic lab=gdumpp}
 C {lab_pin.sym} 620 3320 0 1 {name=l225 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 3320 0 0 {name=l226 sig_type=std_logic lab=gdumpn}
-T {minimum inverter} 640 3360 0 0 0.15 0.15 {}
+T {long L, low leakage at ff_hot} 640 3360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3320 0 0 {name=MNDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3290 0 1 {name=l227 sig_type=std_logic lab=gdumpp}
 C {lab_pin.sym} 920 3350 0 1 {name=l228 sig_type=std_logic lab=vss}
