@@ -39,7 +39,7 @@ xlarge    vdda_l 0 inp_l inn_l clk pd_low  q_l comparator
 xdown     vdda_d 0 inp_l inn_l clk pd_high q_d comparator
 
 .options method=gear reltol=1e-4
-.tran 0.1n {6.5*tclk}
+.tran 0.1n {6.5*tclk} 0 1n
 .save v(clk) v(q_s) v(q_l) v(q_d) v(xsmall.strobe) i(vsupply_s) i(vsupply_l) i(vsupply_d)
 
 * Strobe delay after the rising clock edge at 2 clocks

@@ -9,7 +9,7 @@ Arete-Ramp convert bench
 .param dcap  = 250
 .param tclk  = 781.25n
 .param tpd   = 1u
-.param tstop = {100 * tclk}
+.param tstop = {72 * tclk}
 
 * Supplies, clock, reference
 vdda   vdda   0  {vdd}

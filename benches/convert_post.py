@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codes  # noqa: E402
 
-BALANCED_FRAMES = 6
+BALANCED_FRAMES = 4
 COLUMNS = ("clk", "pd", "strobe", "valid", *codes.CODE_BITS,
            "xdut.xcore.intp", "xdut.xcore.intn", "xdut.xcore.xcmp.strobe")
 

@@ -92,7 +92,7 @@ bwindow   window    0         v = (v(outp) - v(outn))*v(ph1)
 
 .control
 * frames 2 to 33 of 34
-tran 2n 212.5u 0 5n
+tran 2n 212.5u 0 25n
 meas tran window_integral integ v(window) from=12.5u to=212.5u
 let vd_mean = window_integral/(32*4*781.25n)
 

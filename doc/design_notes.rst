@@ -254,3 +254,110 @@ and fix, so that it is not repeated. Figures name the run that showed them.
      - Not removed at its root. The whole-circuit benches run at reltol 1e-4,
        where convert completed at tt, ss_cold and ff_hot at +250 fF with this
        comparator. The cost is about 1.3 times that of reltol 3e-4.
+
+6 Preamplifier and bias, corners and power-down
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The preamplifier drew 0.31 µA in power-down at ff_hot.
+     - von and vop were pulled to VDDA, and the demodulator passed that to the
+       integrator's off ph1 switches (about 0.18 µA). The off cascodes added
+       50 nA.
+     - Outputs and ctl pulled to VSS, every swap and chop switch off in
+       power-down (0.080 µA).
+   * - Long NMOS receivers leaked more than short ones at ff_hot.
+     - A 1 µm lv NMOS leaks 12 nA/µm against 1.9 nA/µm at 0.13 µm, while lv
+       PMOS is the other way round.
+     - The NMOS receivers that are off in power-down are minimum length.
+   * - Chopper switches held on in power-down cost 38 nA.
+     - Gate tunnelling of about 4 nA/µm² with the gate at VDDA at ff_hot.
+     - The swap and chop receivers are NOR gates with pd.
+   * - A clamp from ctl to VSS moved the output common mode from 0.65 to
+       0.77 V at ff_hot.
+     - It leaked 3 nA, and ctl follows the outputs through the CMFB
+       capacitors at only about 0.28.
+     - ctl is clamped to von, at −0.6 V of gate drive in operation.
+   * - The inputs dipped to 0.03 V and rose to 0.66 V at the excitation
+       edges.
+     - Baseline drivers slowed to 40 to 100 ns let the sensor's 5 ns edge
+       reach the inputs first.
+     - Fast drivers and 6 µm swap switches. The inputs stay within 0.12 to
+       0.49 V and the top plates above 0.05 V at every corner and crossing.
+   * - vcm sat 31 mV high at tt and 47 mV low at ss_cold.
+     - The held reset pushed 0.08 to 0.48 µA into the 75 kΩ divider, and the
+       first-cut integrator held its sums near 0 V after release.
+     - Divider at half the resistance, preamplifier reset current balanced
+       to ±0.2 µA (MP3, MP4 7.7 µm). vcm is within 6 mV at every corner and
+       crossing.
+   * - The noise gain read 9.42 instead of 9.04 at tt, and one mismatch seed
+       moved it by 3 %.
+     - C_f's current was read after the demodulator, and holding the inputs
+       at vcmi left the loop open at DC.
+     - The benches read at von and vop, and preamp_offset closes the loop at
+       DC only for its small-signal step.
+
+7 Integrator and DAC, corners and power-down
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The common-mode loop had right-half-plane poles at ss_cold and
+       sf_cold.
+     - Not headroom. The output common mode reached the summing nodes through
+       C_int and R, moved the tail, and the tail's output conductance fed a
+       first-stage common-mode current against the Miller capacitor, a loop
+       of about 0.8 at tt and above 1 at ss_cold. Resizing cannot help,
+       because the tail conductance and C_c both scale with the tail current.
+     - Cascodes on the tail and the second-stage sinks (66 to 74° of
+       common-mode margin over the corners).
+   * - The loss of a held residue was 121 ppm per frame at ff_hot.
+     - The second stage's gain of about 90 was set by its sinks' output
+       conductance.
+     - The sink cascodes (55 ppm at ff_hot).
+   * - integrator_step took 274 s per corner.
+     - A 1 ns print step capped every time step (60,000 points).
+     - A 50 ns ceiling (66.673 against 66.674 ppm at tt), 8 to 13 s.
+   * - The first-cut loss of 71 ppm at tt was partly comparator kickback.
+     - The old bench strobed on every clock during the hold. With four strobes
+       a frame a held residue moves by about 14 µV per strobe, 1e-4 count.
+     - The bench strobes once and holds. The kick is left in the loop, where
+       it acts on decisions, not as a leak.
+   * - The integrator drew 113 nA in power-down at ff_hot.
+     - Gate current of the large NMOS switches held on, and leaky long NMOS.
+     - ph1, chop and irst receivers gated with pd, a PMOS supply switch in the
+       second stage, nodes pulled low (44 nA).
+
+8 Preamplifier layout
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - LU.a at the input pair's centre units.
+     - Well taps only at the row's ends left them more than 20 µm from a tie.
+     - A tap unit at the centre of the common-centroid order.
+   * - M3.d and M3.b errors on short tracks and near pads.
+     - A one-pin net left a Metal3 piece under 0.144 µm², and 0.2 µm tracks
+       with 0.29 µm pads left notches.
+     - Tracks as wide as a via pad and at least 0.3 µm long.
+   * - LVS reported ideal elements.
+     - The schematic still carried its estimated wire loads.
+     - Wire loads removed from the drawn block.
+   * - Wiring capacitance of 1358 fF.
+     - Every riser stood at the right edge, so tracks crossed the block.
+     - Risers near the middle of each net's pins (780 fF).

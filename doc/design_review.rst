@@ -163,3 +163,143 @@ run exists, and each open one is listed in signoff/pending.
      - The CLK duty-cycle range goes into the port table and the datasheet, with
        convert run at both of its limits.
      - Later: the datasheet and convert at both duty-cycle limits.
+
+3 Findings of the review of the first cut
+-----------------------------------------
+
+The first whole circuit was reviewed by reading its netlists, benches and
+configuration and the waveforms of its typical and ss_cold runs. The table
+gives each finding with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV-1
+     - The integrator's common-mode loop had right-half-plane poles at ss_cold
+       (broken-loop phase +94° at 1 kHz, 0° margin), and at sf_cold too.
+     - Serious
+     - The cascode headroom was not the cause: 46 mV more margin at ss_cold
+       left the phase as it was, and sf_cold failed with 78 mV. The output
+       common mode reached the summing nodes through C_int and R, moved the
+       tail, and the tail source's output conductance turned that into a
+       first-stage common-mode current working against the Miller capacitor.
+       The tail and the second-stage sinks got cascodes, the pair and the
+       second-stage driver were resized for their headroom. The OTA stays a
+       two-stage Miller amplifier with choppers and CMFB.
+     - integrator_loop at every corner (integrator_cm_pm), with the project's
+       row integrator_cascode_margin on the least Vds − Vdsat of the five
+       cascodes, and once at the six crossings (doc/crossings.rst).
+   * - RV-2
+     - ss_cold whole-circuit runs stopped with a 6.25e-20 s time step at a
+       comparator decision.
+     - Serious
+     - Not removed at its root. A clocked three-comparator testbench stops the
+       same way within 40 clocks at reltol 1e-3 to 1e-4 at every corner, and
+       only the StrongARM or a Schmitt trigger makes it stop. No solver or
+       tolerance setting short of reltol 3e-5, and no change of the latch,
+       removed it (design notes, section 5). The whole-circuit benches run at
+       reltol 1e-4.
+     - convert and wakeup at every corner. Those that still stop are listed
+       in signoff/pending.
+   * - RV-3
+     - Power-down current 0.534 µA at ff_hot.
+     - Serious
+     - Preamplifier outputs and CMFB node pulled to VSS, swap and chop switches
+       gated off, minimum-length NMOS receivers. Integrator switch receivers
+       gated with pd and a supply switch in the second stage. Shorter DAC
+       logic devices and a weaker bias divider switch.
+     - pd_current at ff_hot, with each block's share printed by the same
+       powerdown bench (idd_preamp and the like).
+   * - RV-4
+     - The comparator decided 15 ns after each DAC pulse while the integrator
+       still moved by up to 0.12 count.
+     - Moderate
+     - Strobe delay of 175 to 330 ns from an RC in the clock gate's pull-down,
+       with a fast reset.
+     - The project's rows strobe_settling (convert.settle_error at most 0.02
+       count, every corner) and decision_time (comparator_delay, at most
+       350 ns).
+   * - RV-5
+     - The preamplifier inputs dipped to 0.03 V and rose to 0.66 V for about
+       100 ns at each excitation edge.
+     - Moderate
+     - Fast baseline drivers with 6 µm swap switches, so the baseline edge
+       follows the sensor's.
+     - preamp_edges at every corner, with the project's rows
+       preamp_input_low, preamp_input_headroom and preamp_top_plate, and at
+       the crossings.
+   * - RV-6
+     - vcm sat 31 mV high at tt and 47 mV low at ss_cold.
+     - Moderate
+     - Divider at half the resistance (37.5 kΩ at vcm) and a balanced
+       preamplifier reset current.
+     - bias_wakeup with every block as its load, rows vcm_error and
+       vcmi_error.
+   * - RV-7
+     - preamp_offset used a noise gain typed from one tt run.
+     - Minor
+     - The gain is measured in the same run, at each corner and seed.
+     - preamp_offset.
+   * - RV-8
+     - dac_charge held the DAC outputs with a bench source.
+     - Minor
+     - The DAC drives the integrator, biased from the bias cell.
+     - dac_charge with the project's row dac_burst_symmetry (at most 0.2 %).
+   * - RV-9
+     - The DAC's filtered gates settled about 12 µs after release, untimed.
+     - Minor
+     - None needed beyond a bench.
+     - dac_settle with the project's row dac_settle (at most 20 µs).
+   * - RV-10
+     - integrator_loss 121 ppm per frame at ff_hot.
+     - Minor
+     - The sink cascode raises the second stage's gain. The bench strobes the
+       comparator once and holds, and runs in seconds.
+     - integrator_loss at every corner.
+   * - RV-11
+     - The README cited designer benches that signoff run skips.
+     - Minor
+     - comparator_delay, dac_charge, dac_settle and integrator_step carry
+       project rows, and the README names the recorded run of every other
+       figure it cites.
+     - signoff run.
+
+4 Review of the integrator and strobe repairs
+---------------------------------------------
+
+The tail and sink cascodes of RV-1 and the strobe delay of RV-4 were reviewed by
+a reader who had only the specification and the changed plan. The reader reran
+the loop gain at nine corners with the input common mode at ±50 mV and the
+output at mid-swing and at ±0.3 V (57.7 to 76.0° differential, 66.2 to 74.4°
+common mode), released power-down with the bias current ramping in at four
+corners (no node stayed without current), and timed a 1 mV decision at 20
+corners with slow passives (61 to 134 ns left before the falling edge). One
+fault was shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR-1
+     - At VDDA = 1.08 V and 85 °C the sink cascodes M10C and M11C are 71 to
+       75 mV out of saturation at V_cm − 0.30 V, the low end of the
+       integrator's output range, and the OTA gain falls by 20 to 25 %. The
+       tail cascode M7C is 5 mV out at an input common mode 50 mV low
+       (ss_hot), and integrator_loop reads the cascode margin only at
+       mid-swing and the nominal common mode.
+     - Minor
+     - None yet. The held residue sits near mid-swing and the worst phase
+       margin stays 57.7°.
+     - Listed in signoff/pending (integrator-swing-headroom), with the
+       cascode margin to be read over the output and common-mode ranges.

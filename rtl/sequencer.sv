@@ -136,8 +136,8 @@ module sequencer (
 
   // The preamplifier is held in reset from PD release until the frame is
   // aligned, and its CMFB is refreshed on every clock of the first frame up
-  // to the edge. rst stays low in power-down, because the reset switches
-  // would join the preamplifier's power-down pull-ups to the grounded vcm.
+  // to the edge. rst stays low in power-down, so that no reset switch
+  // conducts while the analog blocks hold their nodes at the rails.
   assign rst = rst_pulse || (run && !aligned);
 
   // Decisions, chop and swap

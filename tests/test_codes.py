@@ -59,12 +59,12 @@ def loop_file(tmp_path, increment, frames=10, **options):
 def test_gain_from_charge_balance(tmp_path):
     path, truth_codes, truth_residues = loop_file(tmp_path, 2.08)
     figures, chosen = convert_post.report(path, 250, waveforms.LOGIC)
-    assert list(chosen) == list(truth_codes[3:9])
-    assert figures["residue_mean"] == pytest.approx(np.mean(truth_residues[3:9]), abs=0.02)
+    assert list(chosen) == list(truth_codes[3:7])
+    assert figures["residue_mean"] == pytest.approx(np.mean(truth_residues[3:7]), abs=0.02)
     assert figures["gain"] == pytest.approx(8.32, rel=0.005)
     assert figures["count_mv"] == pytest.approx(140, rel=0.02)
-    # The plain mean carries up to a count of residue over six frames.
-    assert figures["code_mean"] == pytest.approx(np.mean(truth_codes[3:9]))
+    # The plain mean carries up to a count of residue over four frames.
+    assert figures["code_mean"] == pytest.approx(np.mean(truth_codes[3:7]))
 
 
 def test_gain_sign_follows_dcap(tmp_path):
@@ -79,7 +79,7 @@ def test_gain_sign_follows_dcap(tmp_path):
 def test_residue_peak_either_sign(tmp_path, increment):
     path, _, truth_residues = loop_file(tmp_path, increment)
     figures, _ = convert_post.report(path, 250, waveforms.LOGIC)
-    assert figures["residue_peak"] == pytest.approx(np.max(np.abs(truth_residues[3:9])), abs=0.03)
+    assert figures["residue_peak"] == pytest.approx(np.max(np.abs(truth_residues[3:7])), abs=0.03)
 
 
 def test_settle_error_of_a_lagging_integrator(tmp_path):
@@ -103,7 +103,7 @@ def test_strobe_after_the_settled_reading_fails(tmp_path):
 
 
 def test_run_too_short_for_the_balance(tmp_path):
-    path, _, _ = loop_file(tmp_path, 2.08, frames=7)
+    path, _, _ = loop_file(tmp_path, 2.08, frames=5)
     with pytest.raises(codes.WaveformError):
         convert_post.report(path, 250, waveforms.LOGIC)
 
