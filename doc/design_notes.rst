@@ -361,3 +361,23 @@ and fix, so that it is not repeated. Figures name the run that showed them.
    * - Wiring capacitance of 1358 fF.
      - Every riser stood at the right edge, so tracks crossed the block.
      - Risers near the middle of each net's pins (780 fF).
+   * - A whole-circuit clock cost 5.7 s of CPU at tt (64 clocks, reltol 1e-4,
+       extracted preamplifier), against 2.95 s for the first cut at reltol
+       3e-4.
+     - reltol 1e-4 takes 35 % more Newton iterations. The integrator grew from
+       74 to 116 devices and the preamplifier from 69 to 83 with their
+       cascodes and power-down gating. The extracted preamplifier's 538
+       capacitors add 23 % (295 s against 362 s for the same 64 clocks with
+       its schematic).
+     - convert balances four frames after VALID and stops at 72 clocks. The
+       wakeup bench releases its reference at 0.5 µs and the circuit under
+       test at 4 µs, so it stops at 162 clocks instead of 194, and runs at
+       reltol 3e-4. comparator_delay and preamp_offset lost their 0.1 ns and
+       5 ns step ceilings (same figures within 0.03 µV and 0.01 ns).
+   * - The wakeup bench's reference and circuit under test both aligned on
+       falling excitation edges, though the bench meant opposite edges. This
+       was found by working the sequencer's timing through, not from a
+       waveform.
+     - Released at 2 µs, the reference's PD synchronizer finishes at about
+       3.1 µs, after the rising edge at 2.73 µs.
+     - The reference is released at 0.5 µs and catches the rising edge.
