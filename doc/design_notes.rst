@@ -371,8 +371,7 @@ and fix, so that it is not repeated. Figures name the run that showed them.
        its schematic).
      - convert balances four frames after VALID and stops at 72 clocks. The
        wakeup bench releases its reference at 0.5 µs and the circuit under
-       test at 4 µs, so it stops at 162 clocks instead of 194, and runs at
-       reltol 3e-4. comparator_delay and preamp_offset lost their 0.1 ns and
+       test at 4 µs, so it stops at 168 clocks instead of 194. comparator_delay and preamp_offset lost their 0.1 ns and
        5 ns step ceilings (same figures within 0.03 µV and 0.01 ns).
    * - The wakeup bench's reference and circuit under test both aligned on
        falling excitation edges, though the bench meant opposite edges. This
@@ -381,3 +380,8 @@ and fix, so that it is not repeated. Figures name the run that showed them.
      - Released at 2 µs, the reference's PD synchronizer finishes at about
        3.1 µs, after the rising edge at 2.73 µs.
      - The reference is released at 0.5 µs and catches the rising edge.
+   * - At reltol 3e-4 the shortened wakeup bench stopped at a comparator
+       decision at tt (34.6 µs) and ss_cold (23.0 µs).
+     - The stop of RV-2, with two comparators in the run.
+     - The wakeup bench runs at reltol 1e-4, like convert.
+

@@ -24,48 +24,69 @@ per 6.25 µs conversion. Decimated over 20 ms, the code stream is meant to resol
                        └──► CODE[3:0], STROBE, VALID
 ```
 
+The preamplifier is drawn in KLayout (layout/preamp.py) and simulated from its
+extracted layout (capacitance only) in every bench. The other four analog blocks
+are xschem schematics with estimated wire loads.
+
+![Preamplifier layout](doc/preamp_layout.png)
+
 ## 2 Results
 
-The table gives each row of the specification with the figure of its last run.
-No block is drawn yet, so no figure comes from an extracted layout, and the
-model is not built yet.
+The table gives each row of the specification and each of the project's own rows
+with the figure of the `signoff run` of this revision, made on 2026-12-21 on an
+8-core machine. CI repeats it. "Extracted" means the whole circuit or bench ran
+with the preamplifier's extracted layout and the other blocks' schematics, and
+"schematic" that the bench holds no preamplifier. The model is not built yet.
+Rows at every corner give the worst corner and the range.
 
-All figures below come from the schematic (xschem netlists with estimated wire
-loads) in the `signoff run` of this revision made on 2026-12-20 on an 8-core
-machine, which CI repeats. Rows at every corner give the worst corner and the
-range.
+| Row | Limit | Figure | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| preamp_noise | ≤ 30 nV/√Hz | 23.1 (15.3 to 23.1), .noise estimate with the choppers static | ff_hot | extracted | met |
+| preamp_noise_stretch | ≤ 20 nV/√Hz | 23.1 | ff_hot | extracted | stretch, missed |
+| preamp_offset | ≤ 50 µV | 17.8 µV, worst of 10 seeds | tt | extracted | met |
+| preamp_pm | ≥ 55° | 86.7° (86.7 to 88.6) | ss_cold | extracted | met |
+| preamp_cm_pm | ≥ 45° | 100.2° (100.2 to 102.5) | tt | extracted | met |
+| integrator_pm | ≥ 55° | 59.2° (59.2 to 75.3) | ff_hot | schematic | met |
+| integrator_cm_pm | ≥ 45° | 66.4° (66.4 to 74.3) | ff_hot | schematic | met |
+| bias_wakeup | ≤ 20 µs | 1.11 µs (0.71 to 1.11) | ss_cold | extracted | met |
+| pd_current | ≤ 0.5 µA | 0.195 µA | ff_hot | extracted | met |
+| active_power | ≤ 180 µW | 103.7 µW | tt | extracted | met |
+| convert_tt | 6 to 12 counts/pF | 8.12 at −250 and +250 fF | tt | extracted | met |
+| convert | 6 to 12 counts/pF | 6.87 (ss_cold) to 9.75 (ff_hot), both signs | ss_cold | extracted | met |
+| wakeup_valid | ≤ 40 µs | WAKEUP_VALID | | extracted | |
+| wakeup_sum | ≤ 5 counts | WAKEUP_SUM | | extracted | |
+| resolution, resolution_stretch, model_agreement, model_sqnr | | model not built yet | | | pending |
+| sequencer_bench, sequencer_reset, flow rows | | sequencer bench and flow not built yet | | | pending |
 
-| Row | Limit | Figure | Where | Status |
+The project's own rows are listed below. Each one guards a finding of the design
+review (doc/design_review.rst).
+
+| Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| preamp_noise | ≤ 30 nV/√Hz | 21.6 nV/√Hz (15.8 to 21.6) | ff_hot, .noise estimate with the choppers static | met |
-| preamp_noise_stretch | ≤ 20 nV/√Hz | 21.6 nV/√Hz | ff_hot | stretch, missed |
-| preamp_offset | ≤ 50 µV | 0.29 µV, worst of 10 seeds | tt, 10 mismatch seeds | met |
-| preamp_pm | ≥ 55° | 91.7° (91.7 to 92.5) | ss_cold | met |
-| preamp_cm_pm | ≥ 45° | 97.5° (97.5 to 99.4) | tt | met |
-| integrator_pm | ≥ 55° | 60.7° (60.7 to 71.3) | ff_hot | met |
-| integrator_cm_pm | ≥ 45° | 0° at ss_cold, 58.9° at ff_hot, 62.9° at tt | ss_cold | missed, pending |
-| bias_wakeup | ≤ 20 µs | 0.27 µs (0.23 to 0.27) | ff_hot | met |
-| pd_current | ≤ 0.5 µA | 0.53 µA | ff_hot | missed, pending |
-| active_power | ≤ 180 µW | 99.1 µW | tt | met |
-| convert_tt | 6 to 12 counts/pF | 8.33 counts/pF at −250 and +250 fF | tt | met |
-| convert | 6 to 12 counts/pF | 7.0 (ss_cold, −250 fF) to 9.67 (ff_hot); ss_cold at +250 fF stopped on a time step too small | all | pending |
-| wakeup_valid | ≤ 40 µs | 32.6 µs at tt and ff_hot; ss_cold stopped on a time step too small at 146 µs | all | pending |
-| wakeup_sum | ≤ 5 counts | 0 counts at tt and ff_hot; ss_cold stopped as above | all | pending |
-| resolution, resolution_stretch, model_agreement, model_sqnr | | model not built yet | | pending |
-| sequencer_bench, sequencer_reset, flow rows | | sequencer bench and flow not built yet | | pending |
-| integrator_loss (project row) | ≤ 100 ppm per frame | 121 ppm at ff_hot, 71 at tt, 75 at ss_cold | all | missed, pending |
+| integrator_loss | ≤ 100 ppm per frame | 55.2 ppm (14.3 to 55.2) | ff_hot | schematic |
+| integrator_cascode_margin | ≥ 10 mV | 31 mV (31 to 181) | ss_cold | schematic |
+| strobe_settling | ≤ 0.02 count | 0.011 count at ±250 fF | ff_hot | extracted |
+| residue_peak | ≤ 1.05 count | 0.89 count at +250 fF | ss_cold | extracted |
+| decision_time | ≤ 350 ns | 329.6 ns (175.7 to 329.6) | ss_cold | schematic |
+| preamp_input_low | ≥ −0.2 V | 0.123 V (0.123 to 0.300) | ss_cold | extracted |
+| preamp_input_headroom | ≥ 0.59 V | 0.626 V (0.626 to 0.841) | ss_cold | extracted |
+| preamp_top_plate | ≥ −0.2 V | 0.106 V (0.106 to 0.141) | ss_cold | extracted |
+| vcm_error | ≤ 10 mV | 3.4 mV (1.9 to 3.4) | ss_cold | extracted |
+| vcmi_error | ≤ 6 mV | 2.1 mV (1.1 to 2.1) | ss_cold | extracted |
+| dac_burst_symmetry | ≤ 0.2 % | 0.0017 % (0.0006 to 0.0017) | tt | schematic |
+| dac_settle | ≤ 20 µs | 8.9 µs (7.2 to 8.9) | ss_cold | schematic |
 
-The wakeup bench also prints the preamplifier output common mode two clocks after
-the third frame's excitation edge against the circuit that never powered down
-(DR-4): 0.08 mV at tt and 0.6 mV at ff_hot.
+The powerdown bench also prints each block's share of the power-down current at
+ff_hot: preamplifier 79.7 nA, integrator 43.8 nA, comparator 38.9 nA, DAC 23.7 nA
+and bias 9.1 nA. The convert runs print one count as the integrator's measured
+DAC step, 125.5 mV at ss_cold, 138.5 mV at tt and 152.7 mV at ff_hot (nominal
+139.5 mV).
 
-The convert runs also print the integrator's peak residue before each frame end,
-0.69 to 0.84 count over the corners against the ±1 count of a working
-first-order loop. The preamplifier's loaded output is 4.7 % below
-1.2 V × ΔC / C_f at tt (preamp_gain), and the integrator's DAC step is 1.1 % below
-its nominal 0.1395 V (integrator_step). Both lower the conversion gain below the
-plan's 8.5 counts/pF. The mean of 24 codes resolves the gain only to about
-0.17 counts/pF, because the residue carries up to one count between frames.
+Two figures come from recorded runs that CI does not repeat. The preamplifier's
+loaded gain is 4.7 % below 1.2 V × ΔC / C_f at tt, 4.1 % at ss_cold and 6.4 % at
+ff_hot (`signoff sim signoff/arete_ramp.toml preamp_gain --corner tt,ss_cold,ff_hot`
+on the schematic, 2026-12-21). The block benches at the crossing corners are
+recorded in doc/crossings.rst, and the mismatch run in section 4.
 
 ## 3 Use
 
@@ -73,43 +94,80 @@ Two commands set up a fresh machine and run the design:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, builds the netlists from xschem and the sequencer's d_cosim view, then runs one typical whole-circuit conversion at dcap = +100 fF and prints its codes and their mean |
+| `make` | Installs the Python packages, builds the netlists from xschem, the preamplifier's GDS and the sequencer's d_cosim view, then runs one typical whole-circuit conversion at dcap = +100 fF and prints its codes, gain and residues |
 | `make test` | Runs the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Debian and Python packages first and then calls `make test`.
 The machine must carry ngspice 45 with the Icarus d_cosim plug-in, xschem, Icarus
-Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`.
+Verilog, KLayout with the kit's PCells, the IHP SG13G2 PDK under `$PDK_ROOT`, and
+`signoff`.
 
 `signoff` is a required tool. It runs the benches at the locked corners and holds
-each figure to the specification's limits. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
-listed in signoff/pending, which CI prints.
+each figure to the specification's limits. For the drawn preamplifier
+(signoff/arete_preamp.toml) it also runs the kit's DRC, LVS against the schematic
+and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every item that failed is listed in signoff/pending, which
+CI prints.
 
-## 4 Simulation time
+Further targets, outside CI:
 
-A whole-circuit run is slow because each of its 250 or so PSP transistors costs
-about 8 µs of CPU per iteration, and the comparator and DAC edges need many
-short steps. The CPU times below were read in the `signoff run` of 2026-12-20
-on the 8-core machine, with eight runs sharing the cores, so a run alone is
-somewhat faster. Both miss the plan's budget and stay listed in
-signoff/pending.
+| Command | What it does |
+|---|---|
+| `make crossings` | Each block's shortest benches at the six crossing corners of corners/crossings.toml |
+| `make mismatch` | convert at tt, ±250 fF, five mismatch seeds (corners/mismatch.toml) |
+| `make plots` | Redraws doc/preamp_layout.png from the built GDS |
 
-| Run | CPU time | Plan's budget |
-|---|---|---|
-| convert, one run of 24 codes after wake-up (181 µs) | 14.7 to 15.5 min (12.1 min for `make demo` with the cores less loaded) | 4 min |
-| wakeup, two whole circuits (152 µs) | 25 to 26 min | 8 min |
-| whole `signoff run` | 42 min wall on 8 cores (37 min in the `.ci/run` of a clean clone) | |
+## 4 Mismatch
 
-Every bench uses one thread, and signoff runs them in parallel on all cores.
+The mismatch run (`make mismatch`) repeated convert at tt, ±250 fF, with five
+mismatch draws, on 2026-12-21 with the extracted preamplifier. The table gives the
+range and standard deviation over the five draws at each sign.
 
-## 5 Repository
+| Figure | −250 fF | +250 fF | Without mismatch |
+|---|---|---|---|
+| Gain (counts/pF) | 8.028 to 8.363 (σ 0.137) | 8.028 to 8.361 (σ 0.136) | 8.119, 8.121 |
+| One count, the DAC step (mV) | 134.5 to 139.9 (σ 2.26) | 134.5 to 139.9 (σ 2.26) | 138.5 |
+| Residue mean over four frames (count) | −0.255 to 0.106 (σ 0.14) | −0.059 to 0.518 (σ 0.24) | −0.239, 0.009 |
+| Settling at the strobe (count) | 0.0003 to 0.0006 | 0.0002 to 0.0006 | 0.0003, 0.0002 |
+
+The gain spread of 1.7 % rms follows the DAC step, that is the DAC current's
+mismatch. The residue's mean over four frames is set mostly by where the
+quantization pattern of the four frames falls, so the comparator's and the
+integrator's offsets are not resolved by this run. Every draw stays inside
+6 to 12 counts/pF.
+
+## 5 Simulation time
+
+Every bench runs one ngspice thread, and signoff runs them in parallel on all
+cores. The table lists the CPU time of each bench in the CI run of CI_RUN, taken
+with `bench-cpu` from the run folders (a run's wall time with at most one run per
+core).
+
+CPU_TABLE
+
+A whole-circuit clock costs 5.7 s of CPU at tt (a 64-clock run at reltol 1e-4
+with the extracted preamplifier, 2026-12-21), against 2.95 s for the first cut
+at reltol 3e-4. The planned cut of 30 % per clock was not reached. reltol 1e-3
+and trapezoidal integration cut the Newton iterations by 21 % and 32 % on the
+first cut's 64 clocks, but the comparator stops whole-circuit runs at ss_cold
+at reltol 3e-4 and above (doc/design_notes.rst, section 5), and trapezoidal
+integration turned one decision the wrong way. reltol 1e-4, the integrator's
+cascodes and power-down gating (74 to 116 devices) and the extracted
+preamplifier (23 %) raised the cost instead. The benches now simulate fewer
+clocks: convert balances four frames by the integrator's residue in 72 clocks
+instead of averaging 24 codes in 232, and the wakeup bench runs 168 clocks
+instead of 194.
+
+## 6 Repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | The five analog leaf cells: preamp, integrator, comparator, dac, bias |
+| layout/ | The preamplifier's KLayout script and the script of its picture |
 | spice/arete_ramp.spice | Top level: blocks, wire loads, sequencer pins |
 | rtl/ | The sequencer and its d_cosim views |
 | benches/ | ngspice testbenches, bench models of the sensor, clock and reference, and the measurement scripts |
-| signoff/ | The sign-off configuration, the locked limits and the open items |
-| tests/ | Unit tests of the measurement scripts, with their cases |
-| doc/ | Design review findings and design notes |
+| signoff/ | The sign-off configurations, the locked limits and the open items |
+| corners/ | Crossing and mismatch configurations, run outside CI |
+| tests/ | Unit tests of the measurement scripts with their cases, and the planted faults |
+| doc/ | Design review, design notes, crossing runs and the layout picture |
