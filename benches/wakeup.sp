@@ -18,9 +18,9 @@ vddd   vddd   0  {vddd}
 xclk   clk    clock level={vddd}
 
 * Power-down of both circuits
-* The reference is released while EXC is low and aligns on the rising edge at
-* 2.73 us. The circuit under test is released while EXC is high and aligns on
-* the falling edge at 8.98 us, so their chop signs start opposite.
+* The reference is released while EXC is low and aligns on the falling edge at
+* 8.99 us. The circuit under test is released while EXC is high and aligns on
+* the rising edge at 15.24 us, so their chop signs start opposite.
 vpd    pd_src   0  pwl(0 {vddd} {tref} {vddd} {tref + 2n} 0)
 rpd    pd_src   pd   1k
 vpdb   pdb_src  0  pwl(0 {vddd} {twake} {vddd} {twake + 2n} 0)

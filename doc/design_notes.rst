@@ -371,15 +371,21 @@ and fix, so that it is not repeated. Figures name the run that showed them.
        its schematic).
      - convert balances four frames after VALID and stops at 72 clocks. The
        wakeup bench releases its reference at 0.5 µs and the circuit under
-       test at 4 µs, so it stops at 168 clocks instead of 194. comparator_delay and preamp_offset lost their 0.1 ns and
-       5 ns step ceilings (same figures within 0.03 µV and 0.01 ns).
-   * - The wakeup bench's reference and circuit under test both aligned on
-       falling excitation edges, though the bench meant opposite edges. This
-       was found by working the sequencer's timing through, not from a
-       waveform.
-     - Released at 2 µs, the reference's PD synchronizer finishes at about
-       3.1 µs, after the rising edge at 2.73 µs.
-     - The reference is released at 0.5 µs and catches the rising edge.
+       test at 4 µs, so it stops at 168 clocks instead of 194.
+       comparator_delay and preamp_offset lost their 0.1 ns and 5 ns step
+       ceilings (same figures within 0.03 µV and 0.01 ns).
+   * - The first run of the shortened wakeup bench had only 15 valid codes
+       of the circuit under test.
+     - Its VALID came 31.9 µs after release, a frame later than counted.
+     - 168 clocks instead of 162.
+   * - The reference was released at 0.5 µs to catch the rising excitation
+       edge at 2.73 µs, so that it would align on the opposite edge from the
+       circuit under test. The tt waveforms show otherwise.
+     - After release the sequencer aligns on a later edge than counted. The
+       reference aligns on the falling edge at 8.99 µs and the circuit under
+       test, released at 4 µs, on the rising edge at 15.24 µs.
+     - None needed, since the two still align on opposite edges and their chop
+       signs start opposite. The bench's comments give the edges as read.
    * - At reltol 3e-4 the shortened wakeup bench stopped at a comparator
        decision at tt (34.6 µs) and ss_cold (23.0 µs).
      - The stop of RV-2, with two comparators in the run.

@@ -53,8 +53,8 @@ Rows at every corner give the worst corner and the range.
 | active_power | ≤ 180 µW | 103.7 µW | tt | extracted | met |
 | convert_tt | 6 to 12 counts/pF | 8.12 at −250 and +250 fF | tt | extracted | met |
 | convert | 6 to 12 counts/pF | 6.87 (ss_cold) to 9.75 (ff_hot), both signs | ss_cold | extracted | met |
-| wakeup_valid | ≤ 40 µs | WAKEUP_VALID | | extracted | |
-| wakeup_sum | ≤ 5 counts | WAKEUP_SUM | | extracted | |
+| wakeup_valid | ≤ 40 µs | 31.9 µs at every corner | all | extracted | met |
+| wakeup_sum | ≤ 5 counts | 0 counts at every corner (sums 22 to 32) | all | extracted | met |
 | resolution, resolution_stretch, model_agreement, model_sqnr | | model not built yet | | | pending |
 | sequencer_bench, sequencer_reset, flow rows | | sequencer bench and flow not built yet | | | pending |
 
@@ -75,6 +75,10 @@ review (doc/design_review.rst).
 | vcmi_error | ≤ 6 mV | 2.1 mV (1.1 to 2.1) | ss_cold | extracted |
 | dac_burst_symmetry | ≤ 0.2 % | 0.0017 % (0.0006 to 0.0017) | tt | schematic |
 | dac_settle | ≤ 20 µs | 8.9 µs (7.2 to 8.9) | ss_cold | schematic |
+
+The wakeup bench also prints the preamplifier output common mode two clocks
+after the third frame's excitation edge against the reference circuit (DR-4):
+0.025 mV at tt, 0.040 mV at ss_cold and 0.030 mV at ff_hot.
 
 The powerdown bench also prints each block's share of the power-down current at
 ff_hot: preamplifier 79.7 nA, integrator 43.8 nA, comparator 38.9 nA, DAC 23.7 nA
@@ -139,11 +143,32 @@ integrator's offsets are not resolved by this run. Every draw stays inside
 ## 5 Simulation time
 
 Every bench runs one ngspice thread, and signoff runs them in parallel on all
-cores. The table lists the CPU time of each bench in the CI run of CI_RUN, taken
-with `bench-cpu` from the run folders (a run's wall time with at most one run per
-core).
+cores. The table lists the CPU time of each bench in the `.ci/run` of a clean
+clone of this revision on the 8-core machine (2026-12-21), read with `bench-cpu`
+from its run folders. A run's time there is its wall time, with no more runs
+than cores once the first minutes had passed.
 
-CPU_TABLE
+| Bench | Runs | Longest run (min) | Sum (min) |
+|---|---|---|---|
+| wakeup | 3 | 30.3 | 88.3 |
+| convert | 6 | 5.1 | 29.2 |
+| preamp_offset | 10 | 0.7 | 6.1 |
+| bias_wakeup | 3 | 1.7 | 5.0 |
+| power | 1 | 4.0 | 4.0 |
+| dac_charge | 3 | 0.6 | 1.7 |
+| preamp_edges | 3 | 0.6 | 1.6 |
+| powerdown | 1 | 0.7 | 0.7 |
+| comparator_delay | 3 | 0.3 | 0.7 |
+| integrator_step | 3 | 0.2 | 0.5 |
+| other block benches (arete_ramp and arete_preamp) | 15 | 0.1 | 0.7 |
+| total | 48 + 3 | | 138.6 |
+
+The whole `.ci/run` took 35.6 minutes of wall time and 138.6 CPU-minutes (user
+time). That is inside the ceiling of 180 CPU-minutes at which a 2-core machine
+still finishes inside CI's 120 minutes, but over this revision's budget of 110
+CPU-minutes and 25 minutes on 8 cores, and 0.6 minutes over the 35 minutes on 8
+cores. It is listed in signoff/pending as simulation-time. The wakeup bench, two
+whole circuits for 168 clocks, sets the wall time.
 
 A whole-circuit clock costs 5.7 s of CPU at tt (a 64-clock run at reltol 1e-4
 with the extracted preamplifier, 2026-12-21), against 2.95 s for the first cut
