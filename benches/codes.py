@@ -5,13 +5,6 @@
 import numpy as np
 
 CLOCK_PERIOD = 781.25e-9
-DAC_CURRENT = 1.0e-6
-INTEGRATING_CAPACITANCE = 5.6e-12
-
-# One count on the differential integrator output, from the nominal DAC
-# pulse charge I_DAC * T_clk / 2 on each C_int.
-COUNT_VOLTS = 2 * DAC_CURRENT * CLOCK_PERIOD / 2 / INTEGRATING_CAPACITANCE
-
 CODE_BITS = ("code3", "code2", "code1", "code0")
 
 
