@@ -141,6 +141,8 @@ module sequencer (
   assign rst = rst_pulse || (run && !aligned);
 
   // Decisions, chop and swap
+  // The EXC pipeline is not reset and may hold x after a power-up with CLK
+  // stopped, so chop waits for the synchronized PD release.
   logic [3:0] decisions;
 
   always_ff @(negedge clk or posedge pd)
@@ -154,7 +156,7 @@ module sequencer (
         dac_dir   <= cmp;
         decisions <= {decisions[2:0], cmp};
       end
-      if (!aligned || count == LAST_CLOCK) chop <= exc_sync;
+      if (run && (!aligned || count == LAST_CLOCK)) chop <= exc_sync;
       if (aligned && count == 3'd4 && frame_odd) swap <= !swap;
     end
 
