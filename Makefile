@@ -12,7 +12,7 @@ RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 VVP        := build/sequencer/sequencer.vvp build/sequencer/sequencer_pair.vvp
 DEMO_DCAP  ?= 100
 
-.PHONY: all deps build netlists sequencer layout plots demo test unit signoff crossings mismatch clean
+.PHONY: all deps build netlists sequencer flow layout plots demo test unit signoff crossings mismatch clean
 
 all: deps build demo
 
@@ -67,6 +67,13 @@ build/sequencer/sequencer.vvp: $(RTL)
 build/sequencer/sequencer_pair.vvp: $(RTL)
 	@mkdir -p build/sequencer
 	iverilog -g2012 -Wall -s sequencer_cosim_pair -o $@ $(RTL)
+
+# ---------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ---------------------------------------------------------------------------
+
+flow:
+	bash flow/sequencer_flow.sh
 
 # ---------------------------------------------------------------------------
 # Demo conversion at typical

@@ -110,6 +110,8 @@ module sequencer (
   // Half-clock pulses
   // Each pulse is the XOR of a flop toggled on the falling edge and its copy
   // taken on the next rising edge, so it lasts exactly the CLK low time.
+  // The first frame has no DAC pulse, because its decisions are taken on an
+  // integrator held in reset and the last pulse would end as irst falls.
   logic dac_toggle, dac_copy, rst_toggle, rst_copy;
   logic rst_pulse;
 
@@ -118,7 +120,7 @@ module sequencer (
       dac_toggle <= 1'b0;
       rst_toggle <= 1'b0;
     end else begin
-      if (phase_two) dac_toggle <= !dac_toggle;
+      if (phase_two && !first_frame) dac_toggle <= !dac_toggle;
       if (aligned && (count == 3'd4 || (first_frame && !count[2]))) rst_toggle <= !rst_toggle;
     end
 
@@ -163,13 +165,20 @@ module sequencer (
   // Comparator clock
   // Only the rising edges 4 to 7 of a frame clock the comparator. The
   // enable changes while CLK is low, so the gated clock has no glitch.
+  // Synthesis uses the kit's latch-based clock gate, because OpenSTA gives
+  // a plain AND gate that drives only a port no gating check. The gate's
+  // Liberty view times the enable.
   logic compare_enable;
 
   always_ff @(negedge clk or posedge pd)
     if (pd) compare_enable <= 1'b0;
     else    compare_enable <= aligned && (count == 3'd3 || (count[2] && count != LAST_CLOCK));
 
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 compare_gate (.CLK(clk), .GATE(compare_enable), .GCLK(cmp_clk));
+`else
   assign cmp_clk = clk && compare_enable;
+`endif
 
   // Code, strobe and valid
   logic [2:0] ones;

@@ -3,10 +3,12 @@
 * ---------------------------------------------------------------------------
 
 .subckt arete_ramp vdda vddd vss ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
-xcore vdda vddd vss ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
-+     d_cmp d_exc d_pd d_clk
-+     d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst
+xcore vdda vss ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap rst
 +     arete_ramp_core
+ain   [cmp exc pd clk] [d_cmp d_exc d_pd d_clk] sequencer_in
+aout  [d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
++     [cmp_clk valid strobe code3 code2 code1 code0 irst dac_dir dac_on ph1 chop swap rst]
++     sequencer_out
 aseq  [d_cmp d_exc d_pd d_clk]
 +     [d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
 +     sequencer_rtl
@@ -17,14 +19,18 @@ aseq  [d_cmp d_exc d_pd d_clk]
 * Icarus runs once in a process, so both sequencers share one d_cosim.
 .subckt arete_ramp_pair vdda vddd vss ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 +     ibias_b pd_b inp_b inn_b code3_b code2_b code1_b code0_b strobe_b valid_b
-xfirst  vdda vddd vss ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
-+       d_cmp d_exc d_pd d_clk
-+       d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst
+xfirst  vdda vss ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap rst
 +       arete_ramp_core
-xsecond vdda vddd vss ibias_b pd_b clk exc inp_b inn_b code3_b code2_b code1_b code0_b strobe_b valid_b
-+       e_cmp e_exc e_pd e_clk
-+       e_cmpclk e_valid e_strobe e_code3 e_code2 e_code1 e_code0 e_irst e_dir e_on e_ph1 e_chop e_swap e_rst
+xsecond vdda vss ibias_b pd_b exc inp_b inn_b cmp_b cmp_clk_b irst_b dac_dir_b dac_on_b ph1_b chop_b swap_b rst_b
 +       arete_ramp_core
+ain     [cmp exc pd clk] [d_cmp d_exc d_pd d_clk] sequencer_in
+aout    [d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
++       [cmp_clk valid strobe code3 code2 code1 code0 irst dac_dir dac_on ph1 chop swap rst]
++       sequencer_out
+ain_b   [cmp_b exc pd_b clk] [e_cmp e_exc e_pd e_clk] sequencer_in
+aout_b  [e_cmpclk e_valid e_strobe e_code3 e_code2 e_code1 e_code0 e_irst e_dir e_on e_ph1 e_chop e_swap e_rst]
++       [cmp_clk_b valid_b strobe_b code3_b code2_b code1_b code0_b irst_b dac_dir_b dac_on_b ph1_b chop_b swap_b rst_b]
++       sequencer_out
 aseq    [e_cmp e_exc e_pd e_clk d_cmp d_exc d_pd d_clk]
 +       [e_cmpclk e_valid e_strobe e_code3 e_code2 e_code1 e_code0 e_irst e_dir e_on e_ph1 e_chop e_swap e_rst
 +        d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
@@ -32,10 +38,15 @@ aseq    [e_cmp e_exc e_pd e_clk d_cmp d_exc d_pd d_clk]
 .model sequencer_pair_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_pair.vvp"]
 .ends arete_ramp_pair
 
-* Analog blocks, wire loads and the sequencer's pin bridges
-.subckt arete_ramp_core vdda vddd vss ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
-+     d_cmp d_exc d_pd d_clk
-+     d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst
+* Sequencer pins
+* The bridges stand for the sequencer's own pins, and every control is
+* received by the transistor inverters inside the analog blocks.
+.model sequencer_in  adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
+.model sequencer_out dac_bridge out_low=0 out_high={vddd} t_rise=1.5n t_fall=1.5n
+
+* Analog blocks and wire loads
+.subckt arete_ramp_core vdda vss ibias pd exc inp inn cmp
++     cmp_clk irst dac_dir dac_on ph1 chop swap rst
 
 * Analog blocks
 xbias  vdda vss ibias pd ib_pre ib_int ib_dac vcm vcmi                               bias
@@ -52,6 +63,7 @@ xw_intn    intn    vss  cparasitic c=20f
 xw_sump    sump    vss  cparasitic c=15f
 xw_sumn    sumn    vss  cparasitic c=15f
 xw_vcm     vcm     vss  cparasitic c=80f
+xw_pd      pd      vss  cparasitic c=60f
 xw_vcmi    vcmi    vss  cparasitic c=30f
 xw_ibpre   ib_pre  vss  cparasitic c=30f
 xw_ibint   ib_int  vss  cparasitic c=30f
@@ -66,13 +78,4 @@ xw_irst    irst    vss  cparasitic c=15f
 xw_on      dac_on  vss  cparasitic c=15f
 xw_dir     dac_dir vss  cparasitic c=15f
 
-* Sequencer pins
-* The bridges stand for the sequencer's own pins, and every control is
-* received by the transistor inverters inside the analog blocks.
-ain   [cmp exc pd clk] [d_cmp d_exc d_pd d_clk] sequencer_in
-aout  [d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
-+     [cmp_clk valid strobe code3 code2 code1 code0 irst dac_dir dac_on ph1 chop swap rst]
-+     sequencer_out
-.model sequencer_in  adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
-.model sequencer_out dac_bridge out_low=0 out_high={vddd} t_rise=1.5n t_fall=1.5n
 .ends arete_ramp_core

@@ -149,7 +149,7 @@ module sequencer_ref (
       if (locked && position >= 4) begin
         dac_dir                <= cmp;
         decision[position - 4] <= cmp;
-        dac_on                 <= 1'b1;
+        dac_on                 <= (frame_number >= 2);
       end
       if (!locked || position == 7)
         chop <= (clocks_awake >= 2) ? level : 1'bx;

@@ -1,0 +1,212 @@
+# ---------------------------------------------------------------------------
+# converter.py  Frame-by-frame model of the noise-shaped dual-slope loop
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from .parameters import BOLTZMANN, CLOCKS_PER_FRAME, DECISIONS, PHASE1_CLOCKS
+
+NOISE_BLOCK = 256
+FLICKER_SPAN = 3200
+
+
+class InputError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Noise referred to dC, per frame
+# ---------------------------------------------------------------------------
+
+def reset_noise(params):
+    """Reset kT/C of both preamplifier inputs, in farads of dC per frame."""
+    # sigma = sqrt(2 k T C_in) / V_exc
+    charge = math.sqrt(2 * BOLTZMANN * params.temperature * params.c_in)
+    return charge / params.v_exc
+
+
+def preamp_thermal_noise(params):
+    """Preamplifier white noise averaged by the integrator over phase I, in farads."""
+    # output density en (C_in + C_f) / C_f, averaged over T1: / sqrt(2 T1)
+    # referred back through C_f / V_exc: sigma = en (C_in + C_f) / (V_exc sqrt(2 T1))
+    phase1 = PHASE1_CLOCKS * params.t_clk
+    output_density = params.preamp_noise * (params.c_in + params.c_f) / params.c_f
+    averaged = output_density / math.sqrt(2 * phase1)
+    return averaged * params.c_f / params.v_exc
+
+
+def resistor_noise(params):
+    """Both integrator resistors over the whole frame, in farads of dC."""
+    # current 4 k T / R into each summing node for T = 8 t_clk, so per side
+    # var(V) = (4 k T / R) T / 2 / C_int^2, and differential var = 4 k T T / (R C_int^2)
+    frame = CLOCKS_PER_FRAME * params.t_clk
+    variance = 4 * BOLTZMANN * params.temperature * frame / (params.r_int * params.c_int ** 2)
+    return math.sqrt(variance) / params.step_per_farad
+
+
+def input_noise(params):
+    """Every source that adds to dC, and their root sum of squares."""
+    sources = {
+        "reset_ktc":      reset_noise(params),
+        "preamp_thermal": preamp_thermal_noise(params),
+        "resistors":      resistor_noise(params),
+    }
+    sources["total"] = math.sqrt(sum(value ** 2 for value in sources.values()))
+    return sources
+
+
+def dac_pulse_noise(params):
+    """Relative rms charge error of one DAC pulse from the white current noise."""
+    # var(Q) = S_white t_pulse / 2 against Q = I_DAC t_pulse
+    width = params.pulse_width
+    return math.sqrt(params.dac_noise_white * width / 2) / (params.dac_current * width)
+
+
+def dac_flicker(params, rng, records, frames):
+    """Relative DAC current error per frame from the 1/f part, one row per record.
+
+    The drift is drawn afresh for every 20 ms record (3200 frames), so drift
+    slower than a record, which is a fixed gain error over it, is left out.
+    """
+    if params.dac_noise_flicker == 0:
+        return np.zeros((records, frames))
+    span = min(frames, FLICKER_SPAN)
+    segments = -(-frames // span)
+    drift = _one_over_f(params, rng, records * segments, span)
+    return drift.reshape(records, segments * span)[:, :frames]
+
+
+def _one_over_f(params, rng, rows, frames):
+    # Random Fourier coefficients with E|X_k|^2 = S(f_k) fs N / 2 give a
+    # sequence whose variance is the sum of S(f_k) df over the bins.
+    if frames < 2:
+        return np.zeros((rows, frames))
+    rate = 1 / params.frame_period
+    bins = np.arange(1, frames // 2 + 1)
+    density = params.dac_noise_flicker / (bins * rate / frames)
+    scale = np.sqrt(density * rate * frames / 2)
+    real, imaginary = rng.standard_normal((2, rows, len(bins)))
+    spectrum = np.zeros((rows, frames // 2 + 1), dtype=complex)
+    spectrum[:, 1:] = scale * (real + 1j * imaginary) / math.sqrt(2)
+    if frames % 2 == 0:
+        spectrum[:, -1] = scale[-1] * real[:, -1]
+    current = np.fft.irfft(spectrum, n=frames, axis=1)
+    return current / params.dac_current
+
+
+# ---------------------------------------------------------------------------
+# Loop
+# ---------------------------------------------------------------------------
+
+def _inputs(dcap, conversions):
+    if not isinstance(conversions, (int, np.integer)) or conversions < 1:
+        raise InputError(f"conversions must be a positive integer, not {conversions!r}")
+    values = np.asarray(dcap, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise InputError("dcap holds a value that is not finite")
+    if values.ndim == 0:
+        return np.full((1, conversions), float(values)), True
+    if values.ndim == 1:
+        if len(values) != conversions:
+            raise InputError(f"dcap has {len(values)} frames, not {conversions}")
+        return values[np.newaxis, :], True
+    if values.ndim == 2 and values.shape[1] in (1, conversions) and values.shape[0] > 0:
+        return np.broadcast_to(values, (values.shape[0], conversions)), False
+    raise InputError(f"dcap of shape {values.shape} is neither a value, a record nor records "
+                     f"of {conversions} frames")
+
+
+def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0):
+    """Codes and held residues (volts) after every frame.
+
+    dcap is in farads: one value, one value per frame, or one row per record
+    (records x frames, or records x 1 for a constant per record). seed is an
+    integer or a numpy Generator. The residue is the integrator's held
+    differential voltage before the first frame.
+    """
+    dcap_frames, single = _inputs(dcap, conversions)
+    records = dcap_frames.shape[0]
+    rng = np.random.default_rng(seed)
+
+    try:
+        held = np.broadcast_to(np.asarray(residue, dtype=float), (records,)).copy()
+    except ValueError:
+        raise InputError(f"a starting residue of shape {np.shape(residue)} for {records} records") from None
+    if not np.all(np.isfinite(held)):
+        raise InputError("the starting residue is not finite")
+
+    # Phase I steps, frame by frame
+    steps_by_frame = np.empty((conversions, records))
+    np.multiply(dcap_frames.T, params.step_per_farad, out=steps_by_frame)
+    steps_by_frame += params.input_offset
+    if noise:
+        input_sigma = params.step_per_farad * input_noise(params)["total"]
+        pulse_sigma = dac_pulse_noise(params)
+        compare_sigma = params.comparator_noise
+        drift = None
+        if params.dac_noise_flicker > 0:
+            drift = np.ascontiguousarray(dac_flicker(params, rng, records, conversions).T)
+    else:
+        compare = np.full(DECISIONS, params.comparator_offset)
+        size = np.full(DECISIONS, params.dac_step)
+
+    keep = 1 - params.loss_per_frame
+    half_asymmetry = params.dac_asymmetry / 2
+    settle = params.settle_fraction
+    kick = params.comparator_kick
+
+    # Frames run in sequence and records side by side, with in-place updates,
+    # because the loop's cost is numpy's call overhead rather than arithmetic.
+    codes = np.empty((conversions, records), dtype=np.int64)
+    residues = np.empty((conversions, records))
+    code = np.empty(records)
+    seen = np.empty(records)
+    decision = np.empty(records)
+    pulse = np.empty(records)
+    for frame in range(conversions):
+        step = steps_by_frame[frame]
+        if noise:
+            within = frame % NOISE_BLOCK
+            if within == 0:
+                frames = min(NOISE_BLOCK, conversions - frame)
+                input_block = input_sigma * rng.standard_normal((frames, records))
+                compare_block = params.comparator_offset + compare_sigma * rng.standard_normal(
+                    (frames, DECISIONS, records))
+                size_block = 1 + pulse_sigma * rng.standard_normal((frames, DECISIONS, records))
+                if drift is not None:
+                    size_block += drift[frame:frame + frames, np.newaxis, :]
+                size_block *= params.dac_step
+            step += input_block[within]
+            compare = compare_block[within]
+            size = size_block[within]
+
+        held *= keep
+        held += step
+        np.multiply(step, -settle, out=seen)
+        code[:] = 0
+
+        # Phase II decisions and return-to-zero pulses
+        for index in range(DECISIONS):
+            seen += held
+            seen += compare[index]
+            np.copysign(1.0, seen, out=decision)
+            np.add(decision, half_asymmetry, out=pulse)
+            pulse *= size[index]
+            held -= pulse
+            if kick:
+                np.multiply(decision, kick, out=seen)
+                held += seen
+            np.multiply(pulse, settle, out=seen)
+            code += decision
+
+        codes[frame] = code
+        residues[frame] = held
+
+    # Transposed views, so that a long run is not copied
+    codes = codes.T
+    residues = residues.T
+    if single:
+        return codes[0], residues[0]
+    return codes, residues

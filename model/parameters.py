@@ -1,0 +1,176 @@
+# ---------------------------------------------------------------------------
+# parameters.py  Parameters of the converter model
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import math
+import numbers
+import sys
+
+BOLTZMANN = 1.380649e-23
+CLOCKS_PER_FRAME = 8
+PHASE1_CLOCKS = 4
+DECISIONS = 4
+FULL_SCALE_COUNTS = 4
+
+UNITS = {
+    "t_clk":             "s",
+    "v_exc":             "V",
+    "temperature":       "K",
+    "step_per_farad":    "V/F",
+    "input_offset":      "V",
+    "dac_step":          "V",
+    "dac_current":       "A",
+    "dac_asymmetry":     "",
+    "loss_per_frame":    "",
+    "settle_fraction":   "",
+    "comparator_offset": "V",
+    "comparator_noise":  "V rms",
+    "comparator_kick":   "V",
+    "c_in":              "F",
+    "c_f":               "F",
+    "preamp_noise":      "V/rtHz",
+    "r_int":             "ohm",
+    "c_int":             "F",
+    "dac_noise_white":   "A^2/Hz",
+    "dac_noise_flicker": "A^2/Hz at 1 Hz",
+}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    """Converter parameters in SI units, each with the source of its value.
+
+    Voltages are differential at the integrator output. comparator_kick moves
+    the held residue in the sense of the decision taken, and dac_asymmetry
+    makes a positive pulse dac_step (1 + a/2) and a negative one dac_step (1 - a/2).
+    """
+
+    t_clk: float
+    v_exc: float
+    temperature: float
+    step_per_farad: float
+    input_offset: float
+    dac_step: float
+    dac_current: float
+    dac_asymmetry: float
+    loss_per_frame: float
+    settle_fraction: float
+    comparator_offset: float
+    comparator_noise: float
+    comparator_kick: float
+    c_in: float
+    c_f: float
+    preamp_noise: float
+    r_int: float
+    c_int: float
+    dac_noise_white: float
+    dac_noise_flicker: float
+    sources: dict = dataclasses.field(default_factory=dict, compare=False)
+
+    def __post_init__(self):
+        for name in self.names():
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise ParameterError(f"{name} = {value!r} is not a finite number")
+            object.__setattr__(self, name, float(value))
+        positive = ("t_clk", "v_exc", "step_per_farad", "dac_step", "dac_current",
+                    "c_f", "r_int", "c_int")
+        for name in positive:
+            if getattr(self, name) <= 0:
+                raise ParameterError(f"{name} must be positive, not {getattr(self, name)}")
+        not_negative = ("temperature", "loss_per_frame", "settle_fraction", "comparator_noise",
+                        "c_in", "preamp_noise", "dac_noise_white", "dac_noise_flicker")
+        for name in not_negative:
+            if getattr(self, name) < 0:
+                raise ParameterError(f"{name} must not be negative, not {getattr(self, name)}")
+        if self.loss_per_frame >= 1 or abs(self.dac_asymmetry) >= 1:
+            raise ParameterError("loss_per_frame and dac_asymmetry must stay below 1")
+        unknown = set(self.sources) - set(self.names())
+        if unknown:
+            raise ParameterError(f"sources for unknown parameters: {', '.join(sorted(unknown))}")
+
+    # -----------------------------------------------------------------------
+    # Construction
+    # -----------------------------------------------------------------------
+
+    @classmethod
+    def names(cls):
+        return [field.name for field in dataclasses.fields(cls) if field.name != "sources"]
+
+    @classmethod
+    def nominal(cls):
+        values = dict(
+            t_clk             = 781.25e-9,
+            v_exc             = 1.2,
+            temperature       = 300.15,
+            step_per_farad    = 1.13e12,
+            input_offset      = 0.0,
+            dac_step          = 0.140,
+            dac_current       = 1.0e-6,
+            dac_asymmetry     = 0.0,
+            loss_per_frame    = 50e-6,
+            settle_fraction   = 0.01,
+            comparator_offset = 0.0,
+            comparator_noise  = 100e-6,
+            comparator_kick   = 14e-6,
+            c_in              = 4.7e-12,
+            c_f               = 0.6e-12,
+            preamp_noise      = 23e-9,
+            r_int             = 940e3,
+            c_int             = 5.6e-12,
+            dac_noise_white   = 2e-25,
+            dac_noise_flicker = 2e-22,
+        )
+        return cls(**values, sources={name: "design value" for name in values})
+
+    def with_values(self, source=None, **values):
+        """A copy with some values replaced, each marked with the given source."""
+        unknown = set(values) - set(self.names())
+        if unknown:
+            raise ParameterError(f"unknown parameters: {', '.join(sorted(unknown))}")
+        sources = dict(self.sources)
+        for name in values:
+            if source is None:
+                sources.pop(name, None)
+            else:
+                sources[name] = source
+        return dataclasses.replace(self, **values, sources=sources)
+
+    # -----------------------------------------------------------------------
+    # Derived figures
+    # -----------------------------------------------------------------------
+
+    @property
+    def frame_period(self):
+        return CLOCKS_PER_FRAME * self.t_clk
+
+    @property
+    def pulse_width(self):
+        return self.t_clk / 2
+
+    @property
+    def gain(self):
+        """Counts per farad of dC, per frame."""
+        return self.step_per_farad / self.dac_step
+
+    # -----------------------------------------------------------------------
+    # Listing
+    # -----------------------------------------------------------------------
+
+    def lines(self):
+        rows = []
+        for name in self.names():
+            unit = f" {UNITS[name]}" if UNITS[name] else ""
+            source = self.sources.get(name, "no source given")
+            rows.append(f"{name} = {getattr(self, name):.6g}{unit}  ({source})")
+        return rows
+
+    def show(self, stream=None):
+        stream = stream or sys.stdout
+        for row in self.lines():
+            print(row, file=stream)

@@ -1,0 +1,193 @@
+# ---------------------------------------------------------------------------
+# resolution.py  Resolution and dead zone over 20 ms measurements
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+import time
+
+import numpy as np
+
+from . import characterise, converter, decimate, noise_fit
+from .parameters import ParameterError, Parameters
+
+# An idle loop inside its dead zone holds its code at 0 while the noise moves
+# only the residue, so res_0 can read 0. dead_zone gives the width of that
+# blind range.
+CASES = {"res_0": 0.0, "res_p250": 250e-15, "res_m250": -250e-15}
+RECORDS = 512
+RECORDS_PER_STREAM = 4
+WARMUP_LIMIT = 8
+SEED = 20261221
+
+SWEEP_POINTS = 401
+SWEEP_RECORDS = 4
+SWEEP_WIDENINGS = 6
+
+
+class ResolutionError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Resolution
+# ---------------------------------------------------------------------------
+
+def warmup_records(params):
+    """Whole records run before the measured ones: two loss time constants, eight records at most."""
+    if params.loss_per_frame == 0:
+        return WARMUP_LIMIT
+    needed = math.ceil(2 / (params.loss_per_frame * decimate.RECORD))
+    return max(1, min(WARMUP_LIMIT, needed))
+
+
+def decimated(params, dcaps, records=RECORDS, seed=SEED, warmup=None):
+    """Decimated results in farads, one row of records per dC.
+
+    Each stream starts from a reset integrator and runs warm-up records first,
+    so that an idle loop has drifted to where the loss holds it. The streams
+    of every dC run side by side, one 20 ms record at a time with the residue
+    carried over, which also draws the DAC's slow drift afresh per record.
+    """
+    dcaps = np.atleast_1d(np.asarray(dcaps, dtype=float))
+    if records < 2:
+        raise ResolutionError("an rms needs at least two records")
+    streams = -(-records // RECORDS_PER_STREAM)
+    warmup = warmup_records(params) if warmup is None else warmup
+    column = np.repeat(dcaps, streams)[:, np.newaxis]
+    rng = np.random.default_rng(seed)
+
+    held = np.zeros(len(column))
+    outputs = []
+    for index in range(warmup + RECORDS_PER_STREAM):
+        codes, residues = converter.simulate(params, column, decimate.RECORD, seed=rng, residue=held)
+        held = residues[:, -1]
+        if index >= warmup:
+            outputs.append(decimate.decimate(codes)[:, 0])
+    results = decimate.to_farads(np.stack(outputs, axis=1), params).reshape(len(dcaps), -1)
+    return results[:, :records]
+
+
+def resolution(params, dcap, records=RECORDS, seed=SEED, warmup=None):
+    """rms of the decimated result in aF, for one dC or for each of several."""
+    results = decimated(params, dcap, records, seed, warmup)
+    rms = np.std(results, axis=1, ddof=1) * 1e18
+    if not np.all(np.isfinite(rms)):
+        raise ResolutionError("the rms is not finite")
+    return float(rms[0]) if np.ndim(dcap) == 0 else rms
+
+
+def worst(values):
+    """Name and value of the largest figure."""
+    if not values:
+        raise ResolutionError("no figure to judge")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise ResolutionError("a figure is not finite")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+# ---------------------------------------------------------------------------
+# Dead zone
+# ---------------------------------------------------------------------------
+
+def idle_residue(params, dcap):
+    """Held residue (V) at which the loss balances the input while the code stays 0.
+
+    A code of 0 is the pattern + - + -, whose pulses leave 2 a dac_step per
+    frame through the DAC asymmetry a. A residue beyond the comparator's
+    thresholds is clipped to them, where the next frame changes the code.
+    """
+    drive = params.step_per_farad * np.asarray(dcap, dtype=float) + params.input_offset \
+        - 2 * params.dac_asymmetry * params.dac_step
+    low = -params.dac_step - params.comparator_offset
+    high = params.dac_step - params.comparator_offset
+    if params.loss_per_frame == 0:
+        return np.where(drive > 0, high, np.where(drive < 0, low, 0.0))
+    return np.clip(drive / params.loss_per_frame, low, high)
+
+
+def widest_still(outputs):
+    """First index and length of the longest run of rows that hold one value.
+
+    A row is still when every record of it gives the same output, and a run
+    is a set of adjacent still rows with the same output.
+    """
+    outputs = np.asarray(outputs)
+    still = np.all(outputs == outputs[:, :1], axis=1)
+    best_start, best_length, start = 0, 0, None
+    for index in range(len(outputs)):
+        if not still[index]:
+            start = None
+            continue
+        if start is None or not np.array_equal(outputs[index], outputs[index - 1]):
+            start = index
+        if index - start + 1 > best_length:
+            best_start, best_length = start, index - start + 1
+    return best_start, best_length
+
+
+def dead_zone(params, points=SWEEP_POINTS):
+    """Widest dC range (aF) over which the noiseless decimated output stays put.
+
+    Every point of the sweep starts from its idle residue, as if the input had
+    been there for long, because the loop itself would take several loss time
+    constants (70,000 frames each at 14 ppm) to get there.
+    """
+    centre = (2 * params.dac_asymmetry * params.dac_step - params.input_offset) / params.step_per_farad
+    half_span = max(3 * params.loss_per_frame * params.dac_step / params.step_per_farad, 2e-18)
+    for _ in range(SWEEP_WIDENINGS):
+        sweep = centre + np.linspace(-half_span, half_span, points)
+        held = idle_residue(params, sweep)
+        outputs = np.empty((points, SWEEP_RECORDS))
+        for record in range(SWEEP_RECORDS):
+            codes, residues = converter.simulate(params, sweep[:, np.newaxis], decimate.RECORD,
+                                                 noise=False, residue=held)
+            held = residues[:, -1]
+            outputs[:, record] = decimate.decimate(codes)[:, 0]
+        start, length = widest_still(outputs)
+        if length == 0:
+            return 0.0
+        if start > 0 and start + length < points:
+            return length * (sweep[1] - sweep[0]) * 1e18
+        half_span *= 2
+    raise ResolutionError(f"the still zone reaches the end of a {2 * half_span * 1e15:.3g} fF sweep")
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+def main(params, records=RECORDS, seed=SEED):
+    started = time.process_time()
+    params.show()
+    values = dict(zip(CASES, resolution(params, list(CASES.values()), records, seed)))
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    name, value = worst(values)
+    print(f"res = {value:.4g}")
+    print(f"res_case = {list(CASES).index(name)}  ({name})")
+    print(f"dead_zone = {dead_zone(params):.4g}")
+    print(f"records = {records}")
+    print(f"cpu_s = {time.process_time() - started:.1f}")
+
+
+def command(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.resolution")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--nominal", action="store_true", help="use the nominal design values")
+    source.add_argument("--measured", action="store_true",
+                        help="measure the parameters on the blocks at signoff's corner")
+    parser.add_argument("--records", type=int, default=RECORDS)
+    arguments = parser.parse_args(argv)
+    try:
+        params = characterise.from_environment() if arguments.measured else Parameters.nominal()
+        main(params, records=arguments.records)
+    except (ResolutionError, converter.InputError, characterise.CharacterisationError,
+            characterise.codes.WaveformError, noise_fit.NoiseFitError, ParameterError) as error:
+        sys.exit(f"resolution: {error}")
+
+
+if __name__ == "__main__":
+    command()

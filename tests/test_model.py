@@ -1,0 +1,287 @@
+# ---------------------------------------------------------------------------
+# test_model.py  Converter model, decimator and resolution
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from model import converter, decimate, resolution  # noqa: E402
+from model.parameters import ParameterError, Parameters  # noqa: E402
+
+NOMINAL = Parameters.nominal()
+GAIN = 1.13e12 / 0.140
+TRIANGLE_RMS = 0.020412
+LEVELS = {-4, -2, 0, 2, 4}
+
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+
+def test_nominal_listing_names_every_value_and_source():
+    lines = NOMINAL.lines()
+    assert len(lines) == len(Parameters.names()) == 20
+    assert lines[0] == "t_clk = 7.8125e-07 s  (design value)"
+    assert "step_per_farad = 1.13e+12 V/F  (design value)" in lines
+    assert all(line.endswith("(design value)") for line in lines)
+
+
+def test_changed_value_carries_its_source():
+    changed = NOMINAL.with_values("integrator_step tt", loss_per_frame=14e-6)
+    assert changed.loss_per_frame == 14e-6
+    assert "loss_per_frame = 1.4e-05  (integrator_step tt)" in changed.lines()
+    assert NOMINAL.loss_per_frame == 50e-6
+
+
+@pytest.mark.parametrize("change", [{"c_f": -1e-12}, {"dac_step": 0.0}, {"r_int": float("nan")},
+                                    {"loss_per_frame": 1.5}, {"temperature": -1.0},
+                                    {"r_int": "940k"}, {"c_f": True}])
+def test_bad_parameter_fails(change):
+    with pytest.raises(ParameterError):
+        NOMINAL.with_values("test", **change)
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(ParameterError):
+        NOMINAL.with_values("test", c_int_typo=1e-12)
+
+
+def test_gain_in_counts_per_farad():
+    assert NOMINAL.gain == pytest.approx(GAIN, rel=1e-12)
+    assert NOMINAL.gain * 1e-12 == pytest.approx(8.07, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Noise referred to dC
+# ---------------------------------------------------------------------------
+
+def test_reset_ktc_hand_value():
+    # sqrt(2 x 1.380649e-23 x 300.15 x 4.7e-12) / 1.2 = 164.47 aF
+    assert converter.reset_noise(NOMINAL) == pytest.approx(164.47e-18, rel=1e-3)
+
+
+def test_preamp_thermal_hand_value():
+    # 23 nV x 5.3 pF / (1.2 V x sqrt(2 x 3.125 us)) = 40.63 aF
+    assert converter.preamp_thermal_noise(NOMINAL) == pytest.approx(40.63e-18, rel=1e-3)
+
+
+def test_resistor_hand_value():
+    # sqrt(4 k T x 6.25 us / (940 kohm x (5.6 pF)^2)) = 59.28 uV, over 1.13e12 V/F
+    assert converter.resistor_noise(NOMINAL) == pytest.approx(52.46e-18, rel=1e-3)
+
+
+def test_dac_pulse_hand_value():
+    # sqrt(2e-25 x 390.625 ns / 2) / (1 uA x 390.625 ns) = 5.06e-4
+    assert converter.dac_pulse_noise(NOMINAL) == pytest.approx(5.0596e-4, rel=1e-3)
+
+
+def test_flicker_variance_follows_its_spectrum():
+    params = NOMINAL.with_values("test", dac_noise_flicker=1e-22)
+    frames = 3200
+    drift = converter.dac_flicker(params, np.random.default_rng(1), 2000, frames)
+    harmonic = sum(1 / k for k in range(1, frames // 2)) + 1 / frames
+    expected = 1e-22 * harmonic / params.dac_current ** 2
+    assert np.var(drift) == pytest.approx(expected, rel=0.05)
+
+
+def test_flicker_is_drawn_afresh_every_record():
+    drift = converter.dac_flicker(NOMINAL, np.random.default_rng(2), 400, 6400)
+    first, second = drift[:, :3200].mean(axis=1), drift[:, 3200:].mean(axis=1)
+    assert np.allclose(first, 0, atol=1e-15) and np.allclose(second, 0, atol=1e-15)
+    assert abs(np.corrcoef(drift[:, 3199], drift[:, 3200])[0, 1]) < 0.2
+
+
+# ---------------------------------------------------------------------------
+# Converter
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("dcap", [250e-15, -250e-15])
+def test_noiseless_mean_code_is_gain_times_dcap(dcap):
+    # Besides quantization, the loss and the comparator kick (kick / dac_step =
+    # 1e-4 of the code) move the mean code.
+    frames = 16000
+    codes, _ = converter.simulate(NOMINAL, dcap, frames, noise=False)
+    expected = GAIN * dcap
+    assert abs(expected) == pytest.approx(2.018, abs=0.001)
+    tolerance = 4 / frames + NOMINAL.loss_per_frame + 1e-4 * abs(expected)
+    assert abs(codes.mean() - expected) <= tolerance
+    assert np.sign(codes.mean()) == np.sign(dcap)
+
+
+def test_kick_in_the_sense_of_the_decision_raises_the_gain():
+    params = NOMINAL.with_values("test", comparator_kick=0.01 * NOMINAL.dac_step, loss_per_frame=0.0)
+    codes, _ = converter.simulate(params, -250e-15, 16000, noise=False)
+    assert codes.mean() == pytest.approx(1.01 * GAIN * -250e-15, abs=4 / 16000)
+
+
+def test_codes_take_five_levels():
+    codes, _ = converter.simulate(NOMINAL, np.array([[250e-15], [0.0], [-250e-15], [31e-15]]), 3200, seed=4)
+    assert set(np.unique(codes)) <= LEVELS
+    assert {-2, 2} <= set(np.unique(codes)) and 4 in codes[0] and -4 in codes[2]
+
+
+def test_full_scale_input_saturates_at_four():
+    codes, _ = converter.simulate(NOMINAL, 600e-15, 200, noise=False)
+    assert np.all(codes[1:] == 4)
+
+
+def test_residue_stays_within_one_count():
+    ramp = np.linspace(-250e-15, 250e-15, 6400)
+    _, residues = converter.simulate(NOMINAL, ramp, 6400, noise=False)
+    assert np.max(np.abs(residues)) <= 1.02 * NOMINAL.dac_step
+
+
+def test_input_offset_moves_the_mean_code_by_its_steps():
+    params = NOMINAL.with_values("test", input_offset=0.5 * NOMINAL.dac_step, loss_per_frame=0.0)
+    codes, _ = converter.simulate(params, 100e-15, 16000, noise=False)
+    assert codes.mean() == pytest.approx(GAIN * 100e-15 + 0.5, abs=4 / 16000)
+
+
+def test_records_run_side_by_side_match_single_runs():
+    dcaps = np.array([[-180e-15], [3e-15], [77e-15]])
+    together, residues = converter.simulate(NOMINAL, dcaps, 500, noise=False)
+    for row, dcap in enumerate(dcaps[:, 0]):
+        alone, alone_residues = converter.simulate(NOMINAL, dcap, 500, noise=False)
+        assert np.array_equal(together[row], alone)
+        assert np.array_equal(residues[row], alone_residues)
+
+
+def test_fixed_seed_repeats():
+    first = converter.simulate(NOMINAL, 120e-15, 400, seed=9)
+    second = converter.simulate(NOMINAL, 120e-15, 400, seed=9)
+    third = converter.simulate(NOMINAL, 120e-15, 400, seed=10)
+    assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
+    assert not np.array_equal(first[1], third[1])
+
+
+@pytest.mark.parametrize("dcap, conversions", [(np.zeros(10), 12), (np.zeros((2, 3, 4)), 4),
+                                               (float("nan"), 10), (1e-15, 0), (1e-15, 2.5)])
+def test_bad_input_fails(dcap, conversions):
+    with pytest.raises(converter.InputError):
+        converter.simulate(NOMINAL, dcap, conversions)
+
+
+# ---------------------------------------------------------------------------
+# Decimator
+# ---------------------------------------------------------------------------
+
+def test_decimator_length_and_dc_gain():
+    taps = decimate.taps()
+    assert len(taps) == 2 * 1600 - 1
+    assert taps.sum() == 1600 ** 2
+    for level in (-4, -2, 2, 3):
+        output = decimate.decimate(np.full(3 * 3200 + 17, level))
+        assert output.shape == (3,)
+        assert np.all(output == level)
+
+
+def test_decimator_weights_a_ramp_at_its_centre():
+    output = decimate.decimate(np.arange(3200))
+    assert output[0] == 1599.0
+
+
+def test_decimator_works_per_record():
+    codes = np.array([np.full(6400, 2), np.full(6400, -4)])
+    assert np.array_equal(decimate.decimate(codes), [[2.0, 2.0], [-4.0, -4.0]])
+
+
+def test_decimated_counts_to_farads():
+    assert decimate.to_farads(GAIN * 250e-15, NOMINAL) == pytest.approx(250e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("codes", [np.zeros(3199, dtype=int), np.full(3200, 0.5), np.zeros((2, 2, 3200))])
+def test_decimator_rejects_bad_streams(codes):
+    with pytest.raises(decimate.DecimationError):
+        decimate.decimate(codes)
+
+
+# ---------------------------------------------------------------------------
+# Resolution and dead zone
+# ---------------------------------------------------------------------------
+
+def quiet(params):
+    return params.with_values("test", temperature=0.0, preamp_noise=0.0, comparator_noise=0.0,
+                              dac_noise_white=0.0, dac_noise_flicker=0.0)
+
+
+def test_resolution_known_answer_from_reset_noise():
+    # 16 x C_in makes kT/C 657.9 aF per frame, 13.43 aF through the decimator,
+    # well above the quantization error.
+    params = quiet(NOMINAL).with_values("test", temperature=300.15, c_in=16 * 4.7e-12)
+    value = resolution.resolution(params, 250e-15, records=128, seed=1, warmup=1)
+    assert value == pytest.approx(4 * 164.47 * TRIANGLE_RMS, rel=0.15)
+
+
+# Each factor doubles the source's rms, except the flicker's, which is
+# quadrupled because its share at +250 fF (about 1.2 aF) is within the scatter
+# of 32 records.
+@pytest.mark.parametrize("name, factor", [("c_in", 4.0), ("preamp_noise", 2.0), ("dac_noise_white", 4.0),
+                                          ("dac_noise_flicker", 16.0)])
+def test_resolution_grows_with_a_noise_source(name, factor):
+    base = resolution.resolution(NOMINAL, 250e-15, records=32, seed=3, warmup=1)
+    louder = NOMINAL.with_values("test", **{name: factor * getattr(NOMINAL, name)})
+    assert resolution.resolution(louder, 250e-15, records=32, seed=3, warmup=1) > 1.02 * base
+
+
+def test_resolution_of_several_dcaps():
+    values = resolution.resolution(NOMINAL, [250e-15, -250e-15], records=16, seed=5, warmup=1)
+    assert values.shape == (2,) and np.all((values > 1) & (values < 15))
+
+
+def test_resolution_needs_two_records():
+    with pytest.raises(resolution.ResolutionError):
+        resolution.resolution(NOMINAL, 0.0, records=1)
+
+
+@pytest.mark.parametrize("values, expected", [({"res_0": 1.0, "res_p250": 4.0}, ("res_p250", 4.0)),
+                                              ({"res_p250": 4.0, "res_0": 1.0}, ("res_p250", 4.0)),
+                                              ({"res_m250": 2.0, "res_p250": 3.0}, ("res_p250", 3.0)),
+                                              ({"res_p250": 3.0, "res_m250": 2.0}, ("res_p250", 3.0))])
+def test_worst_resolution_in_either_order(values, expected):
+    assert resolution.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(resolution.ResolutionError):
+        resolution.worst({})
+    with pytest.raises(resolution.ResolutionError):
+        resolution.worst({"res_0": float("nan"), "res_p250": 1.0})
+
+
+def test_widest_still_run():
+    outputs = np.array([[0.1, 0.1], [0.2, 0.3], [0.0, 0.0], [0.0, 0.0], [0.0, 0.0], [0.3, 0.3],
+                        [0.3, 0.3], [0.5, 0.4]])
+    assert resolution.widest_still(outputs) == (2, 3)
+    assert resolution.widest_still(outputs[::-1]) == (3, 3)
+
+
+def test_moving_rows_are_never_still():
+    outputs = np.array([[0.1, 0.0], [0.1, 0.0], [0.1, 0.0], [0.2, 0.2]])
+    assert resolution.widest_still(outputs) == (3, 1)
+    assert resolution.widest_still(outputs[:3]) == (0, 0)
+
+
+@pytest.mark.parametrize("loss", [200e-6, 800e-6])
+def test_dead_zone_known_answer(loss):
+    # Half a zone is where loss x one count of residue equals the step: loss x dac_step / step_per_farad
+    params = NOMINAL.with_values("test", loss_per_frame=loss)
+    expected = 2 * loss * 0.140 / 1.13e12 * 1e18
+    assert resolution.dead_zone(params, points=61) == pytest.approx(expected, rel=0.1)
+
+
+def test_dead_zone_widens_with_loss():
+    narrow = resolution.dead_zone(NOMINAL.with_values("test", loss_per_frame=400e-6), points=41)
+    wide = resolution.dead_zone(NOMINAL.with_values("test", loss_per_frame=800e-6), points=41)
+    assert wide > 1.5 * narrow
+
+
+def test_resolution_command_needs_parameters():
+    with pytest.raises(SystemExit) as stop:
+        resolution.command([])
+    assert stop.value.code != 0
