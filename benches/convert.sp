@@ -8,13 +8,14 @@ Arete-Ramp convert bench
 
 .param dcap  = 250
 .param tclk  = 781.25n
+.param duty  = 0.5
 .param tpd   = 1u
 .param tstop = {72 * tclk}
 
 * Supplies, clock, reference
 vdda   vdda   0  {vdd}
 vddd   vddd   0  {vddd}
-xclk   clk    clock level={vddd}
+xclk   clk    clock level={vddd} duty={duty}
 vpd    pd_src 0  pwl(0 {vddd} {tpd} {vddd} {tpd + 2n} 0)
 rpd    pd_src pd 1k
 xref   vdda   ibias pd reference
@@ -35,9 +36,10 @@ cload0 code0  0 50f
 cloads strobe 0 50f
 cloadv valid  0 50f
 
-* rshunt keeps nodes that a switch or a latch leaves floating defined, and
-* reltol 3e-4 and looser stopped at comparator decisions at ss_cold.
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt keeps nodes that a switch or a latch leaves floating defined. At
+* reltol 1e-4 a comparator decision stopped a run on a time step too small
+* once the truncation tolerance was back at 7 (Design notes, section 9).
+.options method=gear reltol=5e-5 rshunt=1e12
 .save v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.strobe)
 .tran 50n {tstop}

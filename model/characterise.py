@@ -128,38 +128,40 @@ def cell_sizes(netlist):
 def frame_steps(time, difference, strobe, logic_high, t0=FRAMES_T0, period=CLOCK_PERIOD):
     """Phase I steps, DAC steps and strobe settling of the frames bench.
 
-    Frame 0 holds the integrator in reset. Frames 1 and 2 each take the
-    pulses remove, add, remove, remove, where remove takes the residue
-    towards zero from the side of the phase I step. Returned steps are in
-    volts of the differential output.
+    Frame 0 holds the integrator in reset. Frame 1 takes the pulses remove,
+    add, remove, remove, where remove takes the residue towards zero from the
+    side of the phase I step, and the run ends after the first strobe of
+    frame 2. Returned steps are in volts of the differential output.
     """
     frame = 8 * period
     instants = codes.crossings(time, strobe, logic_high / 2)
-    if len(instants) != 12:
-        raise CharacterisationError(f"{len(instants)} comparator strobes, expected 12")
-    seen = codes.sample(time, difference, instants - 2e-9).reshape(3, 4)
-    edges = t0 + frame * np.arange(3)[:, None] + period * (4 + np.arange(4))[None, :]
-    late = instants.reshape(3, 4) - edges
+    if len(instants) != 9:
+        raise CharacterisationError(f"{len(instants)} comparator strobes, expected 9")
+    edges = t0 + np.concatenate([index * frame + period * (4 + np.arange(4)) for index in (0, 1)]
+                                + [[2 * frame + 4 * period]])
+    late = instants - edges
     if np.any(late <= 0) or np.any(late >= period / 2):
         raise CharacterisationError("a strobe lies outside the half clock after its edge")
+    seen = codes.sample(time, difference, instants - 2e-9)
     settled = codes.sample(time, difference, edges + period / 2 - 5e-9)
 
     start = codes.sample(time, difference, t0 + frame - 10e-9)
-    pulses = np.diff(seen[1:], axis=1)
-    remove = np.concatenate([pulses[:, 0], pulses[:, 2]])
-    add = pulses[:, 1]
+    frame1, next_frame = seen[4:8], seen[8]
+    pulses = np.diff(frame1)
+    remove = pulses[[0, 2]]
+    add = pulses[[1]]
     if np.sign(np.mean(remove)) == np.sign(np.mean(add)):
         raise CharacterisationError("remove and add pulses moved the residue the same way")
-    first = seen[1, 0] - start
-    second = seen[2, 0] - seen[1, 3] - np.mean(remove)
+    first = frame1[0] - start
+    second = next_frame - frame1[3] - np.mean(remove)
     if np.sign(first) != np.sign(second) or np.sign(first) == np.sign(np.mean(remove)):
         raise CharacterisationError("the phase I steps do not oppose the remove pulses")
-    after_pulse = (settled[1:, 1:] - seen[1:, 1:]) / pulses
+    after_pulse = (settled[5:8] - seen[5:8]) / pulses
     return {
         "phase1": np.array([first, second]),
         "remove": remove,
         "add": add,
-        "settle": after_pulse.ravel(),
+        "settle": after_pulse,
     }
 
 
@@ -197,9 +199,12 @@ def characterise(folder, header, netlist, temperature_c):
     negative = np.concatenate([np.abs(steps[1]["add"]), np.abs(steps[-1]["remove"])])
     dac_step = (np.mean(positive) + np.mean(negative)) / 2
     dac_asymmetry = (np.mean(positive) - np.mean(negative)) / dac_step
-    settle_fraction = max(0.0, float(np.mean(np.concatenate([steps[1]["settle"], steps[-1]["settle"]]))))
+    settle_measured = float(np.mean(np.concatenate([steps[1]["settle"], steps[-1]["settle"]])))
+    settle_fraction = max(0.0, settle_measured)
     for name in ("step_per_farad", "input_offset", "dac_step", "dac_asymmetry", "settle_fraction"):
         sources[name] = "frames bench, analog core at +-250 fF"
+    if settle_measured < 0:
+        sources["settle_fraction"] += f", {settle_measured:.2g} measured (already settled), taken as 0"
 
     # Integrator loss over held frames
     log = run(compose(os.path.join(bench, "integrator_step.sp"), header, netlist), "integrator_step", folder)

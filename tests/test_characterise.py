@@ -23,13 +23,17 @@ HIGH = 1.2
 def frames_waveform(phase1=0.28, remove=0.138, add=0.139, settle=0.0, sign=1, late=0.3):
     """Integrator difference and comparator strobe of the frames bench."""
     frame = 8 * PERIOD
-    time = np.arange(0, T0 + 3 * frame, 1e-9)
+    time = np.arange(0, T0 + 2 * frame + 4.45 * PERIOD, 1e-9)
     difference = np.zeros_like(time)
     strobe = np.zeros_like(time)
     value = 0.0
     events = []
     for index in (1, 2):
         start = T0 + index * frame
+        if index == 2:
+            value += sign * phase1
+            events.append((start + 4 * PERIOD - 1e-9, value))
+            break
         value += sign * phase1
         events.append((start + 4 * PERIOD - 1e-9, value))
         for clock, size in zip((4.5, 5.5, 6.5, 7.5), (-remove, add, -remove, -remove)):
@@ -42,8 +46,8 @@ def frames_waveform(phase1=0.28, remove=0.138, add=0.139, settle=0.0, sign=1, la
         for instant, _ in events[1:]:
             window = (time >= instant) & (time < instant + late * PERIOD + 5e-9)
             difference[window] -= settle * sign * 0.138
-    for index in range(3):
-        for clock in range(4, 8):
+    for index, clocks in ((0, range(4, 8)), (1, range(4, 8)), (2, [4])):
+        for clock in clocks:
             edge = T0 + index * frame + clock * PERIOD
             strobe[(time >= edge + late * PERIOD) & (time < edge + 0.45 * PERIOD)] = HIGH
     return time, difference, strobe

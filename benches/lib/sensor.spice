@@ -21,8 +21,9 @@ rpin       drive exc   {rsource}
 .ends excitation
 
 * Bench clock, 1.28 MHz with 2 ns edges through 100 ohm
-.subckt clock clk delay=0 level=1.2
-vclk       drive 0     pulse(0 {level} {delay} 2n 2n {390.625n - 2n} 781.25n)
+* duty is the share of the period that CLK is high, between edge midpoints.
+.subckt clock clk delay=0 level=1.2 duty=0.5
+vclk       drive 0     pulse(0 {level} {delay} 2n 2n {duty*781.25n - 2n} 781.25n)
 rclk       drive clk   100
 .ends clock
 

@@ -1,6 +1,6 @@
 Arete-Ramp analog core over three frames
 * ---------------------------------------------------------------------------
-* frames.sp  Analog core over three frames with fixed DAC decisions
+* frames.sp  Analog core over frames with fixed DAC decisions
 * ---------------------------------------------------------------------------
 
 .include benches/lib/sensor.spice
@@ -12,7 +12,8 @@ Arete-Ramp analog core over three frames
 .param t0    = 1u
 .param f1    = {t0 + frame}
 .param f2    = {t0 + 2*frame}
-.param tstop = {t0 + 3*frame}
+* The run ends after the first strobe of frame 2, which reads its phase I.
+.param tstop = {f2 + 4.45*tc}
 .param fdcap = 250
 
 * Decision levels
@@ -99,7 +100,8 @@ xdut   vdda 0 ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap
 +      arete_ramp_core
 ccmp   cmp    0  20f
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* reltol and rshunt as in the whole-circuit benches
+.options method=gear reltol=5e-5 rshunt=1e12
 .save v(xdut.intp) v(xdut.intn) v(xdut.xcmp.strobe) v(irst)
 .tran 50n {tstop}
 
