@@ -12,7 +12,7 @@ RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 VVP        := build/sequencer/sequencer.vvp build/sequencer/sequencer_pair.vvp
 DEMO_DCAP  ?= 100
 
-.PHONY: all deps build netlists sequencer flow layout plots demo test unit signoff crossings mismatch clean
+.PHONY: all deps build netlists sequencer flow layout plots demo test unit signoff crossings mismatch duty stopped-clock clean
 
 all: deps build demo
 
@@ -51,8 +51,14 @@ build/layout/preamp.gds: layout/preamp.py
 	@mkdir -p build/layout
 	klayout -zz -r layout/preamp.py -rd output=$@
 
-plots: build/layout/preamp.gds
+PLOT_SPEC  ?= build/signoff/arete_ramp/spec
+PLOT_FLAGS ?=
+
+plots: deps build/layout/preamp.gds
 	klayout -zz -r layout/preamp_png.py -rd gds=build/layout/preamp.gds -rd png=doc/preamp_layout.png
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py --spec $(PLOT_SPEC) $(PLOT_FLAGS)
 
 # ---------------------------------------------------------------------------
 # Sequencer view for d_cosim
@@ -110,7 +116,16 @@ crossings: build
 	signoff sim corners/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) --out build/crossings
 
 mismatch: build
-	signoff sim corners/mismatch.toml convert --samples 5 --out build/mismatch
+	signoff sim corners/mismatch.toml convert --corner tt --samples 5 --out build/mismatch
+
+# CLK duty-cycle limits and a stopped clock
+DUTY_LIMITS := 0.47,0.55
+
+duty: build
+	signoff sim corners/limits.toml convert --corner ss_cold,ff_hot --at duty=$(DUTY_LIMITS) --at dcap=250 -j 2 --out build/duty
+
+stopped-clock: build
+	signoff sim corners/limits.toml clock_stop --corner tt --out build/stopped_clock
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ xref   vdda   ibias pd reference
 
 * Clock held low
 * CLK stops at the falling edge 6.5 of the second frame with VALID high, in a
-* DAC pulse, and restarts 13.5 clocks (10.5 us) later on its own grid, so the
+* DAC pulse, and restarts 13.5 clocks (10.55 us) later on its own grid, so the
 * excitation edges stay half a clock after a rising edge. The gate switches
 * only while the grid is low.
 vgrid  grid   0  pulse(0 {vddd} 0 2n 2n {tclk/2 - 2n} {tclk})
@@ -43,6 +43,7 @@ cload0 code0  0 50f
 cloads strobe 0 50f
 cloadv valid  0 50f
 
+* Options of the convert bench
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(xdut.xcore.intp) v(xdut.xcore.intn)

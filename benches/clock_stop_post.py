@@ -69,8 +69,14 @@ def report(path, logic_high):
     if len(rises) == 0:
         raise codes.WaveformError("VALID does not rise again before the run ends")
 
+    # Codes after the restart, before VALID falls, while it is low and once it is back
     reads, read_codes, valid = codes.decode(time, columns, logic_high)
     after = reads > restart
+    groups = {
+        "before the drop": read_codes[after & valid & (reads < falls[0])],
+        "VALID low": read_codes[after & ~valid & (reads < rises[0])],
+        "VALID high again": read_codes[valid & (reads > rises[0])],
+    }
     return {
         "hold_us": (restart - stop) * 1e6,
         "hold_peak_v": peak,
@@ -80,9 +86,10 @@ def report(path, logic_high):
         "valid_fall_clocks": (falls[0] - restart) / period,
         "valid_rise_clocks": (rises[0] - restart) / period,
         "valid_rise_us": (rises[0] - restart) * 1e6,
-        "invalid_codes": int(np.sum(after & ~valid & (reads < rises[0]))),
-        "valid_codes_after": int(np.sum(after & valid)),
-    }, read_codes[after], valid[after]
+        "codes_before_drop": len(groups["before the drop"]),
+        "invalid_codes": len(groups["VALID low"]),
+        "valid_codes_after": len(groups["VALID high again"]),
+    }, groups
 
 
 def main():
@@ -91,11 +98,11 @@ def main():
     if not np.isfinite(logic_high):
         sys.exit("clock_stop_post: SIGNOFF_VDDD must be set")
     try:
-        figures, after, valid = report(os.path.join(folder, "clock_stop.txt"), logic_high)
+        figures, groups = report(os.path.join(folder, "clock_stop.txt"), logic_high)
     except codes.WaveformError as error:
         sys.exit(f"clock_stop_post: {error}")
-    print("codes after the restart, VALID low:", " ".join(str(code) for code in after[~valid]) or "none")
-    print("codes after the restart, VALID high:", " ".join(str(code) for code in after[valid]) or "none")
+    for label, chosen in groups.items():
+        print(f"codes after the restart, {label}:", " ".join(str(code) for code in chosen) or "none")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -39,7 +39,7 @@ cloadv valid  0 50f
 * rshunt keeps nodes that a switch or a latch leaves floating defined. At
 * reltol 1e-4 a comparator decision stopped a run on a time step too small
 * once the truncation tolerance was back at 7 (Design notes, section 9).
-.options method=gear reltol=5e-5 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.strobe)
 .tran 50n {tstop}

@@ -30,7 +30,7 @@ xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 * rshunt keeps nodes that a switch or a latch leaves floating defined. At
 * reltol 1e-4 a comparator decision stopped a run on a time step too small
 * once the truncation tolerance was back at 7 (Design notes, section 9).
-.options method=gear reltol=5e-5 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12
 .save i(vdda) v(valid)
 .tran 50n {tstop}
 .meas tran idda avg i(vdda) from={38 * tclk} to={54 * tclk}

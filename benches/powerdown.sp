@@ -49,7 +49,7 @@ xdac_s  vdda_dac  0 low low pd ib_dac_s vcm_s sump_s sumn_s                     
 * rshunt keeps nodes that a switch or a latch leaves floating defined. At
 * reltol 1e-4 a comparator decision stopped a run on a time step too small
 * once the truncation tolerance was back at 7 (Design notes, section 9).
-.options method=gear reltol=5e-5 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12
 .save i(vdda) i(vbias) i(vpre) i(vint) i(vcmp) i(vdac)
 .tran 50n {tstop}
 .meas tran idda avg i(vdda) from=15u to=40u

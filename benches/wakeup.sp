@@ -40,7 +40,7 @@ xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 * rshunt keeps nodes that a switch or a latch leaves floating defined. At
 * reltol 1e-4 a comparator decision stopped a run on a time step too small
 * once the truncation tolerance was back at 7 (Design notes, section 9).
-.options method=gear reltol=5e-5 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(pd_b) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(strobe_b) v(valid_b) v(code3_b) v(code2_b) v(code1_b) v(code0_b)
 +     v(xdut.xfirst.prep) v(xdut.xfirst.pren) v(xdut.xsecond.prep) v(xdut.xsecond.pren)

@@ -391,3 +391,51 @@ and fix, so that it is not repeated. Figures name the run that showed them.
      - The stop of RV-2, with two comparators in the run.
      - The wakeup bench runs at reltol 1e-4, like convert.
 
+
+9 Model, sequencer bench and simulation cost
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - sequencer_tb found chop unknown for one clock after PD release when
+       CLK had not run during power-down.
+     - The EXC synchronizer is not reset, so it still held x, and chop was
+       loaded from it on every falling edge while unaligned.
+     - chop is loaded only after the synchronized release (run).
+   * - Two tt runs of the same conversion, differing only in the time step,
+       started from integrator residues 36 mV apart.
+     - The first frame took DAC pulses on decisions made on an integrator
+       held in reset, and its last pulse ended on the edge at which irst
+       falls.
+     - The sequencer gives no DAC pulse in the first frame, so every run
+       leaves reset from the same residue.
+   * - The comparator clock gate was not timed by the flow.
+     - OpenSTA infers no gating check on an AND gate whose output drives only
+       a port.
+     - Synthesis uses the kit's latch-based clock gate, whose Liberty view
+       times the enable. The RTL view for Icarus keeps the AND.
+   * - options trtol had no effect on whole-circuit runs, while xtrtol did.
+     - With XSPICE devices in a deck, ngspice takes a truncation tolerance of
+       1 for the whole circuit. A typical conversion took 280 s where 194 s
+       sufficed at 7, with the same codes and residues within 0.5 mV.
+     - set xtrtol=7 in the configuration's initialisation.
+   * - At xtrtol 7 and reltol 1e-4 the agreement run (tt, +200 fF, 214
+       clocks) stopped on a time step of 6.25e-20 s at 47.87 µs, at a
+       comparator strobe.
+     - The stop of RV-2. The tighter truncation tolerance of 1 had kept the
+       whole-circuit runs clear of it.
+     - reltol 5e-5 with xtrtol 7. The same run then completed in 685 s
+       (xtrtol 3 and 4 at reltol 1e-4: 663 s and 675 s, xtrtol 2: 792 s), all
+       with a code sum of 38, as the model gives.
+   * - The frames bench, the analog core without the sequencer, stopped at
+       11.37 µs at a comparator strobe with "trouble with node pd".
+     - pd, a net that reaches every block, had no wire load and only the
+       gates of the power-down logic, so the SR latch's swing coupled into it
+       through their overlap capacitance.
+     - An estimated 60 fF wire load on pd in the top level, like the other
+       long control nets.

@@ -29,9 +29,9 @@ def stopped_run(tmp_path, excursions=(7.0, -3.0), valid_drop_in_hold=False, rest
     """A loop run whose CLK is held low from clock 52.5 to 66.
 
     The integrator swings through the excursions (counts) during the hold, VALID
-    falls 1 clock after the restart and rises again 36 clocks after it.
+    falls 2 clocks after the restart and rises again 36 clocks after it.
     """
-    time, columns, truth_codes, _ = waveforms.loop_signals(2.08, 12, valid_from=valid_from,
+    time, columns, truth_codes, _ = waveforms.loop_signals(1.61, 12, valid_from=valid_from,
                                                            count_volts=COUNT_VOLTS)
     difference = columns["xdut.xcore.intp"] - columns["xdut.xcore.intn"]
     cut = (STOP + 0.25) * PERIOD
@@ -55,7 +55,7 @@ def stopped_run(tmp_path, excursions=(7.0, -3.0), valid_drop_in_hold=False, rest
         new_columns = {name: np.concatenate([values[before], held[name], values[~before]])
                        for name, values in columns.items()}
         clock_position = new_time / PERIOD
-        new_columns["valid"] = np.where((clock_position >= RESTART + 1) & (clock_position < VALID_RETURN),
+        new_columns["valid"] = np.where((clock_position >= RESTART + 2) & (clock_position < VALID_RETURN),
                                         0.0, new_columns["valid"])
     else:
         new_time = np.concatenate([time[before], gap_time])
@@ -72,28 +72,31 @@ def stopped_run(tmp_path, excursions=(7.0, -3.0), valid_drop_in_hold=False, rest
 
 def test_known_stopped_clock(tmp_path):
     path, truth_codes = stopped_run(tmp_path)
-    figures, after, valid = clock_stop_post.report(path, waveforms.LOGIC)
+    figures, groups = clock_stop_post.report(path, waveforms.LOGIC)
     assert figures["hold_us"] == pytest.approx(13.5 * PERIOD * 1e6, abs=0.02)
     assert figures["count_mv"] == pytest.approx(140, rel=0.02)
     assert figures["hold_peak_counts"] == pytest.approx(7.0, rel=0.03)
     assert figures["hold_peak_v"] == pytest.approx(7.0 * COUNT_VOLTS, rel=0.01)
     assert figures["valid_held"] == 1
-    assert figures["valid_fall_clocks"] == pytest.approx(1, abs=0.05)
+    assert figures["valid_fall_clocks"] == pytest.approx(2, abs=0.05)
     assert figures["valid_rise_clocks"] == pytest.approx(36, abs=0.05)
     assert figures["valid_rise_us"] == pytest.approx(36 * PERIOD * 1e6, abs=0.05)
 
-    # Strobes after the restart at 67, 75, 83, 91 and 99 with VALID low, then 107, 115 and 123
-    assert figures["invalid_codes"] == 5
+    # Strobes after the restart at 67 with VALID still high, 75 to 99 with VALID
+    # low, then 107 to 123
+    assert figures["codes_before_drop"] == 1
+    assert figures["invalid_codes"] == 4
     assert figures["valid_codes_after"] == 3
-    assert list(valid) == [False] * 5 + [True] * 3
-    assert list(after) == list(truth_codes[-8:])
+    assert list(groups["before the drop"]) == list(truth_codes[-8:-7])
+    assert list(groups["VALID low"]) == list(truth_codes[-7:-3])
+    assert list(groups["VALID high again"]) == list(truth_codes[-3:])
 
 
 @pytest.mark.parametrize("excursions, peak", [((7.0, -3.0), 7.0), ((-3.0, 7.0), 7.0),
                                               ((-7.0, 3.0), -7.0), ((3.0, -7.0), -7.0)])
 def test_hold_peak_keeps_its_sign(tmp_path, excursions, peak):
     path, _ = stopped_run(tmp_path, excursions=excursions)
-    figures, _, _ = clock_stop_post.report(path, waveforms.LOGIC)
+    figures, _ = clock_stop_post.report(path, waveforms.LOGIC)
     assert figures["hold_peak_counts"] == pytest.approx(peak, rel=0.03)
 
 
@@ -104,7 +107,7 @@ def test_signed_peak_either_order():
 
 def test_valid_falling_in_the_hold(tmp_path):
     path, _ = stopped_run(tmp_path, valid_drop_in_hold=True)
-    figures, _, _ = clock_stop_post.report(path, waveforms.LOGIC)
+    figures, _ = clock_stop_post.report(path, waveforms.LOGIC)
     assert figures["valid_held"] == 0
     assert figures["valid_fall_clocks"] < 0
 

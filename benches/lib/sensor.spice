@@ -28,7 +28,9 @@ rclk       drive clk   100
 .ends clock
 
 * Bias reference, 5 uA sourced into IBIAS while PD is low
-* The current follows PD linearly between the rails, so it has real edges.
+* The current turns off smoothly as PD crosses half the supply. A clamped
+* ramp put a corner in its slope at PD = 0 V, where PD sits while converting,
+* and Newton failed there whenever a decision coupled into PD.
 .subckt reference vdda ibias pd iref=5u
-bref       vdda  ibias i = {iref} * max(0, min(1, 1 - v(pd) / max(v(vdda), 0.1)))
+bref       vdda  ibias i = {iref} / (1 + exp((v(pd) - v(vdda) / 2) / 20m))
 .ends reference

@@ -100,7 +100,8 @@ xdut   vdda 0 ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap
 +      arete_ramp_core
 ccmp   cmp    0  20f
 
-* reltol and rshunt as in the whole-circuit benches
+* At reltol 1e-4 this bench stopped on a time step too small at a comparator
+* decision at one corner, so it runs at 5e-5.
 .options method=gear reltol=5e-5 rshunt=1e12
 .save v(xdut.intp) v(xdut.intn) v(xdut.xcmp.strobe) v(irst)
 .tran 50n {tstop}
