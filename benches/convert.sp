@@ -36,9 +36,9 @@ cload0 code0  0 50f
 cloads strobe 0 50f
 cloadv valid  0 50f
 
-* rshunt keeps nodes that a switch or a latch leaves floating defined. At
-* reltol 1e-4 a comparator decision stopped a run on a time step too small
-* once the truncation tolerance was back at 7 (Design notes, section 9).
+* rshunt keeps nodes that a switch or a latch leaves floating defined, and
+* looser tolerances stopped runs at comparator decisions (Design notes,
+* sections 5 and 9).
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.strobe)

@@ -27,9 +27,9 @@ xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 
 * Average over two frames once VALID is high
 * Frames start at clocks 6 + 8k, 5.5 clocks before their excitation edge.
-* rshunt keeps nodes that a switch or a latch leaves floating defined. At
-* reltol 1e-4 a comparator decision stopped a run on a time step too small
-* once the truncation tolerance was back at 7 (Design notes, section 9).
+* rshunt keeps nodes that a switch or a latch leaves floating defined, and
+* looser tolerances stopped runs at comparator decisions (Design notes,
+* sections 5 and 9).
 .options method=gear reltol=1e-4 rshunt=1e12
 .save i(vdda) v(valid)
 .tran 50n {tstop}

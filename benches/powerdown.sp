@@ -46,9 +46,9 @@ xdac_s  vdda_dac  0 low low pd ib_dac_s vcm_s sump_s sumn_s                     
 
 * Taken from a transient, since a failed operating point would leave
 * latches undefined. The window covers two excitation periods.
-* rshunt keeps nodes that a switch or a latch leaves floating defined. At
-* reltol 1e-4 a comparator decision stopped a run on a time step too small
-* once the truncation tolerance was back at 7 (Design notes, section 9).
+* rshunt keeps nodes that a switch or a latch leaves floating defined, and
+* looser tolerances stopped runs at comparator decisions (Design notes,
+* sections 5 and 9).
 .options method=gear reltol=1e-4 rshunt=1e12
 .save i(vdda) i(vbias) i(vpre) i(vint) i(vcmp) i(vdac)
 .tran 50n {tstop}

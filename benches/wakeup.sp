@@ -37,9 +37,9 @@ xdut   vdda vddd 0 ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 +      ibias_b pd_b inp_b inn_b code3_b code2_b code1_b code0_b strobe_b valid_b
 +      arete_ramp_pair
 
-* rshunt keeps nodes that a switch or a latch leaves floating defined. At
-* reltol 1e-4 a comparator decision stopped a run on a time step too small
-* once the truncation tolerance was back at 7 (Design notes, section 9).
+* rshunt keeps nodes that a switch or a latch leaves floating defined, and
+* looser tolerances stopped runs at comparator decisions (Design notes,
+* sections 5 and 9).
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(pd_b) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(strobe_b) v(valid_b) v(code3_b) v(code2_b) v(code1_b) v(code0_b)

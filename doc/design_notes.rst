@@ -421,17 +421,28 @@ and fix, so that it is not repeated. Figures name the run that showed them.
        times the enable. The RTL view for Icarus keeps the AND.
    * - options trtol had no effect on whole-circuit runs, while xtrtol did.
      - With XSPICE devices in a deck, ngspice takes a truncation tolerance of
-       1 for the whole circuit. A typical conversion took 280 s where 194 s
-       sufficed at 7, with the same codes and residues within 0.5 mV.
-     - set xtrtol=7 in the configuration's initialisation.
-   * - At xtrtol 7 and reltol 1e-4 the agreement run (tt, +200 fF, 214
-       clocks) stopped on a time step of 6.25e-20 s at 47.87 µs, at a
-       comparator strobe.
-     - The stop of RV-2. The tighter truncation tolerance of 1 had kept the
-       whole-circuit runs clear of it.
-     - reltol 5e-5 with xtrtol 7. The same run then completed in 685 s
-       (xtrtol 3 and 4 at reltol 1e-4: 663 s and 675 s, xtrtol 2: 792 s), all
-       with a code sum of 38, as the model gives.
+       1 for the whole circuit. A typical conversion took 280 s at 1 and
+       194 s at 7, with the same codes and residues within 0.5 mV.
+     - None kept, see the next row.
+   * - Whole-circuit runs with xtrtol above 1 stopped on a time step of
+       6.25e-20 s at comparator strobes. At xtrtol 7 and reltol 1e-4 the tt
+       agreement run stopped at 47.87 µs. At xtrtol 7 and reltol 5e-5, 10 of
+       the 16 whole-circuit runs of a full sign-off run failed: 8 stopped,
+       and ss_cold convert at +250 fF and agreement at -200 fF failed at the
+       start with "too many analog/event-driven solution alternations". At
+       xtrtol 3 and reltol 1e-4 the ss_cold convert, wakeup and agreement
+       runs stopped.
+     - The stop of RV-2. The tight truncation tolerance of 1 is what had kept
+       the whole-circuit runs clear of it.
+     - The whole-circuit benches stay at the default (1) and reltol 1e-4, the
+       setting of every completed sign-off run so far. The cost of CI stays
+       listed.
+   * - The bench reference's current had a corner in its slope at PD = 0 V,
+       where PD sits while converting, and several stops reported "trouble
+       with node pd".
+     - A clamped linear ramp of PD, max(0, min(1, 1 - v(pd)/VDDA)).
+     - A logistic turn-off centred at VDDA/2. It did not remove the stops at
+       xtrtol 7.
    * - The frames bench, the analog core without the sequencer, stopped at
        11.37 µs at a comparator strobe with "trouble with node pd".
      - pd, a net that reaches every block, had no wire load and only the
@@ -439,3 +450,41 @@ and fix, so that it is not repeated. Figures name the run that showed them.
        through their overlap capacitance.
      - An estimated 60 fF wire load on pd in the top level, like the other
        long control nets.
+
+10 Resolution near zero
+-----------------------
+
+The resolution runs of 2026-12-21 (model, parameters measured at each corner)
+give 8.1 to 9.3 aF rms at ±250 fF but 42.4 (ff_hot), 47.6 (tt) and 61.8 aF
+(ss_cold) at ΔC = 0, against the specification's 15 aF. At ΔC = 0 the loop
+sees only its offset, 0.00024 count per frame at tt (about 30 aF), so the code
+changes by 2 counts once in about 8400 conversions. A 20 ms record then holds
+either no such change or one, and its sinc² output jumps by up to 150 aF with
+the change's place in the record. The reset kT/C noise, 0.0013 count per frame,
+is far too small to spread these changes, and the dead zone of the leaky
+integrator (4.1 to 11.4 aF wide) holds the output still only for inputs inside
+it. The attempts below were made on the model with the tt parameters, 64
+records each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Attempt
+     - Result at ΔC = 0, 2, −3 and 10 aF
+     - Conclusion
+   * - As built
+     - 44, 42, 55 and 40 aF
+     - Idle pattern of the first-order loop, listed
+   * - Dither into the integrator through a phase I DAC pulse, ± 0.5 or ± 1
+       count in pairs that cancel over two frames
+     - 20 to 25 aF
+     - Not enough, because the dither is filtered by the loop before the
+       comparator
+   * - Dither at the comparator threshold, Gaussian, 0.5, 0.7 and 1.0 count
+       rms at each decision
+     - 11 to 16, 6 to 9, and 5 to 6 aF, with ±250 fF unchanged at 9 to 11 aF
+     - Meets the limit from about 0.7 count rms, since the loop shapes
+       threshold dither like quantization error. Not built: the comparator
+       needs a switched threshold of about ±100 mV driven by a sequence from
+       the sequencer, and the model must carry that sequence

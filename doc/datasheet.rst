@@ -1,0 +1,426 @@
+..
+   -------------------------------------------------------------------------
+   datasheet.rst  Arete-Ramp capacitance-to-digital readout macro
+   -------------------------------------------------------------------------
+
+Arete-Ramp datasheet
+====================
+
+1 Description
+-------------
+
+Arete-Ramp reads the differential capacitance of a MEMS pressure sensor and
+delivers one signed code per 6.25 µs conversion. The sensor's rotor is driven by
+a 1.2 V, 80 kHz square wave, and each excitation edge pushes a charge of
+1.2 V × ΔC into a chopped, fully differential charge preamplifier whose baseline
+capacitors cancel the common-mode charge. A continuous-time integrator takes the
+demodulated output for four clocks (phase I), and a return-to-zero current DAC
+discharges it for four clocks (phase II), with its sign set each clock by a
+StrongARM comparator. The residue is never reset, so the quantization error is
+first-order shaped, and the code is the signed count of phase II clocks. A
+SystemVerilog sequencer generates every control from the 1.28 MHz clock and
+aligns its frame to the excitation. The code stream is decimated off the macro
+over 20 ms by a sinc² filter of 3200 conversions (model/decimate.py).
+
+The macro is built in IHP SG13G2 on the 1.2 V devices. It runs from 1.08 V to
+1.32 V and from −40 °C to 85 °C, and has a power-down pin that resets the
+sequencer.
+
+2 Pins
+------
+
+The macro's pins are listed below. Logic levels run from 0 to VDDA or VDDD,
+which are equal at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA, VDDD, VSS
+     - supply
+     - Analog and sequencer supplies, 1.08 V to 1.32 V, common ground
+   * - IBIAS
+     - input
+     - 5 µA reference current sourced into the pin, off in power-down
+   * - PD
+     - input
+     - Power-down, high is off; also the sequencer's asynchronous reset
+   * - CLK
+     - input
+     - 1.28 MHz clock, high for 47 % to 55 % of its period, running whenever
+       PD is low
+   * - EXC
+     - input
+     - Excitation phase, the square wave that drives the rotor
+   * - INP, INN
+     - analog
+     - Sensor stators
+   * - CODE[3:0]
+     - output
+     - Signed code of the last conversion, two's complement: −4, −2, 0, +2
+       or +4, positive when the capacitance on INP exceeds that on INN
+   * - STROBE
+     - output
+     - High for one clock in every frame when CODE is updated
+   * - VALID
+     - output
+     - High while codes are valid
+
+3 Timing
+--------
+
+3.1 Conversion frame
+~~~~~~~~~~~~~~~~~~~~
+
+A conversion is a frame of eight clocks of 781.25 ns. The table gives the
+controls in clocks from the frame start. Every control edge is a CLK edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Signal
+     - Timing
+     - Purpose
+   * - ph1
+     - High from 0 to 4
+     - Phase I, the integrator takes the preamplifier output
+   * - Comparator strobe
+     - Rising edges 4 to 7, delayed 175 ns (ff_hot) to 330 ns (ss_cold)
+     - Decision on the settled integrator
+   * - dac_dir, dac_on
+     - Registered at the falling edges 4.5 to 7.5, pulses for the CLK low time
+     - Return-to-zero DAC pulse of one count
+   * - rst
+     - High from 4.5 to 5
+     - Preamplifier reset
+   * - swap
+     - Toggles at 4.5 in every second frame
+     - Baseline capacitors exchanged
+   * - EXC edge
+     - 5.5 ± 0.25 clocks, placed by the system
+     - Excitation edge
+   * - chop
+     - Loaded at 7.5 from the synchronized EXC level
+     - Demodulation sign
+   * - CODE, STROBE
+     - CODE updated at 8, STROBE high from 8 to 9
+     - Sum of the four phase II decisions
+
+3.2 Wake-up and VALID
+~~~~~~~~~~~~~~~~~~~~~
+
+After PD falls, the sequencer takes up to 2 clocks to synchronize it and waits
+for the next excitation edge of either polarity, which starts the first frame.
+The integrator is held in reset through the first frame, which has no DAC
+pulse. The next two frames are discarded, and VALID rises with the fourth
+frame's code. A missing, misplaced or wrong-polarity excitation edge drops
+VALID and the frame realigns on that edge.
+
+The plot shows the codes of a circuit released from power-down at 4 µs against
+those of a circuit never powered down, at +200 fF (wakeup bench, tt).
+
+.. image:: wakeup_codes.png
+
+3.3 CLK
+~~~~~~~
+
+Each DAC pulse lasts the CLK low time, so one count, and with it the gain,
+scales with 0.5 / (1 − duty). The slowest comparator decision comes 329.6 ns
+after the rising edge at ss_cold and must be latched by the falling edge. CLK
+must therefore be high for 47 % to 55 % of its period, and it must run whenever
+PD is low (section 7). The table gives the whole circuit at both limits at
++250 fF (`make duty`, 2026-12-21, extracted preamplifier), against 6.87 and
+9.75 counts/pF at 50 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - CLK high
+     - Gain (counts/pF)
+     - Settling at the strobe (count)
+   * - ss_cold
+     - 47 %
+     - 6.491
+     - 0.0012
+   * - ss_cold
+     - 55 %
+     - 7.637
+     - 0.0005
+   * - ff_hot
+     - 47 %
+     - 9.199
+     - 0.0104
+   * - ff_hot
+     - 55 %
+     - 10.832
+     - 0.0122
+
+4 Characteristics
+-----------------
+
+The table gives every row of the specification with its limit, the worst
+figure over the corners tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C) and ff_hot
+(1.32 V, 85 °C), and where the figure comes from. "Extracted" means the whole
+circuit or bench ran with the preamplifier's extracted layout and the other
+blocks' schematics, "schematic" that the bench holds no preamplifier, and
+"model" that the Python model ran with parameters measured on the blocks at
+the same corner. Every figure comes from the signoff run of this revision on
+2026-12-21, which CI repeats, except the wakeup rows, which come from
+`signoff sim signoff/arete_ramp.toml wakeup --corner tt,ss_cold,ff_hot` of the
+same day on the same benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 22 12 12 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst corner
+     - Source
+     - Status
+   * - preamp_noise
+     - ≤ 30 nV/√Hz
+     - 23.1 (.noise estimate, choppers static)
+     - ff_hot
+     - extracted
+     - met
+   * - preamp_noise_stretch
+     - ≤ 20 nV/√Hz
+     - 23.1
+     - ff_hot
+     - extracted
+     - stretch, missed
+   * - preamp_offset
+     - ≤ 50 µV
+     - 17.8 µV, worst of 10 seeds
+     - tt
+     - extracted
+     - met
+   * - preamp_pm, preamp_cm_pm
+     - ≥ 55°, ≥ 45°
+     - 86.7°, 100.2°
+     - ss_cold, tt
+     - extracted
+     - met
+   * - integrator_pm, integrator_cm_pm
+     - ≥ 55°, ≥ 45°
+     - 59.2°, 66.4°
+     - ff_hot
+     - schematic
+     - met
+   * - bias_wakeup
+     - ≤ 20 µs
+     - 1.11 µs
+     - ss_cold
+     - extracted
+     - met
+   * - pd_current
+     - ≤ 0.5 µA
+     - 0.195 µA
+     - ff_hot
+     - extracted
+     - met
+   * - active_power
+     - ≤ 180 µW
+     - 103.7 µW
+     - tt
+     - extracted
+     - met
+   * - convert_tt
+     - 6 to 12 counts/pF
+     - 8.12 at ±250 fF
+     - tt
+     - extracted
+     - met
+   * - convert
+     - 6 to 12 counts/pF
+     - 6.87 to 9.75
+     - ss_cold, ff_hot
+     - extracted
+     - met
+   * - wakeup_valid
+     - ≤ 40 µs
+     - WAKEUP_VALID
+     - WAKEUP_VALID_CORNER
+     - extracted
+     - met
+   * - wakeup_sum
+     - ≤ 5 counts
+     - WAKEUP_SUM
+     - all
+     - extracted
+     - met
+   * - resolution
+     - ≤ 15 aF
+     - 61.8 aF at ΔC = 0 (8.1 to 9.3 aF at ±250 fF)
+     - ss_cold
+     - model
+     - missed, listed
+   * - resolution_stretch
+     - ≤ 6 aF
+     - 61.8 aF
+     - ss_cold
+     - model
+     - stretch, missed
+   * - model_agreement
+     - ≤ 3 counts
+     - 2 counts (sums of 32 to 46)
+     - ss_cold, ff_hot
+     - model and extracted
+     - met
+   * - model_sqnr
+     - ≤ 3 dB
+     - 1.86 dB
+     - (ideal model)
+     - model
+     - met
+   * - sequencer_bench, sequencer_reset
+     - 0, 0
+     - 0 failures, 0 unknown outputs
+     - (RTL)
+     - Icarus
+     - met
+   * - flow_route
+     - 0
+     - 0 violations
+     - (flow)
+     - OpenROAD
+     - met
+   * - flow_setup_slow, flow_hold_slow
+     - ≥ 0 ns
+     - 9.00 ns, 0.344 ns
+     - slow Liberty, 5 % derate
+     - OpenROAD
+     - met
+   * - flow_setup_fast, flow_hold_fast
+     - ≥ 0 ns
+     - 9.47 ns, 0.116 ns
+     - fast Liberty, 5 % derate
+     - OpenROAD
+     - met
+
+5 Gain and transfer
+-------------------
+
+5.1 Gain over corners and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain is the mean code per conversion over ΔC, taken by the convert bench
+from the code sum of four valid frames corrected by the integrator's residue.
+One count is the DAC step measured in the same run. The table gives the whole
+circuit (extracted preamplifier) at ±250 fF and the model's gain at the same
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 20 22
+
+   * - Corner
+     - Gain, −250 fF (counts/pF)
+     - Gain, +250 fF (counts/pF)
+     - One count (mV, differential)
+     - Model gain (counts/pF)
+   * - ss_cold, 1.08 V, −40 °C
+     - 6.874
+     - 6.877
+     - 125.5
+     - 6.880
+   * - tt, 1.2 V, 27 °C
+     - 8.119
+     - 8.121
+     - 138.5
+     - 8.121
+   * - ff_hot, 1.32 V, 85 °C
+     - 9.744
+     - 9.747
+     - 152.7
+     - 9.852
+
+The gain follows R × C_int and the DAC current of each corner, and the CLK duty
+cycle (section 3.3). Over five mismatch draws at tt it spread by 1.7 % rms
+(`make mismatch`, README section 4).
+
+.. image:: transfer.png
+
+The transfer above is the model's mean code per conversion over 16 noiseless
+records at each ΔC, with the whole circuit's ±250 fF points.
+
+5.2 Agreement of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the integrator reset at wake-up, the sums of the first 24 codes of the
+whole circuit and of the noiseless model are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - ΔC
+     - Whole circuit
+     - Model
+   * - tt
+     - ±200 fF
+     - ±38
+     - ±38
+   * - ss_cold
+     - ±200 fF
+     - ±32
+     - ±34
+   * - ff_hot
+     - ±200 fF
+     - ±46
+     - ±48
+
+6 Resolution
+------------
+
+The resolution is the rms of the sinc² output of 20 ms records, from the model
+with the reset kT/C, the preamplifier's and the resistors' thermal noise, and
+the DAC's white and 1/f noise. At ±250 fF it is 8.1 to 9.3 aF. At ΔC = 0 it is
+42.4 aF (ff_hot) to 61.8 aF (ss_cold), which misses the specification's 15 aF.
+Near zero the loop's input is its offset of about 30 aF, and its code changes
+once in thousands of conversions, so a 20 ms record holds none or one change.
+The model shows that a dither of about 0.7 count rms at the comparator's
+threshold removes this, but it is not built (design notes, section 10). The
+leaky integrator also holds inputs within a dead zone of 4.1 aF (ss_cold) to
+11.4 aF (ff_hot) at a still output.
+
+The model draws the DAC's 1/f noise afresh for every 20 ms record, so drift
+slower than a record is left out. Drawn over a whole stream it would add about
+6 aF at ±250 fF.
+
+.. image:: resolution_time.png
+
+7 Limitations
+-------------
+
+CLK must run whenever PD is low. In a recorded tt case at +250 fF
+(`make stopped-clock`, 2026-12-21, extracted preamplifier) CLK was held low for
+10.5 µs during a DAC pulse after VALID had risen. The DAC drove the integrator
+to −1.19 V differential (8.6 counts), and VALID stayed high through the hold.
+After the restart the interrupted frame still gave a code with VALID high, VALID
+fell two clocks later when the excitation edge was seen out of place, and it
+rose again 36 clocks (28.1 µs) after the restart, after three invalid codes.
+A host must therefore discard codes around any clock interruption, or hold PD
+high while CLK is stopped.
+
+The resolution near ΔC = 0 is missed (section 6), and the dead zone of the
+leaky integrator holds inputs within ±2 to ±6 aF of the loop's offset at a still
+output.
+
+8 Layout
+--------
+
+The preamplifier is drawn (layout/preamp.py) with a common-centroid input pair
+and is 119.4 µm × 140.0 µm. It passes the kit's DRC with no error and matches
+its schematic in LVS.
+
+.. image:: preamp_layout.png

@@ -34,10 +34,15 @@ are xschem schematics with estimated wire loads.
 
 The table gives each row of the specification and each of the project's own rows
 with the figure of the `signoff run` of this revision, made on 2026-12-21 on an
-8-core machine. CI repeats it. "Extracted" means the whole circuit or bench ran
-with the preamplifier's extracted layout and the other blocks' schematics, and
-"schematic" that the bench holds no preamplifier. The model is not built yet.
-Rows at every corner give the worst corner and the range.
+8-core machine. CI repeats it. The wakeup rows come from
+`signoff sim signoff/arete_ramp.toml wakeup --corner tt,ss_cold,ff_hot` of the
+same day on the same bench, because the wakeup run at ss_cold of that signoff run
+stopped on a time step too small at reltol 1e-4 and the bench now runs at 7e-5.
+"Extracted" means the whole circuit or bench ran with the preamplifier's
+extracted layout and the other blocks' schematics, "schematic" that the bench
+holds no preamplifier, and "model" that the Python model ran with parameters
+measured on the blocks at the same corner. Rows at every corner give the worst
+corner and the range. The datasheet gives the same rows.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -53,27 +58,34 @@ Rows at every corner give the worst corner and the range.
 | active_power | ≤ 180 µW | 103.7 µW | tt | extracted | met |
 | convert_tt | 6 to 12 counts/pF | 8.12 at −250 and +250 fF | tt | extracted | met |
 | convert | 6 to 12 counts/pF | 6.87 (ss_cold) to 9.75 (ff_hot), both signs | ss_cold | extracted | met |
-| wakeup_valid | ≤ 40 µs | 31.9 µs at every corner | all | extracted | met |
-| wakeup_sum | ≤ 5 counts | 0 counts at every corner (sums 22 to 32) | all | extracted | met |
-| resolution, resolution_stretch, model_agreement, model_sqnr | | model not built yet | | | pending |
-| sequencer_bench, sequencer_reset, flow rows | | sequencer bench and flow not built yet | | | pending |
+| wakeup_valid | ≤ 40 µs | WAKEUP_VALID_ROW | | extracted | met |
+| wakeup_sum | ≤ 5 counts | WAKEUP_SUM_ROW | all | extracted | met |
+| resolution | ≤ 15 aF | 61.8 aF at ΔC = 0 (42.4 to 61.8); 8.1 to 9.3 aF at ±250 fF | ss_cold | model | missed, listed |
+| resolution_stretch | ≤ 6 aF | 61.8 aF | ss_cold | model | stretch, missed |
+| model_agreement | ≤ 3 counts | 2 counts (0 at tt; sums of ±32 to ±46) | ss_cold, ff_hot | model and extracted | met |
+| model_sqnr | ≤ 3 dB | 1.86 dB (formula 113.8 dB, simulated 111.9 dB) | ideal model | model | met |
+| sequencer_bench | 0 | 0 failures | RTL | Icarus | met |
+| sequencer_reset | 0 | 0 unknown outputs | RTL | Icarus | met |
+| flow_route | 0 | 0 violations | | OpenROAD | met |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 9.00 ns, 0.344 ns | slow Liberty, 5 % derate | OpenROAD | met |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 9.47 ns, 0.116 ns | fast Liberty, 5 % derate | OpenROAD | met |
 
 The project's own rows are listed below. Each one guards a finding of the design
-review (doc/design_review.rst).
+review (Design review, sections 1 to 4).
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | integrator_loss | ≤ 100 ppm per frame | 55.2 ppm (14.3 to 55.2) | ff_hot | schematic |
 | integrator_cascode_margin | ≥ 10 mV | 31 mV (31 to 181) | ss_cold | schematic |
 | strobe_settling | ≤ 0.02 count | 0.011 count at ±250 fF | ff_hot | extracted |
-| residue_peak | ≤ 1.05 count | 0.89 count at +250 fF | ss_cold | extracted |
+| residue_peak | ≤ 1.05 count | 0.87 count at +250 fF | ss_cold | extracted |
 | decision_time | ≤ 350 ns | 329.6 ns (175.7 to 329.6) | ss_cold | schematic |
 | preamp_input_low | ≥ −0.2 V | 0.123 V (0.123 to 0.300) | ss_cold | extracted |
 | preamp_input_headroom | ≥ 0.59 V | 0.626 V (0.626 to 0.841) | ss_cold | extracted |
 | preamp_top_plate | ≥ −0.2 V | 0.106 V (0.106 to 0.141) | ss_cold | extracted |
 | vcm_error | ≤ 10 mV | 3.4 mV (1.9 to 3.4) | ss_cold | extracted |
 | vcmi_error | ≤ 6 mV | 2.1 mV (1.1 to 2.1) | ss_cold | extracted |
-| dac_burst_symmetry | ≤ 0.2 % | 0.0017 % (0.0006 to 0.0017) | tt | schematic |
+| dac_burst_symmetry | ≤ 0.2 % | 0.0024 % (0.0007 to 0.0024) | ss_cold | schematic |
 | dac_settle | ≤ 20 µs | 8.9 µs (7.2 to 8.9) | ss_cold | schematic |
 
 The wakeup bench also prints the preamplifier output common mode two clocks
@@ -90,7 +102,7 @@ Two figures come from recorded runs that CI does not repeat. The preamplifier's
 loaded gain is 4.7 % below 1.2 V × ΔC / C_f at tt, 4.1 % at ss_cold and 6.4 % at
 ff_hot (`signoff sim signoff/arete_ramp.toml preamp_gain --corner tt,ss_cold,ff_hot`
 on the schematic, 2026-12-21). The block benches at the crossing corners are
-recorded in doc/crossings.rst, and the mismatch run in section 4.
+recorded in Crossing corners, and the mismatch run in section 4.
 
 ## 3 Use
 
@@ -103,8 +115,9 @@ Two commands set up a fresh machine and run the design:
 
 `.ci/run` installs the Debian and Python packages first and then calls `make test`.
 The machine must carry ngspice 45 with the Icarus d_cosim plug-in, xschem, Icarus
-Verilog, KLayout with the kit's PCells, the IHP SG13G2 PDK under `$PDK_ROOT`, and
-`signoff`.
+Verilog, KLayout with the kit's PCells, OpenROAD with OpenSTA and Yosys, the
+OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`,
+and `signoff`. `make plots` also installs matplotlib.
 
 `signoff` is a required tool. It runs the benches at the locked corners and holds
 each figure to the specification's limits. For the drawn preamplifier
@@ -119,7 +132,10 @@ Further targets, outside CI:
 |---|---|
 | `make crossings` | Each block's shortest benches at the six crossing corners of corners/crossings.toml |
 | `make mismatch` | convert at tt, ±250 fF, five mismatch seeds (corners/mismatch.toml) |
-| `make plots` | Redraws doc/preamp_layout.png from the built GDS |
+| `make flow` | The sequencer through the kit's stock OpenROAD flow, with its slacks at slow and fast Liberty |
+| `make duty` | convert at the CLK duty-cycle limits of 47 % and 55 % at ss_cold and ff_hot (corners/limits.toml) |
+| `make stopped-clock` | A typical whole-circuit case with CLK held low for 10.5 µs (corners/limits.toml) |
+| `make plots` | Redraws doc/preamp_layout.png from the built GDS and the datasheet plots from the runs in build/signoff/arete_ramp |
 
 ## 4 Mismatch
 
@@ -140,50 +156,86 @@ quantization pattern of the four frames falls, so the comparator's and the
 integrator's offsets are not resolved by this run. Every draw stays inside
 6 to 12 counts/pF.
 
-## 5 Simulation time
+## 5 Model
 
-Every bench runs one ngspice thread, and signoff runs them in parallel on all
-cores. The table lists the CPU time of each bench in the `.ci/run` of a clean
-clone of this revision on the 8-core machine (2026-12-21), read with `bench-cpu`
-from its run folders. A run's time there is its wall time, with no more runs
-than cores once the first minutes had passed.
+The Python model (model/) runs the converter frame by frame: the excitation's
+charge, the preamplifier's loaded gain, the reset kT/C and thermal noise, the
+integrator's step, loss and settling at the strobe, the comparator's offset and
+noise, and the DAC step with its white and 1/f noise. It keeps the residue and
+gives each conversion's signed phase II count as the sequencer does. Its
+parameters are measured at each corner by the resolution and agreement runs
+themselves, on the blocks through signoff's header and netlist: the analog core
+over three frames with fixed decisions at ±250 fF (benches/model/frames.sp), the
+integrator's held residue (integrator_step), the preamplifier's .noise and
+noise gain (preamp_noise), and the DAC's current noise and the passive values
+(benches/model/passives.sp). Each run prints every parameter with its source.
+
+| Command | What it gives |
+|---|---|
+| `python3 -m model.resolution --nominal` | Resolution and dead zone with the design values |
+| `python3 -m model.sqnr` | Ideal-front-end SQNR against 6.02N + 1.76 − 5.17 + 30 log10(OSR) |
+| `python3 -m model.noise_fit FILE` | White and 1/f fit of an ngspice noise spectrum |
+
+The resolution row is missed at ΔC = 0 (Design notes, section 10),
+where the first-order loop's code changes once in thousands of conversions. A
+dither at the comparator threshold removes this in the model and is not built.
+
+## 6 Sequencer
+
+rtl/sequencer.sv is checked by a self-checking Icarus testbench (tb/) against a
+reference model of the frame. It covers release with EXC low and high, a
+dropped, a misplaced and a wrong-polarity excitation edge, constant comparator
+patterns, a PD glitch, a stopped clock and a reset test that counts every
+unknown output. flow/sequencer_flow.sh takes it through the kit's stock
+OpenROAD flow with sg13g2_stdcell (169 cells on a 105.4 µm square die) and times
+it with OpenSTA at the slow and fast Liberty with a 5 % derate. The comparator
+clock gate is the kit's latch-based gating cell in synthesis.
+
+## 7 Simulation time
+
+Every ngspice run uses one thread, and signoff runs them in parallel on all
+cores. The table lists the CPU time of each bench in the full `signoff run` of
+signoff/arete_ramp.toml of 2026-12-21 on the 8-core machine, read with
+`bench-cpu` from its run folders for the decks and from the run folders' file
+times for the commands. A run's time there is its wall time, with no more runs
+than cores for most of the run.
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
-| wakeup | 3 | 30.3 | 88.3 |
-| convert | 6 | 5.1 | 29.2 |
-| preamp_offset | 10 | 0.7 | 6.1 |
-| bias_wakeup | 3 | 1.7 | 5.0 |
-| power | 1 | 4.0 | 4.0 |
-| dac_charge | 3 | 0.6 | 1.7 |
-| preamp_edges | 3 | 0.6 | 1.6 |
-| powerdown | 1 | 0.7 | 0.7 |
-| comparator_delay | 3 | 0.3 | 0.7 |
-| integrator_step | 3 | 0.2 | 0.5 |
-| other block benches (arete_ramp and arete_preamp) | 15 | 0.1 | 0.7 |
-| total | 48 + 3 | | 138.6 |
+| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 19.4 | 109.5 |
+| wakeup (two whole circuits, 168 clocks) | 3 | 35.0 | 79.1 |
+| convert | 6 | 5.1 | 29.5 |
+| preamp_offset | 10 | 1.0 | 9.5 |
+| resolution (characterisation and the model) | 3 | 2.2 | 6.1 |
+| bias_wakeup | 3 | 1.9 | 5.7 |
+| power | 1 | 3.9 | 3.9 |
+| sequencer_flow (two threads) | 1 | 3.0 | 3.0 |
+| preamp_edges | 3 | 0.9 | 2.6 |
+| dac_charge | 3 | 0.9 | 2.3 |
+| comparator_delay | 3 | 0.6 | 1.5 |
+| integrator_step | 3 | 0.4 | 1.1 |
+| model_sqnr | 1 | 1.0 | 1.0 |
+| powerdown | 1 | 0.9 | 0.9 |
+| other block benches and sequencer_tb | 13 | 0.1 | 0.7 |
+| total | 60 | | 256 |
 
-The whole `.ci/run` took 35.6 minutes of wall time and 138.6 CPU-minutes (user
-time). That is inside the ceiling of 180 CPU-minutes at which a 2-core machine
-still finishes inside CI's 120 minutes, but over this revision's budget of 110
-CPU-minutes and 25 minutes on 8 cores, and 0.6 minutes over the 35 minutes on 8
-cores. It is listed in signoff/pending as simulation-time. The wakeup bench, two
-whole circuits for 168 clocks, sets the wall time.
+The run took 240.6 CPU-minutes of user time and 41.8 minutes of wall time, in
+which the wakeup run at ss_cold stopped early (section 2), against a ceiling of
+180 CPU-minutes, at which a 2-core machine still finishes inside CI's 120
+minutes, and 35 minutes on 8 cores. Both are listed in signoff/pending as
+simulation-time. The six agreement runs alone take 110 CPU-minutes, and the
+wakeup bench sets the wall time.
 
-A whole-circuit clock costs 5.7 s of CPU at tt (a 64-clock run at reltol 1e-4
-with the extracted preamplifier, 2026-12-21), against 2.95 s for the first cut
-at reltol 3e-4. The planned cut of 30 % per clock was not reached. reltol 1e-3
-and trapezoidal integration cut the Newton iterations by 21 % and 32 % on the
-first cut's 64 clocks, but the comparator stops whole-circuit runs at ss_cold
-at reltol 3e-4 and above (doc/design_notes.rst, section 5), and trapezoidal
-integration turned one decision the wrong way. reltol 1e-4, the integrator's
-cascodes and power-down gating (74 to 116 devices) and the extracted
-preamplifier (23 %) raised the cost instead. The benches now simulate fewer
-clocks: convert balances four frames by the integrator's residue in 72 clocks
-instead of averaging 24 codes in 232, and the wakeup bench runs 168 clocks
-instead of 194.
+A whole-circuit clock costs 3.9 s of CPU at tt in steady conversion (a 72-clock
+convert run took 280 s). With a truncation tolerance of 7 (xtrtol) in place of
+the XSPICE default of 1, the same run took 194 s with the same codes and
+residues within 0.5 mV, but
+every setting above 1 that was tried (xtrtol 7 at reltol 1e-4 and 5e-5, xtrtol 3
+at 1e-4) let comparator decisions stop runs at some corner (Design notes,
+section 9). The whole-circuit benches therefore stay at the default tolerances
+and reltol 1e-4.
 
-## 6 Repository
+## 8 Repository
 
 | Path | Contents |
 |---|---|
@@ -193,6 +245,9 @@ instead of 194.
 | rtl/ | The sequencer and its d_cosim views |
 | benches/ | ngspice testbenches, bench models of the sensor, clock and reference, and the measurement scripts |
 | signoff/ | The sign-off configurations, the locked limits and the open items |
-| corners/ | Crossing and mismatch configurations, run outside CI |
-| tests/ | Unit tests of the measurement scripts with their cases, and the planted faults |
-| doc/ | Design review, design notes, crossing runs and the layout picture |
+| corners/ | Crossing, mismatch, duty-cycle and stopped-clock configurations, run outside CI |
+| tests/ | Unit tests of the measurement scripts, the model and the plot script, and the planted faults |
+| model/ | The converter model, its decimation, noise fit, characterisation and the resolution, agreement and SQNR benches |
+| tb/ | The sequencer's testbench and reference model |
+| flow/ | The sequencer's OpenROAD configuration, constraints and flow script |
+| doc/ | Datasheet, design review, design notes, crossing runs, plots and their script |
