@@ -8,7 +8,7 @@ Arete-Ramp wakeup bench
 
 .param dcap  = 200
 .param tclk  = 781.25n
-.param tref  = 0.5u
+.param tref  = 0.6u
 .param twake = 4u
 .param tstop = {168 * tclk}
 
@@ -20,7 +20,9 @@ xclk   clk    clock level={vddd}
 * Power-down of both circuits
 * The reference is released while EXC is low and aligns on the falling edge at
 * 8.99 us. The circuit under test is released while EXC is high and aligns on
-* the rising edge at 15.24 us, so their chop signs start opposite.
+* the rising edge at 15.24 us, so their chop signs start opposite. Released at
+* 0.5 us, the reference stopped the ss_cold run on a time step too small at a
+* comparator decision at 40.95 us (Design notes, section 9).
 vpd    pd_src   0  pwl(0 {vddd} {tref} {vddd} {tref + 2n} 0)
 rpd    pd_src   pd   1k
 vpdb   pdb_src  0  pwl(0 {vddd} {twake} {vddd} {twake + 2n} 0)

@@ -451,6 +451,15 @@ and fix, so that it is not repeated. Figures name the run that showed them.
      - An estimated 60 fF wire load on pd in the top level, like the other
        long control nets.
 
+   * - With the whole-circuit benches back at the default tolerances, the
+       wakeup run at ss_cold stopped at 40.95 µs, at a decision of the
+       reference circuit. Releasing the circuit under test 0.1 µs later left
+       the stop in place, and tightening reltol to 7e-5 failed the operating
+       point at ss_cold.
+     - The stop of RV-2.
+     - The reference is released at 0.6 µs instead of 0.5 µs, still while
+       EXC is low, so it aligns on the same edge.
+
 10 Resolution near zero
 -----------------------
 
