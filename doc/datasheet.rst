@@ -171,9 +171,9 @@ circuit or bench ran with the preamplifier's extracted layout and the other
 blocks' schematics, "schematic" that the bench holds no preamplifier, and
 "model" that the Python model ran with parameters measured on the blocks at
 the same corner. Every figure comes from the signoff run of this revision on
-2026-12-21, which CI repeats, except the wakeup rows, which come from
-`signoff sim signoff/arete_ramp.toml wakeup --corner tt,ss_cold,ff_hot` of the
-same day on the same benches.
+2026-12-21, which CI repeats, except the wakeup rows, which come from a
+`signoff sim` of the wakeup bench at the three corners of the same day, with its
+reference released at 0.6 µs as CI runs it.
 
 .. list-table::
    :header-rows: 1
@@ -247,13 +247,13 @@ same day on the same benches.
      - met
    * - wakeup_valid
      - ≤ 40 µs
-     - WAKEUP_VALID
-     - WAKEUP_VALID_CORNER
+     - 31.9 µs at every corner
+     - all
      - extracted
      - met
    * - wakeup_sum
      - ≤ 5 counts
-     - WAKEUP_SUM
+     - 0 counts at every corner (sums 22 to 32)
      - all
      - extracted
      - met

@@ -34,10 +34,10 @@ are xschem schematics with estimated wire loads.
 
 The table gives each row of the specification and each of the project's own rows
 with the figure of the `signoff run` of this revision, made on 2026-12-21 on an
-8-core machine. CI repeats it. The wakeup rows come from
-`signoff sim signoff/arete_ramp.toml wakeup --corner tt,ss_cold,ff_hot` of the
-same day on the same bench, because the wakeup run at ss_cold of that signoff run
-stopped on a time step too small at reltol 1e-4 and the bench now runs at 7e-5.
+8-core machine. CI repeats it. The wakeup rows come from a
+`signoff sim` of the wakeup bench at tt, ss_cold and ff_hot of the same day,
+because the wakeup run at ss_cold of that signoff run stopped on a time step
+too small and the bench now releases its reference 0.1 µs later.
 "Extracted" means the whole circuit or bench ran with the preamplifier's
 extracted layout and the other blocks' schematics, "schematic" that the bench
 holds no preamplifier, and "model" that the Python model ran with parameters
@@ -58,8 +58,8 @@ corner and the range. The datasheet gives the same rows.
 | active_power | ≤ 180 µW | 103.7 µW | tt | extracted | met |
 | convert_tt | 6 to 12 counts/pF | 8.12 at −250 and +250 fF | tt | extracted | met |
 | convert | 6 to 12 counts/pF | 6.87 (ss_cold) to 9.75 (ff_hot), both signs | ss_cold | extracted | met |
-| wakeup_valid | ≤ 40 µs | WAKEUP_VALID_ROW | | extracted | met |
-| wakeup_sum | ≤ 5 counts | WAKEUP_SUM_ROW | all | extracted | met |
+| wakeup_valid | ≤ 40 µs | 31.9 µs at every corner | all | extracted | met |
+| wakeup_sum | ≤ 5 counts | 0 counts at every corner (sums 22 to 32) | all | extracted | met |
 | resolution | ≤ 15 aF | 61.8 aF at ΔC = 0 (42.4 to 61.8); 8.1 to 9.3 aF at ±250 fF | ss_cold | model | missed, listed |
 | resolution_stretch | ≤ 6 aF | 61.8 aF | ss_cold | model | stretch, missed |
 | model_agreement | ≤ 3 counts | 2 counts (0 at tt; sums of ±32 to ±46) | ss_cold, ff_hot | model and extracted | met |
@@ -90,7 +90,7 @@ review (Design review, sections 1 to 4).
 
 The wakeup bench also prints the preamplifier output common mode two clocks
 after the third frame's excitation edge against the reference circuit (DR-4):
-0.025 mV at tt, 0.040 mV at ss_cold and 0.030 mV at ff_hot.
+0.030 mV at tt, 0.039 mV at ss_cold and 0.032 mV at ff_hot.
 
 The powerdown bench also prints each block's share of the power-down current at
 ff_hot: preamplifier 79.7 nA, integrator 43.8 nA, comparator 38.9 nA, DAC 23.7 nA
