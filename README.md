@@ -194,37 +194,37 @@ clock gate is the kit's latch-based gating cell in synthesis.
 ## 7 Simulation time
 
 Every ngspice run uses one thread, and signoff runs them in parallel on all
-cores. The table lists the CPU time of each bench in the full `signoff run` of
-signoff/arete_ramp.toml of 2026-12-21 on the 8-core machine, read with
-`bench-cpu` from its run folders for the decks and from the run folders' file
-times for the commands. A run's time there is its wall time, with no more runs
-than cores for most of the run.
+cores. The table lists the time of each bench in the clean-clone `.ci/run` of
+this revision on the 8-core machine (2026-12-21), read with `bench-cpu` from its
+run folders for the decks and from the run folders' file times for the
+commands. A run's time there is its wall time under the load of the whole run,
+with no more runs than cores.
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
-| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 19.4 | 109.5 |
-| wakeup (two whole circuits, 168 clocks) | 3 | 35.0 | 79.1 |
-| convert | 6 | 5.1 | 29.5 |
-| preamp_offset | 10 | 1.0 | 9.5 |
-| resolution (characterisation and the model) | 3 | 2.2 | 6.1 |
-| bias_wakeup | 3 | 1.9 | 5.7 |
-| power | 1 | 3.9 | 3.9 |
-| sequencer_flow (two threads) | 1 | 3.0 | 3.0 |
-| preamp_edges | 3 | 0.9 | 2.6 |
-| dac_charge | 3 | 0.9 | 2.3 |
-| comparator_delay | 3 | 0.6 | 1.5 |
-| integrator_step | 3 | 0.4 | 1.1 |
-| model_sqnr | 1 | 1.0 | 1.0 |
-| powerdown | 1 | 0.9 | 0.9 |
-| other block benches and sequencer_tb | 13 | 0.1 | 0.7 |
-| total | 60 | | 256 |
+| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 22.4 | 128.9 |
+| wakeup (two whole circuits, 168 clocks) | 3 | 42.0 | 123.7 |
+| convert | 6 | 6.6 | 37.8 |
+| preamp_offset | 10 | 1.0 | 9.6 |
+| resolution (characterisation and the model) | 3 | 2.9 | 8.2 |
+| bias_wakeup | 3 | 2.2 | 6.3 |
+| power | 1 | 4.7 | 4.7 |
+| sequencer_flow (two threads) | 1 | 1.9 | 1.9 |
+| preamp_edges | 3 | 0.6 | 1.7 |
+| dac_charge | 3 | 0.6 | 1.7 |
+| powerdown | 1 | 1.4 | 1.4 |
+| comparator_delay | 3 | 0.3 | 0.9 |
+| integrator_step | 3 | 0.3 | 0.8 |
+| model_sqnr | 1 | 0.5 | 0.5 |
+| other block benches and sequencer_tb | 13 | 0.1 | 0.6 |
+| total | 60 | | 329 |
 
-The run took 240.6 CPU-minutes of user time and 41.8 minutes of wall time, in
-which the wakeup run at ss_cold stopped early (section 2), against a ceiling of
-180 CPU-minutes, at which a 2-core machine still finishes inside CI's 120
-minutes, and 35 minutes on 8 cores. Both are listed in signoff/pending as
-simulation-time. The six agreement runs alone take 110 CPU-minutes, and the
-wakeup bench sets the wall time.
+The whole `.ci/run` took 326.9 CPU-minutes of user time and 52.0 minutes of wall
+time, against a ceiling of 180 CPU-minutes, at which a 2-core machine still
+finishes inside CI's 120 minutes, and 35 minutes on 8 cores. Both are listed in
+signoff/pending as simulation-time. The six agreement runs take 129 minutes,
+and the wakeup bench sets the wall time. Under the full load of the run, each
+whole-circuit run took about 1.3 times its time on a quiet machine.
 
 A whole-circuit clock costs 3.9 s of CPU at tt in steady conversion (a 72-clock
 convert run took 280 s). With a truncation tolerance of 7 (xtrtol) in place of
