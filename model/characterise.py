@@ -177,14 +177,14 @@ def characterise(folder, header, netlist, temperature_c):
 
     # Frames at +-250 fF
     steps = {}
+    logic_high = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(logic_high):
+        raise CharacterisationError("SIGNOFF_VDD is not set")
     for sign in (1, -1):
         name = "frames_p" if sign > 0 else "frames_m"
         text = compose(os.path.join(bench, "model", "frames.sp"), header, netlist,
                        {"fdcap": sign * FRAMES_DCAP})
         run(text.replace("frames.txt", name + ".txt"), name, folder)
-        logic_high = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not math.isfinite(logic_high):
-            raise CharacterisationError("SIGNOFF_VDD is not set")
         time, columns = codes.read_wrdata(os.path.join(folder, name + ".txt"),
                                           ("xdut.intp", "xdut.intn", "xdut.xcmp.strobe"))
         steps[sign] = frame_steps(time, columns["xdut.intp"] - columns["xdut.intn"],
@@ -210,6 +210,8 @@ def characterise(folder, header, netlist, temperature_c):
     log = run(compose(os.path.join(bench, "integrator_step.sp"), header, netlist), "integrator_step", folder)
     loss = printed(log, ["loss_per_frame"])["loss_per_frame"]
     sources["loss_per_frame"] = "integrator_step bench, residue held over four frames"
+    if loss < 0:
+        sources["loss_per_frame"] += f", {loss:.2g} measured (a gain), taken as 0"
 
     # Preamplifier noise and input capacitance
     log = run(compose(os.path.join(bench, "preamp_noise.sp"), header, netlist), "preamp_noise", folder)
