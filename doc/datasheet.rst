@@ -388,8 +388,10 @@ the DAC's white and 1/f noise. At ±250 fF it is 8.1 to 9.3 aF. At ΔC = 0 it is
 42.4 aF (ff_hot) to 61.8 aF (ss_cold), which misses the specification's 15 aF.
 Near zero the loop's input is its offset of about 30 aF, and its code changes
 once in thousands of conversions, so a 20 ms record holds none or one change.
-The model shows that a dither of about 0.7 count rms at the comparator's
-threshold removes this, but it is not built (design notes, section 10). The
+The model shows that a threshold dither of eight levels spanning about 2 counts
+removes this. It must come from the DAC to hold its size in counts over
+corners, and it is not built (Design notes, section 10, and Design review,
+section 5). The
 leaky integrator also holds inputs within a dead zone of 4.1 aF (ss_cold) to
 11.4 aF (ff_hot) at a still output.
 

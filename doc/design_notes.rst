@@ -497,3 +497,22 @@ records each.
        threshold dither like quantization error. Not built: the comparator
        needs a switched threshold of about ±100 mV driven by a sequence from
        the sequencer, and the model must carry that sequence
+   * - Two-level threshold ±d from a 16-bit LFSR, d of 0.3 to 1.5 count
+       (model at tt and at proxies of ss_cold and ff_hot, 512 records)
+     - Below 15 aF only for d of 0.675 to 0.775 count at tt and 0.70 to
+       0.775 at ss_cold, with 26.0 aF at 0.5 and 30.8 aF at 1.0 count
+     - Too narrow for a threshold made by transistors, which moved from
+       0.36 to 0.95 count over corners and common mode (Design review,
+       section 5)
+   * - Eight evenly spaced threshold levels, span 1.7 to 2.8 counts (same
+       runs)
+     - 13.0, 8.7 and 5.9 aF at ss_cold for spans of 1.7, 2.0 and 2.8 counts,
+       ±250 fF within 1 aF of no dither
+     - Meets the limit from a span of about 2 counts, if the level is a
+       fixed fraction of a count, so the dither must come from the DAC
+
+The dither planned next is injected by a scaled copy of the DAC current before
+each phase II decision and removed with that decision's pulse, so that the
+comparator sees a threshold of eight levels set by a ratio of mirror devices.
+The residue then grows by the largest level, which the integrator's output
+range or C_int must take (Design review, section 5, DD-3).

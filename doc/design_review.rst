@@ -303,3 +303,100 @@ fault was shown.
        margin stays 57.7°.
      - Listed in signoff/pending (integrator-swing-headroom), with the
        cascode margin to be read over the output and common-mode ranges.
+
+5 Review of the threshold dither plan
+-------------------------------------
+
+The resolution row is missed at ΔC = 0 (Design notes, section 10), so a
+change of the converter was planned: a 16-bit LFSR in the sequencer
+(x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) selecting, at each phase II
+decision, one of two comparator thresholds ±d of about 0.7 count, made by a
+switched auxiliary pair in the StrongARM. The plan was reviewed by a reader who
+had only the specification, the architecture and the plan, with the present
+comparator, sequencer and model to read and run. The reader ran the model at
+tt and at proxies of ss_cold and ff_hot (512 records of 3200 conversions,
+fixed seeds) with two-level, four-level, eight-level and Gaussian thresholds,
+and simulated a copy of the comparator with the auxiliary pair at four
+corners and at ±50 mV of input common mode. Six faults were shown, three of
+them serious, so the plan was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DD-1
+     - A two-level threshold meets 15 aF only for d between 0.675 and
+       0.775 count at tt (0.70 to 0.775 at ss_cold). Outside that band the
+       worst of ΔC = 0, 2, −3 and 10 aF rises again: 26.0 aF at 0.5 count,
+       30.8 aF at 1.0 count, because when 2d is a whole number of counts
+       both thresholds fall on the same point of the residue's one-count
+       lattice. Gaussian dither of the same rms improves steadily.
+     - Serious
+     - A threshold of eight evenly spaced levels from LFSR bits that
+       consecutive decisions do not share. Its worst case falls steadily with
+       the span: 13.0, 8.7 and 5.9 aF at ss_cold for 1.7, 2.0 and 2.8 counts.
+     - resolution at every corner, with the model carrying the circuit's
+       own levels.
+   * - DD-2
+     - A threshold made by transistors does not track a count. The switched
+       pair gave d = 56 mV at ss_cold, 91 mV at tt and 121 mV at ff_hot, and
+       121 to 71 mV over ±50 mV of input common mode at tt, while a count is
+       0.127 to 0.156 V. d spans 0.36 to 0.95 count, wider than any band that
+       meets the row.
+     - Serious
+     - The dither is made from the DAC: a scaled copy of the DAC current,
+       injected into the integrator before each decision and removed with
+       that decision's pulse, so that its size is a ratio of matched mirror
+       devices and the comparator sees a shifted threshold.
+     - A DAC bench that prints the dither charge in counts at every corner,
+       and the characterisation that gives it to the model.
+   * - DD-3
+     - The residue grows from ±1 to ±(1 + d) counts. At +250 fF and the
+       crossing of architecture section 5.2 the integrator output reaches
+       0.358 V per side for d = 0.7 count and 0.382 V for d = 1.0, against
+       V_cm ± 0.30 V.
+     - Serious
+     - C_int is raised with the largest dither level (by 1.19 for a
+       largest level of 0.7 count), or the OTA is shown with its cascodes
+       saturated at ±0.36 V per side at 1.08 V.
+     - integrator_loop reads the cascode margin at the widened output
+       range; convert prints the residue's peak.
+   * - DD-4
+     - The plan did not fix which level gives which sign of threshold as the
+       loop sees it. With the polarity inverted between model and circuit,
+       the sum of 24 codes at 190 to 210 fF differs by 4 counts at 9.7 % of
+       the points with a 2 % gain error, and a sequence one frame late fails
+       at 9.0 % with a 3 % gain error.
+     - Moderate
+     - The model takes the signed dither of each level from the
+       characterisation, and its sequence starts at the seed in the first
+       counted frame.
+     - agreement at every corner; sequencer_tb checks the first 32 dither
+       values after PD release against a Python-equivalent reference.
+   * - DD-5
+     - After a misplaced edge the comparator is still clocked once on a
+       decision that is never registered, and the plan did not say whether
+       the LFSR advances there or reloads on realignment.
+     - Minor
+     - The LFSR is loaded with its seed in power-down and at the start of
+       every first frame, and advances only on registered decisions.
+     - sequencer_tb, misplaced-edge case.
+   * - DD-6
+     - One inverter for two switch gates left a gate driven from the bridge,
+       and a 10 MΩ threshold divider left on in power-down would add 0.13 µA
+       at 1.32 V.
+     - Minor
+     - No comparator divider is needed once the dither comes from the DAC.
+       Each switch gate is driven by the block's own inverter.
+     - powerdown at ff_hot.
+
+Nothing of the plan is built yet. The resolution row stays listed in
+signoff/pending with the revised plan: DAC-derived dither of eight levels
+spanning about 2 to 2.8 counts, C_int or the integrator's output range raised
+to take it, and the model, the sequencer and its testbench carrying the same
+sequence.

@@ -177,8 +177,10 @@ noise gain (preamp_noise), and the DAC's current noise and the passive values
 | `python3 -m model.noise_fit FILE` | White and 1/f fit of an ngspice noise spectrum |
 
 The resolution row is missed at ΔC = 0 (Design notes, section 10),
-where the first-order loop's code changes once in thousands of conversions. A
-dither at the comparator threshold removes this in the model and is not built.
+where the first-order loop's code changes once in thousands of conversions. In
+the model a threshold dither of eight levels spanning about 2 counts removes
+this. The reviewed plan (Design review, section 5) takes the dither from the
+DAC, so that its size is a fixed fraction of a count, and it is not built.
 
 ## 6 Sequencer
 
