@@ -93,18 +93,11 @@ def report(path, logic_high):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    logic_high = float(os.environ.get("SIGNOFF_VDDD", "nan"))
-    if not np.isfinite(logic_high):
-        sys.exit("clock_stop_post: SIGNOFF_VDDD must be set")
-    try:
-        figures, groups = report(os.path.join(folder, "clock_stop.txt"), logic_high)
-    except codes.WaveformError as error:
-        sys.exit(f"clock_stop_post: {error}")
+    (logic_high,) = codes.settings("clock_stop_post", "VDDD")
+    figures, groups = codes.run_report("clock_stop_post", "clock_stop.txt", report, logic_high)
     for label, chosen in groups.items():
         print(f"codes after the restart, {label}:", " ".join(str(code) for code in chosen) or "none")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    codes.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,9 @@
 # codes.py  Output codes and residues from whole-circuit waveforms
 # ---------------------------------------------------------------------------
 
+import os
+import sys
+
 import numpy as np
 
 CLOCK_PERIOD = 781.25e-9
@@ -159,3 +162,30 @@ def settle_errors(time, columns, logic_high, starts, count_volts, prefix="xdut.x
     difference = differential(columns, prefix)
     moved = sample(time, difference, launched + SETTLED * CLOCK_PERIOD) - sample(time, difference, strobes)
     return np.abs(moved) / count_volts
+
+
+# ---------------------------------------------------------------------------
+# Post-script plumbing
+# ---------------------------------------------------------------------------
+
+def settings(script, *names):
+    """Values of SIGNOFF_<NAME> for a post script, which exits if one is missing."""
+    values = [float(os.environ.get(f"SIGNOFF_{name}", "nan")) for name in names]
+    if not all(np.isfinite(value) for value in values):
+        wanted = " and ".join(f"SIGNOFF_{name}" for name in names)
+        sys.exit(f"{script}: {wanted} must be set")
+    return values
+
+
+def run_report(script, filename, report, *arguments):
+    """report() on a file of the run folder; a waveform fault ends the script."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        return report(os.path.join(folder, filename), *arguments)
+    except WaveformError as error:
+        sys.exit(f"{script}: {error}")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

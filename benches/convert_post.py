@@ -38,18 +38,10 @@ def report(path, dcap_ff, logic_high):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    dcap = float(os.environ.get("SIGNOFF_DCAP", "nan"))
-    logic_high = float(os.environ.get("SIGNOFF_VDDD", "nan"))
-    if not np.isfinite(dcap) or not np.isfinite(logic_high):
-        sys.exit("convert_post: SIGNOFF_DCAP and SIGNOFF_VDDD must be set")
-    try:
-        figures, chosen = report(os.path.join(folder, "convert.txt"), dcap, logic_high)
-    except codes.WaveformError as error:
-        sys.exit(f"convert_post: {error}")
+    dcap, logic_high = codes.settings("convert_post", "DCAP", "VDDD")
+    figures, chosen = codes.run_report("convert_post", "convert.txt", report, dcap, logic_high)
     print("codes:", " ".join(str(code) for code in chosen))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    codes.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -53,16 +53,8 @@ def report(path, logic_high):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    logic_high = float(os.environ.get("SIGNOFF_VDDD", "nan"))
-    if not np.isfinite(logic_high):
-        sys.exit("wakeup_post: SIGNOFF_VDDD must be set")
-    try:
-        figures = report(os.path.join(folder, "wakeup.txt"), logic_high)
-    except codes.WaveformError as error:
-        sys.exit(f"wakeup_post: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    (logic_high,) = codes.settings("wakeup_post", "VDDD")
+    codes.print_figures(codes.run_report("wakeup_post", "wakeup.txt", report, logic_high))
 
 
 if __name__ == "__main__":
