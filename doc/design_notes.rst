@@ -437,6 +437,20 @@ and fix, so that it is not repeated. Figures name the run that showed them.
      - The whole-circuit benches stay at the default (1) and reltol 1e-4, the
        setting of every completed sign-off run so far. The cost of CI stays
        listed.
+   * - A 40-clock tt run of the convert deck with every node saved took
+       295 s of CPU: 12,496 accepted and 4,299 rejected time points, 3.3
+       Newton iterations a point, 1,306 equations.
+     - The four phase II clocks of a frame hold 85 % of the time points,
+       about 600 a clock against 40 in a phase I clock, in bursts of about
+       100 points within 6 ns of each CLK edge and 45 at the strobe. At most
+       of them the largest truncation error is on a switch driver or the
+       comparator's clock path (the integrator's ph1 inverter, the DAC's
+       switch drives, the strobe chain, the StrongARM's tail and drains), or
+       on a PSP device's internal gate node on those nets. 987 of the 1,306
+       equations are the PSP devices' internal nodes (gp, si and noi).
+     - None. The points of a full-swing edge are set by the truncation
+       tolerance rather than by the edge's speed, so slower control edges
+       would not save any, and a looser tolerance meets the stop of RV-2.
    * - The bench reference's current had a corner in its slope at PD = 0 V,
        where PD sits while converting, and several stops reported "trouble
        with node pd".
