@@ -254,6 +254,27 @@ and fix, so that it is not repeated. Figures name the run that showed them.
      - Not removed at its root. The whole-circuit benches run at reltol 1e-4,
        where convert completed at tt, ss_cold and ff_hot at +250 fF with this
        comparator. The cost is about 1.3 times that of reltol 3e-4.
+   * - The same three-comparator stress run, taken apart at tt, ss_cold and
+       ff_hot (reltol 3e-4, trtol 7, no XSPICE device): after a stop every
+       device current and every PSP103 operating-point value is NaN. More
+       Newton iterations (itl4 100 and 1000) never recover, the StrongARM
+       without its SR latch and the SR latch alone driven by ideal pulses
+       run 40 clocks without a stop, and ideal passives, an ideal strobe or
+       an ideal supply only move it.
+     - A Newton failure on a large step at a decision, whose diverging
+       iterate turns NaN, probably where PSP103 overflows at kilovolt
+       levels (a single device stays finite to ±100 V on every terminal).
+       After a failed step ngspice divides the step by 8 and retries from
+       the last iterate, and the OSDI devices have neither a predicted start
+       nor voltage limiting, so every retry starts from NaN until the step
+       falls below its minimum. The node that the message names is the last
+       one recorded, not the cause.
+     - Not removed at its root, which lies in the simulator and the model.
+       A 1 ns step ceiling avoided the stop for 60 clocks at all three
+       corners with every decision right, at about twice the cost. Looser
+       tolerances also gave wrong decisions before any stop (±100 mV at tt
+       with reltol 1e-3), so the whole-circuit benches stay at reltol 1e-4
+       with the default truncation tolerance.
 
 6 Preamplifier and bias, corners and power-down
 -----------------------------------------------

@@ -201,10 +201,13 @@ gives each finding with the test or run that now covers it.
      - Serious
      - Not removed at its root. A clocked three-comparator testbench stops the
        same way within 40 clocks at reltol 1e-3 to 1e-4 at every corner, and
-       only the StrongARM or a Schmitt trigger makes it stop. No solver or
-       tolerance setting short of reltol 3e-5, and no change of the latch,
-       removed it (design notes, section 5). The whole-circuit benches run at
-       reltol 1e-4.
+       only the StrongARM with its SR latch or a Schmitt trigger makes it
+       stop. The cause was found in the simulator: a Newton iterate that
+       diverges on a large step at a decision turns NaN, and the retries with
+       smaller steps start from it, because the OSDI PSP103 devices have no
+       predicted start and no voltage limiting (design notes, section 5).
+       The whole-circuit benches run at reltol 1e-4 with the default
+       truncation tolerance, which keeps the steps at decisions small.
      - convert and wakeup at every corner. Those that still stop are listed
        in signoff/pending.
    * - RV-3
