@@ -42,11 +42,16 @@ iinjn     0       sumn        dc 0 ac 0
 * small series resistor placed there for this purpose
 vsense    xdut.sensegate xdut.sense dc 0 ac 0
 
+* DC return across each C_int for the swing points, open until then
+rholdp    outn    sump    1e15
+rholdn    outp    sumn    1e15
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(sump) v(sumn) v(xdut.xc1.1) v(xdut.xc2.1) i(vbreakp) i(vbreakn) v(xdut.sense) v(xdut.sensegate)
+save v(vref) v(outp) v(outn)
 
 * Differential, voltage injection
 alter vbreakp acmag = 0.5
@@ -108,5 +113,56 @@ let marg_m10c = @n.xdut.xm10c.nsg13_lv_nmos[vds] - @n.xdut.xm10c.nsg13_lv_nmos[v
 let marg_m11c = @n.xdut.xm11c.nsg13_lv_nmos[vds] - @n.xdut.xm11c.nsg13_lv_nmos[vdss]
 let cascode_margin = 1000 * min(min(min(marg_m3, marg_m4), marg_m7c), min(marg_m10c, marg_m11c))
 print cascode_margin
+
+* Cascode headroom over the output range and input common mode, in mV. The
+* outputs are held at vcm +- 0.36 V with the loop closed: 100 MOhm across each
+* C_int gives the loop a DC return, and a DC current into each summing node
+* sets the differential output through it, while the OTA holds its own summing
+* nodes and the CMFB its own output common mode, as with a held residue. vpre
+* moves the input common mode through R, as the preamplifier's output level
+* does. Every op starts a new plot, so the running results live in const.
+set home = $curplot
+let level = v(vref)
+setplot const
+let mid_level = 0
+let swing     = 0.36
+let r_hold    = 100e6
+let cascode_margin_swing = 1000
+let out_low   = 0
+let out_high  = 0
+setplot $home
+let const.mid_level = level
+alter rholdp = $&r_hold
+alter rholdn = $&r_hold
+foreach side 1 -1
+  foreach shift -0.05 0 0.05
+    let i_hold = $side * swing / r_hold
+    let i_back = -i_hold
+    let v_in   = mid_level + $shift
+    alter iinjp dc = $&i_hold
+    alter iinjn dc = $&i_back
+    alter vpre dc = $&v_in
+    op
+    let marg_m3  = @n.xdut.xm3.nsg13_lv_nmos[vds]  - @n.xdut.xm3.nsg13_lv_nmos[vdss]
+    let marg_m4  = @n.xdut.xm4.nsg13_lv_nmos[vds]  - @n.xdut.xm4.nsg13_lv_nmos[vdss]
+    let marg_m7c = @n.xdut.xm7c.nsg13_lv_nmos[vds] - @n.xdut.xm7c.nsg13_lv_nmos[vdss]
+    let marg_m10c = @n.xdut.xm10c.nsg13_lv_nmos[vds] - @n.xdut.xm10c.nsg13_lv_nmos[vdss]
+    let marg_m11c = @n.xdut.xm11c.nsg13_lv_nmos[vds] - @n.xdut.xm11c.nsg13_lv_nmos[vdss]
+    let point   = 1000 * min(min(min(marg_m3, marg_m4), marg_m7c), min(marg_m10c, marg_m11c))
+    let level_p = v(outp) - mid_level
+    let level_n = v(outn) - mid_level
+    echo swing $side shift $shift: margin $&point mV, outp $&level_p V, outn $&level_n V
+    let const.cascode_margin_swing = min(cascode_margin_swing, point)
+    let const.out_low  = min(min(out_low, level_p), level_n)
+    let const.out_high = max(max(out_high, level_p), level_n)
+  end
+end
+
+* Least output excursion reached, V from vcm, and the least margin, mV
+let out_low  = const.out_low
+let out_high = const.out_high
+let cascode_margin_swing = const.cascode_margin_swing
+print out_low out_high
+print cascode_margin_swing
 .endc
 .end

@@ -184,12 +184,12 @@ C {lab_pin.sym} 240 660 0 0 {name=l118 lab=ib}
 C {lab_pin.sym} 280 690 0 1 {name=l119 lab=nbias}
 C {lab_pin.sym} 280 660 0 1 {name=l120 lab=vdda}
 T {1 uA to the sink diode} 240 705 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MB3 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MB3 l=8u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l121 lab=nbias}
 C {lab_pin.sym} 500 660 0 0 {name=l122 lab=nbias}
 C {lab_pin.sym} 540 690 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 540 660 0 1 {name=l124 lab=vss}
-T {1 uA diode, long L for ro} 500 705 0 0 0.15 0.15 {}
+T {1 uA diode, weak inversion as M10} 500 705 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=MB4 l=4u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 630 0 1 {name=l125 lab=vdda}
 C {lab_pin.sym} 760 660 0 0 {name=l126 lab=ib}
@@ -208,12 +208,12 @@ C {lab_pin.sym} 1280 660 0 0 {name=l134 lab=ib}
 C {lab_pin.sym} 1320 690 0 1 {name=l135 lab=ncasc}
 C {lab_pin.sym} 1320 660 0 1 {name=l136 lab=vdda}
 T {0.5 uA to the cascode diode} 1280 705 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 660 0 0 {name=MB7 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 660 0 0 {name=MB7 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 630 0 1 {name=l137 lab=ncasc}
 C {lab_pin.sym} 1540 660 0 0 {name=l138 lab=ncasc}
 C {lab_pin.sym} 1580 690 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1580 660 0 1 {name=l140 lab=vss}
-T {tail and sink cascode gate} 1540 705 0 0 0.15 0.15 {}
+T {tail and sink cascode gate, 2x W keeps M10C and M7C saturated over the swing} 1540 705 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 660 0 0 {name=MB8 l=2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 630 0 1 {name=l141 lab=vdda}
 C {lab_pin.sym} 1800 660 0 0 {name=l142 lab=ib}
@@ -546,18 +546,18 @@ C {lab_pin.sym} 1020 3240 0 0 {name=l362 lab=ncasc}
 C {lab_pin.sym} 1060 3270 0 1 {name=l363 lab=xon}
 C {lab_pin.sym} 1060 3240 0 1 {name=l364 lab=vss}
 T {sink cascode, second-stage gain} 1020 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3240 0 0 {name=M10 l=8u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3240 0 0 {name=M10 l=8u w=38.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3210 0 1 {name=l365 lab=xop}
 C {lab_pin.sym} 1280 3240 0 0 {name=l366 lab=nbias}
 C {lab_pin.sym} 1320 3270 0 1 {name=l367 lab=vss}
 C {lab_pin.sym} 1320 3240 0 1 {name=l368 lab=vss}
-T {4 uA sink} 1280 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3240 0 0 {name=M11 l=8u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 uA sink, weak inversion for a low Vdsat} 1280 3285 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3240 0 0 {name=M11 l=8u w=38.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 3210 0 1 {name=l369 lab=xon}
 C {lab_pin.sym} 1540 3240 0 0 {name=l370 lab=nbias}
 C {lab_pin.sym} 1580 3270 0 1 {name=l371 lab=vss}
 C {lab_pin.sym} 1580 3240 0 1 {name=l372 lab=vss}
-T {4 uA sink} 1540 3285 0 0 0.15 0.15 {}
+T {4 uA sink, weak inversion for a low Vdsat} 1540 3285 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 3240 0 0 {name=C3 model=cap_cmim w=31.57e-6 l=31.57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 3210 0 1 {name=l373 lab=outp}
 C {lab_pin.sym} 1820 3270 0 1 {name=l374 lab=zeroa}
@@ -619,13 +619,13 @@ C {lab_pin.sym} -20 4000 0 0 {name=l404 lab=vcm}
 C {lab_pin.sym} 20 4030 0 1 {name=l405 lab=cmtailb}
 C {lab_pin.sym} 20 4000 0 1 {name=l406 lab=vss}
 T {CMFB pair} -20 4045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=M16 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=M16 l=8u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3970 0 1 {name=l407 lab=cmtaila}
 C {lab_pin.sym} 240 4000 0 0 {name=l408 lab=nbias}
 C {lab_pin.sym} 280 4030 0 1 {name=l409 lab=vss}
 C {lab_pin.sym} 280 4000 0 1 {name=l410 lab=vss}
 T {1 uA tail} 240 4045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M17 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M17 l=8u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3970 0 1 {name=l411 lab=cmtailb}
 C {lab_pin.sym} 500 4000 0 0 {name=l412 lab=nbias}
 C {lab_pin.sym} 540 4030 0 1 {name=l413 lab=vss}
