@@ -149,76 +149,86 @@ stretch of 20 nV/√Hz is missed at ss_hot and ff_hot_lowv, as at ff_hot.
 3 Integrator, DAC and comparator
 --------------------------------
 
-The table gives the integrator's loop margins and least cascode margin
+The table gives the integrator's loop margins and least cascode margins
 (integrator_loop), its loss of a held residue (integrator_step), its settling
 to 0.02 count after a DAC pulse, the DAC current's settling after release
 (dac_settle) and the comparator's strobe delay and latest decision
-(comparator_delay).
+(comparator_delay). The integrator's columns (loop margins, cascode margins,
+loss and settling) come from a second crossing run of the same day, after the
+integrator's cascode repair (Design notes, section 11). The integrator takes
+no part in dac_settle and comparator_delay.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 10 10 10 10 10 12 12
+   :widths: 16 9 9 9 9 9 9 9 10 11
 
    * - Corner
      - pm dm (°)
      - pm cm (°)
      - margin (mV)
+     - swing margin (mV)
      - loss (ppm)
      - settle (ns)
      - DAC (µs)
      - strobe (ns)
      - decision (ns)
    * - ss_cold_fastrc
-     - 62.8
-     - 68.9
-     - 31
-     - 22.9
-     - 67
+     - 63.8
+     - 68.3
+     - 77
+     - 13.1
+     - 25.2
+     - 65
      - 6.8
      - 225
      - 226
    * - ss_hot
-     - 68.1
-     - 71.5
-     - 13
-     - 25.4
-     - 122
+     - 69.1
+     - 71.0
+     - 73
+     - −73.9
+     - 28.6
+     - 119
      - 9.8
      - 308
      - 310
    * - ff_hot_lowv
-     - 58.3
-     - 66.2
-     - 77
-     - 61.5
-     - 109
+     - 59.5
+     - 66.0
+     - 125
+     - −82.3
+     - 64.9
+     - 107
      - 7.2
      - 189
      - 190
    * - ff_cold_slowrc
-     - 78.1
+     - 78.9
      - 74.3
-     - 203
-     - 10.3
-     - 51
+     - 237
+     - 111.3
+     - 10.5
+     - 49
      - 8.4
      - 264
      - 264
    * - sf_cold
-     - 70.7
-     - 71.8
-     - 44
-     - 18.9
-     - 59
+     - 71.7
+     - 71.4
+     - 88
+     - 8.3
+     - 20.4
+     - 57
      - 7.6
      - 253
      - 254
    * - fs_cold
-     - 70.0
-     - 71.6
-     - 82
-     - 17.5
-     - 62
+     - 71.0
+     - 71.4
+     - 81
+     - 3.9
+     - 18.7
+     - 59
      - 7.6
      - 258
      - 259
@@ -226,8 +236,11 @@ to 0.02 count after a DAC pulse, the DAC current's settling after release
 Every row holds at the crossings. The strobe comes at least 80 ns after the
 integrator has settled to 0.02 count (ff_hot_lowv), and the latest decision
 leaves 80 ns before the falling edge that registers it (ss_hot). The least
-cascode margin is 13 mV at ss_hot, and it goes negative (−28 mV) in a scratch
-run with the input common mode 50 mV off centre.
+cascode margin at mid-swing is 73 mV (ss_hot). The swing margin is the least
+over the outputs at V_cm ± 0.36 V and the input common mode at ±50 mV. At
+1.08 V and 85 °C (ss_hot, ff_hot_lowv) the sink cascodes are still 74 and
+82 mV out of saturation at V_cm − 0.36 V, which is listed in
+signoff/pending (integrator-swing-headroom).
 
 4 Not run
 ---------

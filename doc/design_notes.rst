@@ -551,3 +551,43 @@ each phase II decision and removed with that decision's pulse, so that the
 comparator sees a threshold of eight levels set by a ratio of mirror devices.
 The residue then grows by the largest level, which the integrator's output
 range or C_int must take (Design review, section 5, DD-3).
+
+11 Integrator output range
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - With the outputs held at V_cm ± 0.36 V and the input common mode at
+       ±50 mV, the least cascode margin was −23 to −32 mV at tt, ss_cold and
+       ff_hot and −112 and −113 mV at ss_hot and ff_hot_lowv (integrator_loop,
+       schematic). The sink cascodes M10C and M11C ran out at the low output
+       end and the tail cascode M7C at the low input common mode.
+     - The shared cascode gate diode MB7 (0.5/4 µm at 0.5 µA) set the
+       cascode gates too high for a 0.18 V output at 1.08 V, and the sinks
+       M10 and M11 in moderate inversion needed most of what was left.
+     - MB7 at 1/4 µm lowers the gate by 40 to 70 mV, and the sinks at
+       38.4/8 µm (MB3 and the CMFB tails scaled with them) sit in weak
+       inversion with a Vdsat 30 to 50 mV lower. The least margin is now
+       12.2 (tt), 13.0 (ss_cold) and 19.1 mV (ff_hot). The differential
+       phase margin rose by about 1°, the common-mode one moved by less than
+       0.6°, the loss rose by 1.5 to 3.4 ppm and the supply current by at
+       most 2.2 %.
+   * - MB7 at 1.5/4 µm gave every corner but two at least 20 mV of margin,
+       but integrator_loop read pm_cm = 0 at ss_cold.
+     - The lower gate pushed the tail source M7 49 mV into triode, which
+       cuts the tail cascode's output resistance in the common-mode loop.
+     - 1 µm kept.
+   * - At 1.08 V and 85 °C the sink cascodes stay 74 (ss_hot) and 82 mV
+       (ff_hot_lowv) out of saturation at V_cm − 0.36 V.
+     - In weak inversion each device needs about 4 kT/q, 0.13 V at 85 °C, so
+       the two-device sink needs 0.26 V against the 0.18 V left. A lower
+       fixed gate would put M10 in triode at 1.32 V as well and raise the
+       loss above 100 ppm.
+     - None yet. A sink cascode gate that follows VDDA/2 would hold both
+       supplies. Listed (integrator-swing-headroom).
+

@@ -302,10 +302,16 @@ fault was shown.
        (ss_hot), and integrator_loop reads the cascode margin only at
        mid-swing and the nominal common mode.
      - Minor
-     - None yet. The held residue sits near mid-swing and the worst phase
-       margin stays 57.7°.
-     - Listed in signoff/pending (integrator-swing-headroom), with the
-       cascode margin to be read over the output and common-mode ranges.
+     - The tail and sink cascode gate was lowered (MB7 twice as wide) and
+       the 4 µA sinks were put in weak inversion (three times as wide), so
+       every cascode is saturated with the outputs at V_cm ± 0.36 V and the
+       input common mode at ±50 mV at the three locked corners and four of
+       the six crossings. At 1.08 V and 85 °C (ss_hot, ff_hot_lowv) the sink
+       cascodes are still 74 and 82 mV out at V_cm − 0.36 V, which takes a
+       sink cascode gate that follows VDDA (Design notes, section 11).
+     - integrator_loop prints the least margin over the output and
+       common-mode ranges, row integrator_cascode_margin_swing; the two
+       crossings stay listed (integrator-swing-headroom).
 
 5 Review of the threshold dither plan
 -------------------------------------
