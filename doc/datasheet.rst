@@ -133,8 +133,9 @@ scales with 0.5 / (1 − duty). The slowest comparator decision comes 329.6 ns
 after the rising edge at ss_cold and must be latched by the falling edge. CLK
 must therefore be high for 47 % to 55 % of its period, and it must run whenever
 PD is low (section 7). The table gives the whole circuit at both limits at
-+250 fF (`make duty`, 2026-12-21, extracted preamplifier), against 6.87 and
-9.75 counts/pF at 50 %.
++250 fF (`make duty`, 2026-12-21, extracted preamplifier, run before the
+integrator's cascode repair of the same day), against 6.87 and 9.75 counts/pF
+at 50 %.
 
 .. list-table::
    :header-rows: 1
@@ -170,10 +171,8 @@ figure over the corners tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C) and ff_h
 circuit or bench ran with the preamplifier's extracted layout and the other
 blocks' schematics, "schematic" that the bench holds no preamplifier, and
 "model" that the Python model ran with parameters measured on the blocks at
-the same corner. Every figure comes from the signoff run of this revision on
-2026-12-21, which CI repeats, except the wakeup rows, which come from a
-`signoff sim` of the wakeup bench at the three corners of the same day, with its
-reference released at 0.6 µs as CI runs it.
+the same corner. Every figure comes from the clean-clone CI run of this
+revision's circuits on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +210,7 @@ reference released at 0.6 µs as CI runs it.
      - met
    * - integrator_pm, integrator_cm_pm
      - ≥ 55°, ≥ 45°
-     - 59.2°, 66.4°
+     - 60.3°, 66.3°
      - ff_hot
      - schematic
      - met
@@ -223,13 +222,13 @@ reference released at 0.6 µs as CI runs it.
      - met
    * - pd_current
      - ≤ 0.5 µA
-     - 0.195 µA
+     - 0.201 µA
      - ff_hot
      - extracted
      - met
    * - active_power
      - ≤ 180 µW
-     - 103.7 µW
+     - 104.1 µW
      - tt
      - extracted
      - met
@@ -259,13 +258,13 @@ reference released at 0.6 µs as CI runs it.
      - met
    * - resolution
      - ≤ 15 aF
-     - 61.8 aF at ΔC = 0 (8.1 to 9.3 aF at ±250 fF)
+     - 59.9 aF at ΔC = 0 (8.2 to 9.4 aF at ±250 fF)
      - ss_cold
      - model
      - missed, listed
    * - resolution_stretch
      - ≤ 6 aF
-     - 61.8 aF
+     - 59.9 aF
      - ss_cold
      - model
      - stretch, missed
@@ -384,16 +383,16 @@ whole circuit and of the noiseless model are given below.
 
 The resolution is the rms of the sinc² output of 20 ms records, from the model
 with the reset kT/C, the preamplifier's and the resistors' thermal noise, and
-the DAC's white and 1/f noise. At ±250 fF it is 8.1 to 9.3 aF. At ΔC = 0 it is
-42.4 aF (ff_hot) to 61.8 aF (ss_cold), which misses the specification's 15 aF.
+the DAC's white and 1/f noise. At ±250 fF it is 8.2 to 9.4 aF. At ΔC = 0 it is
+41.5 aF (ff_hot) to 59.9 aF (ss_cold), which misses the specification's 15 aF.
 Near zero the loop's input is its offset of about 30 aF, and its code changes
 once in thousands of conversions, so a 20 ms record holds none or one change.
 The model shows that a threshold dither of eight levels spanning about 2 counts
 removes this. It must come from the DAC to hold its size in counts over
 corners, and it is not built (Design notes, section 10, and Design review,
 section 5). The
-leaky integrator also holds inputs within a dead zone of 4.1 aF (ss_cold) to
-11.4 aF (ff_hot) at a still output.
+leaky integrator also holds inputs within a dead zone of 4.6 aF (ss_cold) to
+11.8 aF (ff_hot) at a still output.
 
 The model draws the DAC's 1/f noise afresh for every 20 ms record, so drift
 slower than a record is left out. Drawn over a whole stream it would add about
@@ -405,7 +404,8 @@ slower than a record is left out. Drawn over a whole stream it would add about
 -------------
 
 CLK must run whenever PD is low. In a recorded tt case at +250 fF
-(`make stopped-clock`, 2026-12-21, extracted preamplifier) CLK was held low for
+(`make stopped-clock`, 2026-12-21, extracted preamplifier, before the
+integrator's cascode repair) CLK was held low for
 10.5 µs during a DAC pulse after VALID had risen. The DAC drove the integrator
 to −1.19 V differential (8.6 counts), and VALID stayed high through the hold.
 After the restart the interrupted frame still gave a code with VALID high, VALID

@@ -500,7 +500,9 @@ and fix, so that it is not repeated. Figures name the run that showed them.
 
 The resolution runs of 2026-12-21 (model, parameters measured at each corner)
 give 8.1 to 9.3 aF rms at ±250 fF but 42.4 (ff_hot), 47.6 (tt) and 61.8 aF
-(ss_cold) at ΔC = 0, against the specification's 15 aF. At ΔC = 0 the loop
+(ss_cold) at ΔC = 0, against the specification's 15 aF. After the integrator's
+cascode repair (section 11) the CI run of the same day gives 41.5, 48.1 and
+59.9 aF at ΔC = 0 and 8.2 to 9.4 aF at ±250 fF. At ΔC = 0 the loop
 sees only its offset, 0.00024 count per frame at tt (about 30 aF), so the code
 changes by 2 counts once in about 8400 conversions. A 20 ms record then holds
 either no such change or one, and its sinc² output jumps by up to 150 aF with

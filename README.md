@@ -33,11 +33,8 @@ are xschem schematics with estimated wire loads.
 ## 2 Results
 
 The table gives each row of the specification and each of the project's own rows
-with the figure of the `signoff run` of this revision, made on 2026-12-21 on an
-8-core machine. CI repeats it. The wakeup rows come from a
-`signoff sim` of the wakeup bench at tt, ss_cold and ff_hot of the same day,
-because the wakeup run at ss_cold of that signoff run stopped on a time step
-too small and the bench now releases its reference 0.1 µs later.
+with the figure of the clean-clone `.ci/run` of this revision's circuits, made
+on 2026-12-21 on an 8-core machine.
 "Extracted" means the whole circuit or bench ran with the preamplifier's
 extracted layout and the other blocks' schematics, "schematic" that the bench
 holds no preamplifier, and "model" that the Python model ran with parameters
@@ -51,17 +48,17 @@ corner and the range. The datasheet gives the same rows.
 | preamp_offset | ≤ 50 µV | 17.8 µV, worst of 10 seeds | tt | extracted | met |
 | preamp_pm | ≥ 55° | 86.7° (86.7 to 88.6) | ss_cold | extracted | met |
 | preamp_cm_pm | ≥ 45° | 100.2° (100.2 to 102.5) | tt | extracted | met |
-| integrator_pm | ≥ 55° | 59.2° (59.2 to 75.3) | ff_hot | schematic | met |
-| integrator_cm_pm | ≥ 45° | 66.4° (66.4 to 74.3) | ff_hot | schematic | met |
+| integrator_pm | ≥ 55° | 60.3° (60.3 to 76.2) | ff_hot | schematic | met |
+| integrator_cm_pm | ≥ 45° | 66.3° (66.3 to 73.8) | ff_hot | schematic | met |
 | bias_wakeup | ≤ 20 µs | 1.11 µs (0.71 to 1.11) | ss_cold | extracted | met |
-| pd_current | ≤ 0.5 µA | 0.195 µA | ff_hot | extracted | met |
-| active_power | ≤ 180 µW | 103.7 µW | tt | extracted | met |
+| pd_current | ≤ 0.5 µA | 0.201 µA | ff_hot | extracted | met |
+| active_power | ≤ 180 µW | 104.1 µW | tt | extracted | met |
 | convert_tt | 6 to 12 counts/pF | 8.12 at −250 and +250 fF | tt | extracted | met |
 | convert | 6 to 12 counts/pF | 6.87 (ss_cold) to 9.75 (ff_hot), both signs | ss_cold | extracted | met |
 | wakeup_valid | ≤ 40 µs | 31.9 µs at every corner | all | extracted | met |
 | wakeup_sum | ≤ 5 counts | 0 counts at every corner (sums 22 to 32) | all | extracted | met |
-| resolution | ≤ 15 aF | 61.8 aF at ΔC = 0 (42.4 to 61.8); 8.1 to 9.3 aF at ±250 fF | ss_cold | model | missed, listed |
-| resolution_stretch | ≤ 6 aF | 61.8 aF | ss_cold | model | stretch, missed |
+| resolution | ≤ 15 aF | 59.9 aF at ΔC = 0 (41.5 to 59.9); 8.2 to 9.4 aF at ±250 fF | ss_cold | model | missed, listed |
+| resolution_stretch | ≤ 6 aF | 59.9 aF | ss_cold | model | stretch, missed |
 | model_agreement | ≤ 3 counts | 2 counts (0 at tt; sums of ±32 to ±46) | ss_cold, ff_hot | model and extracted | met |
 | model_sqnr | ≤ 3 dB | 1.86 dB (formula 113.8 dB, simulated 111.9 dB) | ideal model | model | met |
 | sequencer_bench | 0 | 0 failures | RTL | Icarus | met |
@@ -75,25 +72,26 @@ review (Design review, sections 1 to 4).
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| integrator_loss | ≤ 100 ppm per frame | 55.2 ppm (14.3 to 55.2) | ff_hot | schematic |
-| integrator_cascode_margin | ≥ 10 mV | 31 mV (31 to 181) | ss_cold | schematic |
-| strobe_settling | ≤ 0.02 count | 0.011 count at ±250 fF | ff_hot | extracted |
+| integrator_loss | ≤ 100 ppm per frame | 57.4 ppm (15.8 to 57.4) | ff_hot | schematic |
+| integrator_cascode_margin | ≥ 10 mV | 77 mV (77 to 230) | ss_cold | schematic |
+| integrator_cascode_margin_swing | ≥ 0 mV | 12.2 mV (12.2 to 19.1), outputs at V_cm ± 0.36 V, input common mode ±50 mV | tt | schematic |
+| strobe_settling | ≤ 0.02 count | 0.0092 count at ±250 fF | ff_hot | extracted |
 | residue_peak | ≤ 1.05 count | 0.87 count at +250 fF | ss_cold | extracted |
 | decision_time | ≤ 350 ns | 329.6 ns (175.7 to 329.6) | ss_cold | schematic |
 | preamp_input_low | ≥ −0.2 V | 0.123 V (0.123 to 0.300) | ss_cold | extracted |
 | preamp_input_headroom | ≥ 0.59 V | 0.626 V (0.626 to 0.841) | ss_cold | extracted |
 | preamp_top_plate | ≥ −0.2 V | 0.106 V (0.106 to 0.141) | ss_cold | extracted |
-| vcm_error | ≤ 10 mV | 3.4 mV (1.9 to 3.4) | ss_cold | extracted |
-| vcmi_error | ≤ 6 mV | 2.1 mV (1.1 to 2.1) | ss_cold | extracted |
-| dac_burst_symmetry | ≤ 0.2 % | 0.0024 % (0.0007 to 0.0024) | ss_cold | schematic |
+| vcm_error | ≤ 10 mV | 3.5 mV (2.4 to 3.5) | ss_cold | extracted |
+| vcmi_error | ≤ 6 mV | 2.1 mV (1.4 to 2.1) | ss_cold | extracted |
+| dac_burst_symmetry | ≤ 0.2 % | 0.0009 % (0.0005 to 0.0009) | ss_cold | schematic |
 | dac_settle | ≤ 20 µs | 8.9 µs (7.2 to 8.9) | ss_cold | schematic |
 
 The wakeup bench also prints the preamplifier output common mode two clocks
 after the third frame's excitation edge against the reference circuit (DR-4):
-0.030 mV at tt, 0.039 mV at ss_cold and 0.032 mV at ff_hot.
+0.055 mV at tt, 0.036 mV at ss_cold and 0.027 mV at ff_hot.
 
 The powerdown bench also prints each block's share of the power-down current at
-ff_hot: preamplifier 79.7 nA, integrator 43.8 nA, comparator 38.9 nA, DAC 23.7 nA
+ff_hot: preamplifier 79.7 nA, integrator 49.2 nA, comparator 38.9 nA, DAC 23.7 nA
 and bias 9.1 nA. The convert runs print one count as the integrator's measured
 DAC step, 125.5 mV at ss_cold, 138.5 mV at tt and 152.7 mV at ff_hot (nominal
 139.5 mV).
@@ -197,45 +195,50 @@ clock gate is the kit's latch-based gating cell in synthesis.
 
 Every ngspice run uses one thread, and signoff runs them in parallel on all
 cores. The table lists the time of each bench in the clean-clone `.ci/run` of
-this revision on the 8-core machine (2026-12-21), read with `bench-cpu` from its
-run folders for the decks and from the run folders' file times for the
-commands. A run's time there is its wall time under the load of the whole run,
-with no more runs than cores.
+2026-12-21 on an 8-core machine, read with `bench-cpu` from its run folders for
+the decks and from the run folders' file times for the commands. A run's time
+there is its wall time under the load of the whole run, with no more runs than
+cores.
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
-| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 22.4 | 128.9 |
-| wakeup (two whole circuits, 168 clocks) | 3 | 42.0 | 123.7 |
-| convert | 6 | 6.6 | 37.8 |
-| preamp_offset | 10 | 1.0 | 9.6 |
-| resolution (characterisation and the model) | 3 | 2.9 | 8.2 |
-| bias_wakeup | 3 | 2.2 | 6.3 |
-| power | 1 | 4.7 | 4.7 |
-| sequencer_flow (two threads) | 1 | 1.9 | 1.9 |
-| preamp_edges | 3 | 0.6 | 1.7 |
-| dac_charge | 3 | 0.6 | 1.7 |
-| powerdown | 1 | 1.4 | 1.4 |
-| comparator_delay | 3 | 0.3 | 0.9 |
-| integrator_step | 3 | 0.3 | 0.8 |
-| model_sqnr | 1 | 0.5 | 0.5 |
-| other block benches and sequencer_tb | 13 | 0.1 | 0.6 |
-| total | 60 | | 329 |
+| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 33.4 | 197.3 |
+| wakeup (two whole circuits, 168 clocks) | 3 | 51.7 | 149.5 |
+| convert | 6 | 9.0 | 52.7 |
+| preamp_offset | 10 | 1.5 | 12.9 |
+| resolution (characterisation and the model) | 3 | 3.9 | 11.3 |
+| bias_wakeup | 3 | 2.6 | 7.7 |
+| power | 1 | 6.3 | 6.3 |
+| dac_charge | 3 | 1.4 | 4.1 |
+| preamp_edges | 3 | 1.1 | 3.3 |
+| sequencer_flow (two threads) | 1 | 3.0 | 3.0 |
+| comparator_delay | 3 | 0.5 | 1.4 |
+| integrator_step | 3 | 0.4 | 1.3 |
+| powerdown | 1 | 1.2 | 1.2 |
+| model_sqnr | 1 | 1.0 | 1.0 |
+| other block benches and sequencer_tb | 13 | 0.3 | 1.5 |
+| total | 60 | | 454 |
 
-The whole `.ci/run` took 326.9 CPU-minutes of user time and 52.0 minutes of wall
+The whole `.ci/run` took 434.4 CPU-minutes of user time and 81.2 minutes of wall
 time, against a ceiling of 180 CPU-minutes, at which a 2-core machine still
 finishes inside CI's 120 minutes, and 35 minutes on 8 cores. Both are listed in
-signoff/pending as simulation-time. The six agreement runs take 129 minutes,
-and the wakeup bench sets the wall time. Under the full load of the run, each
-whole-circuit run took about 1.3 times its time on a quiet machine.
+signoff/pending as simulation-time. The six agreement runs take the most CPU,
+and the wakeup bench sets the wall time. The clean-clone run of the previous
+revision took 326.9 CPU-minutes and 52.0 minutes. The circuit's cost did not
+change between them: the tt convert run at +250 fF has 23,780 time points in
+this run and 23,795 before the integrator's repair, so the difference lies in
+the machine rather than the circuit.
 
-A whole-circuit clock costs 3.9 s of CPU at tt in steady conversion (a 72-clock
-convert run took 280 s). With a truncation tolerance of 7 (xtrtol) in place of
-the XSPICE default of 1, the same run took 194 s with the same codes and
-residues within 0.5 mV, but
-every setting above 1 that was tried (xtrtol 7 at reltol 1e-4 and 5e-5, xtrtol 3
-at 1e-4) let comparator decisions stop runs at some corner (Design notes,
-section 9). The whole-circuit benches therefore stay at the default tolerances
-and reltol 1e-4.
+A whole-circuit clock costs about 6.4 s of CPU at tt on this machine (the
+72-clock convert run at +250 fF took 464 s on a quiet machine). The four phase
+II clocks of a frame hold 85 % of the time points (Design notes, section 9).
+With a truncation tolerance of 7 (xtrtol) in place of the XSPICE default of 1,
+the same run took about 30 % less with the same codes and residues within
+0.5 mV, but every setting above 1 that was tried (xtrtol 7 at reltol 1e-4 and
+5e-5, xtrtol 3 at 1e-4) let comparator decisions stop runs at some corner. A
+Newton iterate that diverges at a decision turns NaN, and ngspice retries the
+smaller steps from it (Design notes, section 5). The whole-circuit benches
+therefore stay at the default tolerances and reltol 1e-4.
 
 ## 8 Repository
 
