@@ -195,31 +195,31 @@ clock gate is the kit's latch-based gating cell in synthesis.
 
 Every ngspice run uses one thread, and signoff runs them in parallel on all
 cores. The table lists the time of each bench in the clean-clone `.ci/run` of
-2026-12-21 on an 8-core machine, read with `bench-cpu` from its run folders for
+96c279d (2026-12-21) on an 8-core machine, read with `bench-cpu` from its run folders for
 the decks and from the run folders' file times for the commands. A run's time
 there is its wall time under the load of the whole run, with no more runs than
 cores.
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
-| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 33.4 | 197.3 |
-| wakeup (two whole circuits, 168 clocks) | 3 | 51.7 | 149.5 |
-| convert | 6 | 9.0 | 52.7 |
-| preamp_offset | 10 | 1.5 | 12.9 |
-| resolution (characterisation and the model) | 3 | 3.9 | 11.3 |
-| bias_wakeup | 3 | 2.6 | 7.7 |
-| power | 1 | 6.3 | 6.3 |
-| dac_charge | 3 | 1.4 | 4.1 |
-| preamp_edges | 3 | 1.1 | 3.3 |
-| sequencer_flow (two threads) | 1 | 3.0 | 3.0 |
+| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 32.1 | 186.9 |
+| wakeup (two whole circuits, 168 clocks) | 3 | 46.8 | 136.7 |
+| convert | 6 | 9.6 | 56.2 |
+| preamp_offset | 10 | 1.4 | 14.0 |
+| resolution (characterisation and the model) | 3 | 4.1 | 12.1 |
+| bias_wakeup | 3 | 2.9 | 8.7 |
+| power | 1 | 7.2 | 7.2 |
+| preamp_edges | 3 | 1.0 | 2.7 |
+| dac_charge | 3 | 0.9 | 2.6 |
+| sequencer_flow (two threads) | 1 | 2.4 | 2.4 |
 | comparator_delay | 3 | 0.5 | 1.4 |
-| integrator_step | 3 | 0.4 | 1.3 |
 | powerdown | 1 | 1.2 | 1.2 |
+| integrator_step | 3 | 0.4 | 1.0 |
 | model_sqnr | 1 | 1.0 | 1.0 |
-| other block benches and sequencer_tb | 13 | 0.3 | 1.5 |
-| total | 60 | | 454 |
+| other block benches and sequencer_tb | 13 | 0.3 | 1.4 |
+| total | 60 | | 435 |
 
-The whole `.ci/run` took 434.4 CPU-minutes of user time and 81.2 minutes of wall
+The whole `.ci/run` took 422.8 CPU-minutes of user time and 77.4 minutes of wall
 time, against a ceiling of 180 CPU-minutes, at which a 2-core machine still
 finishes inside CI's 120 minutes, and 35 minutes on 8 cores. Both are listed in
 signoff/pending as simulation-time. The six agreement runs take the most CPU,
