@@ -12,7 +12,7 @@ RTL        := rtl/sequencer.sv rtl/sequencer_cosim.sv
 VVP        := build/sequencer/sequencer.vvp build/sequencer/sequencer_pair.vvp
 DEMO_DCAP  ?= 100
 
-.PHONY: all deps build netlists sequencer flow layout plots demo test unit signoff crossings mismatch duty stopped-clock clean
+.PHONY: all deps build netlists sequencer flow layout plots demo test unit signoff crossings mismatch duty stopped-clock pd-pulse clean
 
 all: deps build demo
 
@@ -112,8 +112,17 @@ signoff: build
 CROSSINGS      := ss_cold_fastrc,ss_hot,ff_hot_lowv,ff_cold_slowrc,sf_cold,fs_cold
 CROSSING_BENCH := preamp_loop preamp_noise integrator_loop integrator_step bias_wakeup comparator_delay dac_charge
 
+# At 1.08 V and 85 C the integrator's outputs are held at the largest
+# excursion that the dithered loop can reach there: full scale of 2.6 counts,
+# one count of residue and the largest level of 7/6 count, at most 0.24 V
+# from vcm with 8.4 pF of C_int.
+HOT_LOW_SUPPLY := ss_hot,ff_hot_lowv
+HOT_SWING      := 0.24
+
 crossings: build
 	signoff sim corners/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) --out build/crossings
+	signoff sim corners/crossings.toml integrator_loop --corner $(HOT_LOW_SUPPLY) --at swing=$(HOT_SWING) \
+	    --out build/crossings_swing
 
 mismatch: build
 	signoff sim corners/mismatch.toml convert --corner tt --samples 5 --out build/mismatch
@@ -126,6 +135,9 @@ duty: build
 
 stopped-clock: build
 	signoff sim corners/limits.toml clock_stop --corner tt --out build/stopped_clock
+
+pd-pulse: build
+	signoff sim corners/limits.toml pd_pulse --corner tt,ss_cold,ff_hot --out build/pd_pulse
 
 clean:
 	rm -rf build

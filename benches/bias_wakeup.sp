@@ -50,7 +50,9 @@ xint   vload 0 pout pout_n ph1 chop irst pd lint vcm sump sumn iout iout_n integ
 
 rdon   dacon  0  100
 rddir  dacdir 0  100
-xdac   vload 0 dacon dacdir pd ldac vcm sump sumn dac
+rdith  dacdith 0 100
+xdac   vload 0 dacon dacdir dacdith dacdith dacdith dacdith dacdith dacdith dacdith dacdith
++      pd ldac vcm sump sumn dac
 
 rclk   clk    0  100
 xcmp   vload 0 iout iout_n clk pd q comparator

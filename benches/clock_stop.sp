@@ -47,6 +47,8 @@ cloadv valid  0 50f
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 +     v(xdut.xcore.intp) v(xdut.xcore.intn)
++     v(xdut.dac_dir) v(xdut.dith_on_a) v(xdut.dith_a0) v(xdut.dith_a1) v(xdut.dith_a2)
++     v(xdut.dith_on_b) v(xdut.dith_b0) v(xdut.dith_b1) v(xdut.dith_b2)
 .tran 50n {tstop}
 
 .control
@@ -55,6 +57,8 @@ set wr_vecnames
 run
 wrdata clock_stop.txt v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.xcore.intp) v(xdut.xcore.intn)
++ v(xdut.dac_dir) v(xdut.dith_on_a) v(xdut.dith_a0) v(xdut.dith_a1) v(xdut.dith_a2)
++ v(xdut.dith_on_b) v(xdut.dith_b0) v(xdut.dith_b1) v(xdut.dith_b2)
 .endc
 
 .end

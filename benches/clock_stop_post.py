@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codes  # noqa: E402
 
 COUNT_FRAMES = 2
-COLUMNS = ("clk", "strobe", "valid", *codes.CODE_BITS, "xdut.xcore.intp", "xdut.xcore.intn")
+COLUMNS = ("clk", "strobe", "valid", *codes.CODE_BITS, "xdut.xcore.intp", "xdut.xcore.intn",
+           *codes.control_columns())
 
 
 def clock_hold(time, clock, logic_high, least=2 * codes.CLOCK_PERIOD):

@@ -98,12 +98,80 @@ def nearest_edges(edges, instants, window=CLOCK_PERIOD / 4):
 SETTLED = 0.45
 
 
+# Lines that set each phase II slot's charge: the decision and both dither sets
+CONTROL_LINES = ("dac_dir", "dith_on_a", "dith_a0", "dith_a1", "dith_a2",
+                 "dith_on_b", "dith_b0", "dith_b1", "dith_b2")
+SLOT_READ = 0.75
+
+
+def control_columns(prefix="xdut."):
+    return tuple(prefix + name for name in CONTROL_LINES)
+
+
+def slot_units(time, columns, logic_high, instants, prefix="xdut."):
+    """Signed charge of each slot in terms of its unknowns, read mid-slot.
+
+    Returns the main pulse's sign (+1 for dir high) and the levels of set A and
+    set B in dither units, each leg counted with its sign bit and weight, or 0
+    where the set is off.
+    """
+    half = logic_high / 2
+
+    def line(name):
+        key = prefix + name
+        if key not in columns:
+            raise WaveformError(f"no column {key}")
+        return sample(time, columns[key], instants) > half
+
+    main = np.where(line("dac_dir"), 1.0, -1.0)
+    levels = []
+    for group in ("a", "b"):
+        on = line(f"dith_on_{group}")
+        level = sum(np.where(line(f"dith_{group}{bit}"), 1.0, -1.0) * 2 ** bit for bit in range(3))
+        levels.append(np.where(on, level, 0.0))
+    return main, levels[0], levels[1]
+
+
+def dac_steps(time, columns, logic_high, starts, prefix="xdut.xcore."):
+    """One count and the dither unit, in volts, from the phase II slots of each frame.
+
+    Each settled step between phase II clocks is the slot's main pulse plus the
+    dither legs that were on in it. A pulse with dir high, and a leg with its
+    sign bit high, lower the differential output, so
+    step = -(count * main + unit_a * level_a + unit_b * level_b),
+    solved by least squares over the frames. A set never switched on has no
+    unit (nan).
+    """
+    readings, rows = [], []
+    top = prefix.rsplit("xcore.", 1)[0]
+    difference = differential(columns, prefix)
+    for start in starts:
+        settled = sample(time, difference, start + (np.arange(4, 8) + SETTLED) * CLOCK_PERIOD)
+        slots = start + (np.arange(4, 7) + SLOT_READ) * CLOCK_PERIOD
+        main, level_a, level_b = slot_units(time, columns, logic_high, slots, top)
+        readings.extend(np.diff(settled))
+        rows.extend(zip(main, level_a, level_b))
+    rows = -np.array(rows)
+    readings = np.array(readings)
+    used = np.any(rows != 0, axis=0)
+    solution, _, rank, _ = np.linalg.lstsq(rows[:, used], readings, rcond=None)
+    if rank < np.count_nonzero(used):
+        raise WaveformError("the slots do not separate the DAC step from the dither")
+    values = np.full(3, np.nan)
+    values[used] = solution
+    count_volts, unit_a, unit_b = values
+    if not count_volts > 0:
+        raise WaveformError("the DAC never stepped the integrator against its decision")
+    return count_volts, unit_a, unit_b
+
+
 def frame_balance(time, columns, logic_high, frames, prefix="xdut.xcore."):
     """Charge balance over the first frames valid frames.
 
     Frame k's integrator value r[k] is read after its phase I, before its first
-    DAC pulse, so r[k + 1] = r[k] - code[k] + x[k + 1] for the input x in counts.
-    One count is measured as the mean DAC step of the phase II clocks.
+    DAC pulse, where no dither charge is held, so r[k + 1] = r[k] - code[k] +
+    x[k + 1] for the input x in counts. One count is the DAC step of the phase
+    II slots with the dither legs' charge taken out (dac_steps).
     """
     half = logic_high / 2
     reads, all_codes, valid = decode(time, columns, logic_high)
@@ -128,31 +196,37 @@ def frame_balance(time, columns, logic_high, frames, prefix="xdut.xcore."):
     if readings[-1] > time[-1]:
         raise WaveformError("the run ends before the last frame's phase I")
 
-    steps = []
-    for start in starts[:-1]:
-        settled = sample(time, difference, start + (np.arange(4, 8) + SETTLED) * CLOCK_PERIOD)
-        steps.extend(np.abs(np.diff(settled)))
-    count_volts = float(np.mean(steps))
-    if count_volts <= 0:
-        raise WaveformError("the DAC never stepped the integrator")
-
+    count_volts, unit_a, unit_b = dac_steps(time, columns, logic_high, starts[:-1], prefix)
     before = sample(time, difference, readings) / count_volts
     code_sum = int(np.sum(all_codes[chosen]))
     return {
         "codes": all_codes[chosen],
         "starts": starts,
         "count_volts": count_volts,
+        "dither_unit_a": unit_a / count_volts,
+        "dither_unit_b": unit_b / count_volts,
         "before_phase2": before,
         "increment": (code_sum + before[-1] - before[0]) / frames,
         "after_phase2": before[:-1] - all_codes[chosen],
     }
 
 
-def settle_errors(time, columns, logic_high, starts, count_volts, prefix="xdut.xcore."):
-    """Integrator movement between each comparator strobe and its settled value, in counts."""
+def strobe_swing(time, columns, logic_high, after, prefix="xdut.xcore."):
+    """Largest single-ended integrator excursion from vcm at a comparator strobe, in volts."""
+    strobes = crossings(time, columns[prefix + "xcmp.strobe"], logic_high / 2)
+    strobes = strobes[strobes > after]
+    if len(strobes) == 0:
+        raise WaveformError("no comparator strobe to read the swing at")
+    middle = sample(time, columns[prefix + "vcm"], strobes)
+    sides = [sample(time, columns[prefix + side], strobes) - middle for side in ("intp", "intn")]
+    return float(np.max(np.abs(sides)))
+
+
+def settle_errors(time, columns, logic_high, begin, end, count_volts, prefix="xdut.xcore."):
+    """Integrator movement between each comparator strobe from begin to end and its settled value, in counts."""
     half = logic_high / 2
     strobes = crossings(time, columns[prefix + "xcmp.strobe"], half)
-    strobes = strobes[(strobes > starts[0]) & (strobes < starts[-1])]
+    strobes = strobes[(strobes > begin) & (strobes < end)]
     if len(strobes) == 0:
         raise WaveformError("no comparator strobe inside the frames")
     edges = crossings(time, columns["clk"], half)

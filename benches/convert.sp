@@ -41,7 +41,9 @@ cloadv valid  0 50f
 * sections 5 and 9).
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
-+     v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.strobe)
++     v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.vcm) v(xdut.xcore.xcmp.strobe)
++     v(xdut.dac_dir) v(xdut.dith_on_a) v(xdut.dith_a0) v(xdut.dith_a1) v(xdut.dith_a2)
++     v(xdut.dith_on_b) v(xdut.dith_b0) v(xdut.dith_b1) v(xdut.dith_b2)
 .tran 50n {tstop}
 
 .control
@@ -49,7 +51,9 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata convert.txt v(clk) v(pd) v(strobe) v(valid) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.strobe)
++ v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.vcm) v(xdut.xcore.xcmp.strobe)
++ v(xdut.dac_dir) v(xdut.dith_on_a) v(xdut.dith_a0) v(xdut.dith_a1) v(xdut.dith_a2)
++ v(xdut.dith_on_b) v(xdut.dith_b0) v(xdut.dith_b1) v(xdut.dith_b2)
 .endc
 
 .end

@@ -59,7 +59,7 @@ xcmp   vdda 0 intp intn clk pd cmp comparator
 * ---------------------------------------------------------------------------
 * DAC, its charge read in 0 V meters at the summing nodes
 * ---------------------------------------------------------------------------
-xdac   vdda 0 on dir pd ib_dac vcm dacp dacn dac
+xdac   vdda 0 on dir dith dith dith dith dith dith dith dith pd ib_dac vcm dacp dacn dac
 vmp    dacp   sump 0
 vmn    dacn   sumn 0
 
@@ -87,6 +87,10 @@ vdir   dird   0  pwl(0 0
 +                     {t0 + 7.5*tc} {vdd} {t0 + 7.5*tc + edge} 0
 +                     {fb + 4.5*tc} 0     {fb + 4.5*tc + edge} {vdd})
 rdir   dird   dir 100
+
+* Dither legs idle
+vdith  dithd  0  0
+rdith  dithd  dith 100
 
 .options method=gear reltol=1e-4
 .save v(intp) v(intn) i(vmp) i(vmn) v(xdac.dirx) v(xdac.ond)

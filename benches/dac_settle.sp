@@ -28,10 +28,12 @@ xw_ibdac ib_dac 0  cparasitic c=30f
 * DAC held on, its outputs at the summing-node level
 * ---------------------------------------------------------------------------
 * on stays high and dir low, so the source feeds outp and the sink drains
-* outn, each read in the bench source that holds the output.
+* outn, each read in the bench source that holds the output. The dither
+* legs stay idle.
 ron    on     vdda 100
 rdir   dir    0    100
-xdac   vdda 0 on dir pd ib_dac vcm outp outn dac
+rdith  dith   0    100
+xdac   vdda 0 on dir dith dith dith dith dith dith dith dith pd ib_dac vcm outp outn dac
 vsrc   outp   0  {vdd/2}
 vsnk   outn   0  {vdd/2}
 

@@ -42,6 +42,10 @@ iinjn     0       sumn        dc 0 ac 0
 * small series resistor placed there for this purpose
 vsense    xdut.sensegate xdut.sense dc 0 ac 0
 
+* Output excursion of the swing points, V from vcm on each side
+.param swing = 0.36
+.csparam swing_level = {swing}
+
 * DC return across each C_int for the swing points, open until then
 rholdp    outn    sump    1e15
 rholdn    outp    sumn    1e15
@@ -115,7 +119,7 @@ let cascode_margin = 1000 * min(min(min(marg_m3, marg_m4), marg_m7c), min(marg_m
 print cascode_margin
 
 * Cascode headroom over the output range and input common mode, in mV. The
-* outputs are held at vcm +- 0.36 V with the loop closed: 100 MOhm across each
+* outputs are held at vcm +- swing with the loop closed: 100 MOhm across each
 * C_int gives the loop a DC return, and a DC current into each summing node
 * sets the differential output through it, while the OTA holds its own summing
 * nodes and the CMFB its own output common mode, as with a held residue. vpre
@@ -125,7 +129,7 @@ set home = $curplot
 let level = v(vref)
 setplot const
 let mid_level = 0
-let swing     = 0.36
+let swing     = swing_level
 let r_hold    = 100e6
 let cascode_margin_swing = 1000
 let out_low   = 0

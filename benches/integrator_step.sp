@@ -12,7 +12,7 @@
 .param t0    = 2.5u
 .param vdiff = 0.5
 .param rint  = 940k
-.param cint  = 5.6p
+.param cint  = 8.4p
 .param idac  = 1u
 
 * Supplies and bias

@@ -42,7 +42,7 @@ xbias_s vdda_bias 0 ibias_s pd ib_pre_s ib_int_s ib_dac_s vcm_s vcmi_s          
 xpre_s  vdda_pre  0 inp_s inn_s exc low low low pd ib_pre_s vcm_s vcmi_s prep_s pren_s     preamp
 xint_s  vdda_int  0 prep_s pren_s low low high pd ib_int_s vcm_s sump_s sumn_s intp_s intn_s integrator
 xcmp_s  vdda_cmp  0 intp_s intn_s low pd cmp_s                                         comparator
-xdac_s  vdda_dac  0 low low pd ib_dac_s vcm_s sump_s sumn_s                              dac
+xdac_s  vdda_dac  0 low low low low low low low low low low pd ib_dac_s vcm_s sump_s sumn_s  dac
 
 * Taken from a transient, since a failed operating point would leave
 * latches undefined. The window covers two excitation periods.

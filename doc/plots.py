@@ -40,7 +40,7 @@ TRANSFER_RECORDS   = 16
 WIDTH, HEIGHT, DPI = 6.4, 4.0, 100
 
 PARAMETER_LINE = re.compile(
-    r"^(?P<name>[a-z_]+) = (?P<value>\S+)(?: (?P<unit>.+?))?  \((?P<source>.+)\)$")
+    r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>\S+)(?: (?P<unit>.+?))?  \((?P<source>.+)\)$")
 
 
 class PlotError(RuntimeError):

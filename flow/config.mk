@@ -40,9 +40,11 @@ export MAKE_TRACKS        = $(SEQUENCER_ROOT)/flow/tracks.tcl
 # Clock tree
 # ---------------------------------------------------------------------------
 
-# The Liberty fanout limit of 8 holds on the clock tree too.
+# The Liberty fanout limit of 8 holds on the clock tree too. With buffers
+# 100 um apart the tree of 16 leaves had none between its root and the
+# leaves, so the root drove all 16.
 export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_DISTANCE   = 50
 
 # Port budgets follow the built tree, so timing is repaired in the post-CTS
 # hook once the SDC has been read again.

@@ -30,7 +30,7 @@ set_clock_uncertainty -hold  0.05 [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-set controls {rst swap chop ph1 dac_on dac_dir irst}
+set controls {rst swap chop ph1 dac_on dac_dir dith_on_a dith_a[*] dith_on_b dith_b[*] irst}
 set macro_outputs {code[*] strobe valid}
 
 set_load 0.010 [get_ports $controls]

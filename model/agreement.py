@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import characterise, converter
+from . import characterise, converter, dither
 
 CODES = 24
 DECK = os.path.join(characterise.ROOT, "benches", "model", "agreement.sp")
@@ -33,7 +33,9 @@ def circuit_codes(path, logic_high, count=CODES):
 
 
 def model_codes(params, dcap_ff, count=CODES):
-    codes, _ = converter.simulate(params, dcap_ff * 1e-15, count, noise=False, residue=0.0)
+    """Noiseless codes from a zero residue, with the LFSR at its seed as irst falls."""
+    codes, _ = converter.simulate(params, dcap_ff * 1e-15, count, noise=False, residue=0.0,
+                                  dither=dither.SEED)
     return np.asarray(codes).ravel()
 
 

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from . import noise_fit
-from .parameters import BOLTZMANN, Parameters
+from .parameters import BOLTZMANN, DITHER_LEGS, DITHER_SETS, Parameters
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -26,6 +26,8 @@ V_EXC = 1.2
 # The StrongARM's input-referred noise is taken as the kT/C of its two
 # integration nodes, each about 10 fF with junctions, referred 1:1.
 COMPARATOR_NODE_CAP = 10e-15
+
+DITHER_NAMES = tuple(f"dither_{set_name}{leg}" for set_name in DITHER_SETS for leg in range(DITHER_LEGS))
 
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -166,6 +168,25 @@ def frame_steps(time, difference, strobe, logic_high, t0=FRAMES_T0, period=CLOCK
 
 
 # ---------------------------------------------------------------------------
+# Dither legs
+# ---------------------------------------------------------------------------
+
+def dither_legs(log, dac_step):
+    """Signed step of each dither leg in volts, scaled to the loop's own count.
+
+    The dac_dither bench prints each leg's change of the integrator output
+    with its sign bit at 1 (dither_a0_v to dither_b2_v) and one main DAC count
+    (count_v) on the same integrator. Each leg is taken as its share of that
+    count times the frames bench's dac_step, and keeps its printed sign.
+    """
+    values = printed(log, [f"{name}_v" for name in DITHER_NAMES] + ["count_v"])
+    count = abs(values["count_v"])
+    if count == 0:
+        raise CharacterisationError("dac_dither printed a count of 0 V")
+    return {name: values[f"{name}_v"] / count * dac_step for name in DITHER_NAMES}
+
+
+# ---------------------------------------------------------------------------
 # Characterisation
 # ---------------------------------------------------------------------------
 
@@ -206,6 +227,12 @@ def characterise(folder, header, netlist, temperature_c):
     if settle_measured < 0:
         sources["settle_fraction"] += f", {settle_measured:.2g} measured (already settled), taken as 0"
 
+    # Dither legs
+    log = run(compose(os.path.join(bench, "dac_dither.sp"), header, netlist), "dac_dither", folder)
+    legs = dither_legs(log, dac_step)
+    for name in DITHER_NAMES:
+        sources[name] = "dac_dither bench, share of its count times dac_step"
+
     # Integrator loss over held frames
     log = run(compose(os.path.join(bench, "integrator_step.sp"), header, netlist), "integrator_step", folder)
     loss = printed(log, ["loss_per_frame"])["loss_per_frame"]
@@ -223,10 +250,16 @@ def characterise(folder, header, netlist, temperature_c):
     log = run(text, "passives", folder)
     passive = printed(log, ["dac_current", "r_int", "c_int", "c_f"])
     fitted = noise_fit.fit_file(os.path.join(folder, "dac_noise.txt"))
+
+    # Only the legs' white noise is kept, because their slow drift cancels
+    # between the injection and the removal of a level in the same frame.
+    dither_fitted = noise_fit.fit_file(os.path.join(folder, "dither_noise.txt"))
     for name in ("dac_current", "r_int", "c_int", "c_f"):
         sources[name] = "passives bench"
     sources["dac_noise_white"] = sources["dac_noise_flicker"] = (
         "passives bench, .noise of the DAC current with static switches (an estimate), fitted")
+    sources["dither_noise_white"] = (
+        "passives bench, .noise of dither set A at full weight with static switches (an estimate), fitted")
     c_in = (noise["noise_gain"] - 1) * passive["c_f"]
     sources["c_in"] = "noise gain of the preamp_noise bench times C_f, less C_f"
 
@@ -246,6 +279,7 @@ def characterise(folder, header, netlist, temperature_c):
         c_in=c_in, c_f=passive["c_f"], preamp_noise=noise["en_80k"] * 1e-9,
         r_int=passive["r_int"], c_int=passive["c_int"],
         dac_noise_white=fitted.white, dac_noise_flicker=fitted.flicker_1hz,
+        dither_noise_white=dither_fitted.white, **legs,
         sources=sources)
 
 

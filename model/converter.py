@@ -2,14 +2,19 @@
 # converter.py  Frame-by-frame model of the noise-shaped dual-slope loop
 # ---------------------------------------------------------------------------
 
+import functools
 import math
 
 import numpy as np
 
+from . import dither as lfsr
 from .parameters import BOLTZMANN, CLOCKS_PER_FRAME, DECISIONS, PHASE1_CLOCKS
 
 NOISE_BLOCK = 256
 FLICKER_SPAN = 3200
+
+# Sets of dither legs on in each slot: A in all four, B in the middle two
+SETS_ON = np.array([1, 2, 2, 1])
 
 
 class InputError(ValueError):
@@ -64,6 +69,13 @@ def dac_pulse_noise(params):
     return math.sqrt(params.dac_noise_white * width / 2) / (params.dac_current * width)
 
 
+def dither_set_noise(params):
+    """rms change of the held voltage from one set of dither legs in one slot."""
+    width = params.pulse_width
+    charge = math.sqrt(params.dither_noise_white * width / 2)
+    return params.dac_step * charge / (params.dac_current * width)
+
+
 def dac_flicker(params, rng, records, frames):
     """Relative DAC current error per frame from the 1/f part, one row per record.
 
@@ -97,6 +109,49 @@ def _one_over_f(params, rng, rows, frames):
 
 
 # ---------------------------------------------------------------------------
+# Threshold dither
+# ---------------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=8)
+def _slot_table(legs_a, legs_b):
+    signs = lfsr.sign_table()
+    set_a = signs @ np.array(legs_a)
+    set_b = signs @ np.array(legs_b)
+    first_level = set_a
+    second_level = np.roll(set_b, -1)
+    third_level = np.roll(set_a, -2)
+    table = np.stack([first_level, second_level - first_level, third_level - second_level, -third_level])
+    table.flags.writeable = False
+    return table
+
+
+def dither_shifts(params, start, first, frames):
+    """Dither changes of the held voltage in the four slots of each frame.
+
+    start holds each record's position in the LFSR cycle at frame 0, and the
+    result is frames x slots x records for frames first onwards. Set A injects
+    L1 in slot 1 and removes it in slot 2, set B injects L2 in slot 2 and
+    removes it in slot 3, and set A injects L3 in slot 3 and removes it in
+    slot 4, so the slots of a frame sum to zero.
+    """
+    table = _slot_table(params.dither_legs("a"), params.dither_legs("b"))
+    frame_steps = lfsr.STEPS_PER_FRAME * np.arange(first, first + frames)
+    position = (frame_steps[:, np.newaxis] + start[np.newaxis, :]) % lfsr.PERIOD
+    shifts = np.empty((frames, DECISIONS, len(start)))
+    for slot in range(DECISIONS):
+        np.take(table[slot], position, out=shifts[:, slot])
+    return shifts
+
+
+def _dither_positions(states, records):
+    try:
+        values = np.broadcast_to(np.asarray(states), (records,))
+        return lfsr.positions(values)
+    except ValueError as error:
+        raise InputError(f"dither states: {error}") from None
+
+
+# ---------------------------------------------------------------------------
 # Loop
 # ---------------------------------------------------------------------------
 
@@ -118,13 +173,15 @@ def _inputs(dcap, conversions):
                      f"of {conversions} frames")
 
 
-def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0):
+def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0, dither=None):
     """Codes and held residues (volts) after every frame.
 
     dcap is in farads: one value, one value per frame, or one row per record
     (records x frames, or records x 1 for a constant per record). seed is an
     integer or a numpy Generator. The residue is the integrator's held
-    differential voltage before the first frame.
+    differential voltage before the first frame. dither is None for a loop
+    without threshold dither, or the LFSR state at the start of the first
+    frame, one for all records or one per record.
     """
     dcap_frames, single = _inputs(dcap, conversions)
     records = dcap_frames.shape[0]
@@ -136,6 +193,7 @@ def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0):
         raise InputError(f"a starting residue of shape {np.shape(residue)} for {records} records") from None
     if not np.all(np.isfinite(held)):
         raise InputError("the starting residue is not finite")
+    start = None if dither is None else _dither_positions(dither, records)
 
     # Phase I steps, frame by frame
     steps_by_frame = np.empty((conversions, records))
@@ -145,12 +203,14 @@ def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0):
         input_sigma = params.step_per_farad * input_noise(params)["total"]
         pulse_sigma = dac_pulse_noise(params)
         compare_sigma = params.comparator_noise
+        dither_sigma = dither_set_noise(params)
         drift = None
         if params.dac_noise_flicker > 0:
             drift = np.ascontiguousarray(dac_flicker(params, rng, records, conversions).T)
     else:
         compare = np.full(DECISIONS, params.comparator_offset)
         size = np.full(DECISIONS, params.dac_step)
+    shift = np.zeros((DECISIONS, records))
 
     keep = 1 - params.loss_per_frame
     half_asymmetry = params.dac_asymmetry / 2
@@ -165,12 +225,13 @@ def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0):
     seen = np.empty(records)
     decision = np.empty(records)
     pulse = np.empty(records)
+    change = np.empty(records)
     for frame in range(conversions):
         step = steps_by_frame[frame]
-        if noise:
-            within = frame % NOISE_BLOCK
-            if within == 0:
-                frames = min(NOISE_BLOCK, conversions - frame)
+        within = frame % NOISE_BLOCK
+        if within == 0:
+            frames = min(NOISE_BLOCK, conversions - frame)
+            if noise:
                 input_block = input_sigma * rng.standard_normal((frames, records))
                 compare_block = params.comparator_offset + compare_sigma * rng.standard_normal(
                     (frames, DECISIONS, records))
@@ -178,27 +239,36 @@ def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0):
                 if drift is not None:
                     size_block += drift[frame:frame + frames, np.newaxis, :]
                 size_block *= params.dac_step
+            if start is not None:
+                shift_block = dither_shifts(params, start, frame, frames)
+                if noise and dither_sigma > 0:
+                    spread = dither_sigma * np.sqrt(SETS_ON)[:, np.newaxis]
+                    shift_block += spread * rng.standard_normal((frames, DECISIONS, records))
+        if noise:
             step += input_block[within]
             compare = compare_block[within]
             size = size_block[within]
+        if start is not None:
+            shift = shift_block[within]
 
         held *= keep
         held += step
         np.multiply(step, -settle, out=seen)
         code[:] = 0
 
-        # Phase II decisions and return-to-zero pulses
+        # Phase II decisions and return-to-zero slots
         for index in range(DECISIONS):
             seen += held
             seen += compare[index]
             np.copysign(1.0, seen, out=decision)
             np.add(decision, half_asymmetry, out=pulse)
             pulse *= size[index]
-            held -= pulse
+            np.subtract(shift[index], pulse, out=change)
+            held += change
             if kick:
                 np.multiply(decision, kick, out=seen)
                 held += seen
-            np.multiply(pulse, settle, out=seen)
+            np.multiply(change, -settle, out=seen)
             code += decision
 
         codes[frame] = code

@@ -14,27 +14,37 @@ DECISIONS = 4
 FULL_SCALE_COUNTS = 4
 
 UNITS = {
-    "t_clk":             "s",
-    "v_exc":             "V",
-    "temperature":       "K",
-    "step_per_farad":    "V/F",
-    "input_offset":      "V",
-    "dac_step":          "V",
-    "dac_current":       "A",
-    "dac_asymmetry":     "",
-    "loss_per_frame":    "",
-    "settle_fraction":   "",
-    "comparator_offset": "V",
-    "comparator_noise":  "V rms",
-    "comparator_kick":   "V",
-    "c_in":              "F",
-    "c_f":               "F",
-    "preamp_noise":      "V/rtHz",
-    "r_int":             "ohm",
-    "c_int":             "F",
-    "dac_noise_white":   "A^2/Hz",
-    "dac_noise_flicker": "A^2/Hz at 1 Hz",
+    "t_clk":              "s",
+    "v_exc":              "V",
+    "temperature":        "K",
+    "step_per_farad":     "V/F",
+    "input_offset":       "V",
+    "dac_step":           "V",
+    "dac_current":        "A",
+    "dac_asymmetry":      "",
+    "loss_per_frame":     "",
+    "settle_fraction":    "",
+    "comparator_offset":  "V",
+    "comparator_noise":   "V rms",
+    "comparator_kick":    "V",
+    "c_in":               "F",
+    "c_f":                "F",
+    "preamp_noise":       "V/rtHz",
+    "r_int":              "ohm",
+    "c_int":              "F",
+    "dac_noise_white":    "A^2/Hz",
+    "dac_noise_flicker":  "A^2/Hz at 1 Hz",
+    "dither_a0":          "V",
+    "dither_a1":          "V",
+    "dither_a2":          "V",
+    "dither_b0":          "V",
+    "dither_b1":          "V",
+    "dither_b2":          "V",
+    "dither_noise_white": "A^2/Hz",
 }
+
+DITHER_SETS = ("a", "b")
+DITHER_LEGS = 3
 
 
 class ParameterError(ValueError):
@@ -48,6 +58,13 @@ class Parameters:
     Voltages are differential at the integrator output. comparator_kick moves
     the held residue in the sense of the decision taken, and dac_asymmetry
     makes a positive pulse dac_step (1 + a/2) and a negative one dac_step (1 - a/2).
+
+    dither_a0 to dither_b2 are the signed changes of the held voltage that leg
+    i of set A or B makes in one slot with its sign bit at 1, the polarity of
+    a main pulse with dir = 1, which takes dac_step off the held voltage. A
+    nominal leg is therefore -(2^i / 6) dac_step, and a sign bit of 0 makes the
+    opposite change. dither_noise_white is the white current noise of one
+    whole set, its three legs together.
     """
 
     t_clk: float
@@ -70,6 +87,13 @@ class Parameters:
     c_int: float
     dac_noise_white: float
     dac_noise_flicker: float
+    dither_a0: float
+    dither_a1: float
+    dither_a2: float
+    dither_b0: float
+    dither_b1: float
+    dither_b2: float
+    dither_noise_white: float
     sources: dict = dataclasses.field(default_factory=dict, compare=False)
 
     def __post_init__(self):
@@ -84,7 +108,8 @@ class Parameters:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive, not {getattr(self, name)}")
         not_negative = ("temperature", "loss_per_frame", "settle_fraction", "comparator_noise",
-                        "c_in", "preamp_noise", "dac_noise_white", "dac_noise_flicker")
+                        "c_in", "preamp_noise", "dac_noise_white", "dac_noise_flicker",
+                        "dither_noise_white")
         for name in not_negative:
             if getattr(self, name) < 0:
                 raise ParameterError(f"{name} must not be negative, not {getattr(self, name)}")
@@ -104,27 +129,35 @@ class Parameters:
 
     @classmethod
     def nominal(cls):
+        step = 0.093
         values = dict(
-            t_clk             = 781.25e-9,
-            v_exc             = 1.2,
-            temperature       = 300.15,
-            step_per_farad    = 1.13e12,
-            input_offset      = 0.0,
-            dac_step          = 0.140,
-            dac_current       = 1.0e-6,
-            dac_asymmetry     = 0.0,
-            loss_per_frame    = 50e-6,
-            settle_fraction   = 0.01,
-            comparator_offset = 0.0,
-            comparator_noise  = 100e-6,
-            comparator_kick   = 14e-6,
-            c_in              = 4.7e-12,
-            c_f               = 0.6e-12,
-            preamp_noise      = 23e-9,
-            r_int             = 940e3,
-            c_int             = 5.6e-12,
-            dac_noise_white   = 2e-25,
-            dac_noise_flicker = 2e-22,
+            t_clk              = 781.25e-9,
+            v_exc              = 1.2,
+            temperature        = 300.15,
+            step_per_farad     = 0.7533e12,
+            input_offset       = 0.0,
+            dac_step           = step,
+            dac_current        = 1.0e-6,
+            dac_asymmetry      = 0.0,
+            loss_per_frame     = 50e-6,
+            settle_fraction    = 0.01,
+            comparator_offset  = 0.0,
+            comparator_noise   = 100e-6,
+            comparator_kick    = 14e-6,
+            c_in               = 4.7e-12,
+            c_f                = 0.6e-12,
+            preamp_noise       = 23e-9,
+            r_int              = 940e3,
+            c_int              = 8.4e-12,
+            dac_noise_white    = 2e-25,
+            dac_noise_flicker  = 2e-22,
+            dither_a0          = -1 / 6 * step,
+            dither_a1          = -2 / 6 * step,
+            dither_a2          = -4 / 6 * step,
+            dither_b0          = -1 / 6 * step,
+            dither_b1          = -2 / 6 * step,
+            dither_b2          = -4 / 6 * step,
+            dither_noise_white = 7 / 6 * 2e-25,
         )
         return cls(**values, sources={name: "design value" for name in values})
 
@@ -152,6 +185,12 @@ class Parameters:
     @property
     def pulse_width(self):
         return self.t_clk / 2
+
+    def dither_legs(self, set_name):
+        """Signed changes of legs 0, 1 and 2 of a set with their sign bits at 1."""
+        if set_name not in DITHER_SETS:
+            raise ParameterError(f"no dither set {set_name!r}")
+        return tuple(getattr(self, f"dither_{set_name}{leg}") for leg in range(DITHER_LEGS))
 
     @property
     def gain(self):

@@ -9,16 +9,24 @@ import time
 
 import numpy as np
 
-from . import characterise, converter, decimate, noise_fit
+from . import characterise, converter, decimate, dither, noise_fit
 from .parameters import ParameterError, Parameters
 
-# An idle loop inside its dead zone holds its code at 0 while the noise moves
-# only the residue, so res_0 can read 0. dead_zone gives the width of that
-# blind range.
-CASES = {"res_0": 0.0, "res_p250": 250e-15, "res_m250": -250e-15}
+# Near zero an undithered loop holds its code while the noise moves only the
+# residue, so the small cases are where the threshold dither must work.
+# dead_zone gives the width of any range that the loop still cannot see.
+CASES = {
+    "res_0":    0.0,
+    "res_p250": 250e-15,
+    "res_m250": -250e-15,
+    "res_p2a":  2e-18,
+    "res_m3a":  -3e-18,
+    "res_p10a": 10e-18,
+}
 RECORDS = 512
 RECORDS_PER_STREAM = 4
 WARMUP_LIMIT = 8
+DITHERED_WARMUP = 1
 SEED = 20261221
 
 SWEEP_POINTS = 401
@@ -34,44 +42,66 @@ class ResolutionError(RuntimeError):
 # Resolution
 # ---------------------------------------------------------------------------
 
-def warmup_records(params):
-    """Whole records run before the measured ones: two loss time constants, eight records at most."""
+def warmup_records(params, dithered=True):
+    """Whole records run before the measured ones.
+
+    An undithered loop needs two loss time constants, eight records at most,
+    to drift to where the loss holds it when idle. A dithered loop changes its
+    code every few frames near zero and forgets its start within a record.
+    """
+    if dithered:
+        return DITHERED_WARMUP
     if params.loss_per_frame == 0:
         return WARMUP_LIMIT
     needed = math.ceil(2 / (params.loss_per_frame * decimate.RECORD))
     return max(1, min(WARMUP_LIMIT, needed))
 
 
-def decimated(params, dcaps, records=RECORDS, seed=SEED, warmup=None):
+def stream_states(streams):
+    """LFSR state at the start of each stream.
+
+    The circuit's LFSR runs on from wake-up, so a measurement can start
+    anywhere in its cycle. Stream j of n starts floor(j 65535 / n) steps after
+    the seed, the same phases for every dC, which spreads the streams evenly
+    and repeats exactly.
+    """
+    return dither.spaced_states(streams)
+
+
+def decimated(params, dcaps, records=RECORDS, seed=SEED, warmup=None, dithered=True):
     """Decimated results in farads, one row of records per dC.
 
-    Each stream starts from a reset integrator and runs warm-up records first,
-    so that an idle loop has drifted to where the loss holds it. The streams
-    of every dC run side by side, one 20 ms record at a time with the residue
-    carried over, which also draws the DAC's slow drift afresh per record.
+    Each stream starts from a reset integrator and runs warm-up records first.
+    The streams of every dC run side by side, one 20 ms record at a time with
+    the residue and the LFSR state carried over, which also draws the DAC's
+    slow drift afresh per record.
     """
     dcaps = np.atleast_1d(np.asarray(dcaps, dtype=float))
     if records < 2:
         raise ResolutionError("an rms needs at least two records")
     streams = -(-records // RECORDS_PER_STREAM)
-    warmup = warmup_records(params) if warmup is None else warmup
+    warmup = warmup_records(params, dithered) if warmup is None else warmup
     column = np.repeat(dcaps, streams)[:, np.newaxis]
     rng = np.random.default_rng(seed)
+    state = np.tile(stream_states(streams), len(dcaps)) if dithered else None
 
     held = np.zeros(len(column))
     outputs = []
     for index in range(warmup + RECORDS_PER_STREAM):
-        codes, residues = converter.simulate(params, column, decimate.RECORD, seed=rng, residue=held)
+        codes, residues = converter.simulate(params, column, decimate.RECORD, seed=rng, residue=held,
+                                             dither=state)
         held = residues[:, -1]
+        if dithered:
+            state = dither.advance(state, decimate.RECORD)
         if index >= warmup:
             outputs.append(decimate.decimate(codes)[:, 0])
     results = decimate.to_farads(np.stack(outputs, axis=1), params).reshape(len(dcaps), -1)
     return results[:, :records]
 
 
-def resolution(params, dcap, records=RECORDS, seed=SEED, warmup=None):
+def resolution(params, dcap, records=RECORDS, seed=SEED, warmup=None, dithered=True):
     """rms of the decimated result in aF, for one dC or for each of several."""
-    results = decimated(params, dcap, records, seed, warmup)
+    results = decimated(params, dcap, records, seed, warmup, dithered)
     rms = np.std(results, axis=1, ddof=1) * 1e18
     if not np.all(np.isfinite(rms)):
         raise ResolutionError("the rms is not finite")
@@ -128,23 +158,27 @@ def widest_still(outputs):
     return best_start, best_length
 
 
-def dead_zone(params, points=SWEEP_POINTS):
+def dead_zone(params, points=SWEEP_POINTS, dithered=True):
     """Widest dC range (aF) over which the noiseless decimated output stays put.
 
     Every point of the sweep starts from its idle residue, as if the input had
-    been there for long, because the loop itself would take several loss time
-    constants (70,000 frames each at 14 ppm) to get there.
+    been there for long, because the undithered loop itself would take several
+    loss time constants (70,000 frames each at 14 ppm) to get there. With the
+    dither every point starts at the seed, as after wake-up.
     """
     centre = (2 * params.dac_asymmetry * params.dac_step - params.input_offset) / params.step_per_farad
     half_span = max(3 * params.loss_per_frame * params.dac_step / params.step_per_farad, 2e-18)
     for _ in range(SWEEP_WIDENINGS):
         sweep = centre + np.linspace(-half_span, half_span, points)
         held = idle_residue(params, sweep)
+        state = dither.SEED if dithered else None
         outputs = np.empty((points, SWEEP_RECORDS))
         for record in range(SWEEP_RECORDS):
             codes, residues = converter.simulate(params, sweep[:, np.newaxis], decimate.RECORD,
-                                                 noise=False, residue=held)
+                                                 noise=False, residue=held, dither=state)
             held = residues[:, -1]
+            if dithered:
+                state = dither.advance(state, decimate.RECORD)
             outputs[:, record] = decimate.decimate(codes)[:, 0]
         start, length = widest_still(outputs)
         if length == 0:
@@ -184,8 +218,9 @@ def command(argv=None):
     try:
         params = characterise.from_environment() if arguments.measured else Parameters.nominal()
         main(params, records=arguments.records)
-    except (ResolutionError, converter.InputError, characterise.CharacterisationError,
-            characterise.codes.WaveformError, noise_fit.NoiseFitError, ParameterError) as error:
+    except (ResolutionError, converter.InputError, dither.DitherError,
+            characterise.CharacterisationError, characterise.codes.WaveformError,
+            noise_fit.NoiseFitError, ParameterError) as error:
         sys.exit(f"resolution: {error}")
 
 

@@ -13,7 +13,7 @@ import time
 import numpy as np
 from scipy.signal import windows
 
-from . import converter
+from . import converter, dither
 from .parameters import CLOCKS_PER_FRAME, DECISIONS, FULL_SCALE_COUNTS, Parameters
 
 BITS = 2
@@ -67,9 +67,14 @@ def ideal_parameters(dither_counts=DITHER_COUNTS):
         "ideal front end",
         input_offset=0.0, dac_asymmetry=0.0, loss_per_frame=0.0, settle_fraction=0.0,
         comparator_offset=0.0, comparator_kick=0.0, temperature=0.0, preamp_noise=0.0,
-        dac_noise_white=0.0, dac_noise_flicker=0.0,
+        dac_noise_white=0.0, dac_noise_flicker=0.0, dither_noise_white=0.0,
         comparator_noise=dither_counts * nominal.dac_step,
     )
+
+
+def dithered_parameters():
+    """The ideal loop with the nominal threshold dither as its only dither."""
+    return ideal_parameters(dither_counts=0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -132,8 +137,12 @@ def cases(params, record=RECORD):
     return [(level, int(round(tone / resolution))) for level in AMPLITUDES_DBFS for tone in TONES_HZ]
 
 
-def run(params=None, record=RECORD, realisations=REALISATIONS, seed=SEED):
-    """Simulated and expected SQNR of every case."""
+def run(params=None, record=RECORD, realisations=REALISATIONS, seed=SEED, dithered=False):
+    """Simulated and expected SQNR of every case.
+
+    With dithered set, the records start at evenly spaced states of the LFSR
+    cycle and run the converter's own threshold dither.
+    """
     params = params or ideal_parameters()
     rng = np.random.default_rng(seed)
     band_bins = int(round(BAND * record / sample_rate(params)))
@@ -148,16 +157,20 @@ def run(params=None, record=RECORD, realisations=REALISATIONS, seed=SEED):
     tone_bins = np.repeat([tone_bin for _, tone_bin in chosen], realisations)
     phase = rng.uniform(0, 2 * math.pi, rows)
     held = rng.uniform(-1, 1, rows) * params.dac_step
+    state = dither.spaced_states(rows) if dithered else None
     codes = np.empty((rows, record), dtype=np.int8)
     for first in range(0, record, PIECE):
         frames = np.arange(first, min(first + PIECE, record))
         angle = 2 * math.pi * np.outer(tone_bins, frames) / record + phase[:, np.newaxis]
         dcap = (DC_COUNTS + amplitude[:, np.newaxis] * np.sin(angle)) / params.gain
-        piece, residues = converter.simulate(params, dcap, len(frames), seed=rng, noise=True, residue=held)
+        piece, residues = converter.simulate(params, dcap, len(frames), seed=rng, noise=True, residue=held,
+                                             dither=state)
         if np.any(np.abs(piece) > DECISIONS):
             raise SqnrError("a code outside the four-decision range")
         codes[:, frames] = piece
         held = residues[:, -1]
+        if dithered:
+            state = dither.advance(state, len(frames))
 
     results = []
     for index, (level, tone_bin) in enumerate(chosen):
@@ -180,7 +193,8 @@ def main():
     try:
         results = run(params)
         worst = results[worst_case([result["error"] for result in results])]
-    except (SqnrError, converter.InputError) as error:
+        dithered = run(dithered_parameters(), dithered=True)
+    except (SqnrError, converter.InputError, dither.DitherError) as error:
         sys.exit(f"sqnr: {error}")
 
     print(f"osr = {oversampling(params):.6g}")
@@ -192,6 +206,14 @@ def main():
     print(f"sqnr_formula = {formula_db(params):.3f}")
     print(f"sqnr_sim = {worst['sqnr'] - worst['level']:.3f}")
     print(f"sqnr_error = {abs(worst['error']):.3f}")
+
+    # The converter's own threshold dither, for the datasheet
+    losses = [ideal["sqnr"] - own["sqnr"] for ideal, own in zip(results, dithered)]
+    for own, loss in zip(dithered, losses):
+        print(f"dithered case {own['level']:+.0f} dBFS at {own['tone']:.2f} Hz: sqnr {own['sqnr']:.2f} dB, "
+              f"loss {loss:+.2f} dB")
+    print(f"sqnr_dither = {min(own['sqnr'] - own['level'] for own in dithered):.3f}")
+    print(f"sqnr_dither_loss = {max(losses):.3f}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
 
 

@@ -15,6 +15,10 @@ module sequencer (
   output logic       ph1,
   output logic       dac_on,
   output logic       dac_dir,
+  output logic       dith_on_a,
+  output logic [2:0] dith_a,
+  output logic       dith_on_b,
+  output logic [2:0] dith_b,
   output logic       irst,
   output logic       cmp_clk,
   output logic [3:0] code,
@@ -161,6 +165,70 @@ module sequencer (
       if (run && (!aligned || count == LAST_CLOCK)) chop <= exc_sync;
       if (aligned && count == 3'd4 && frame_odd) swap <= !swap;
     end
+
+  // Threshold dither
+  // Set A carries the levels of D1 and D3 and set B that of D2. Each level is
+  // injected in the slot before its decision and removed with inverted bits
+  // in the next slot. The LFSR is held at its seed while irst is high, so the
+  // model can run the same sequence from the first counted frame.
+  localparam logic [15:0] DITHER_SEED = 16'hACE1;
+
+  logic [15:0] lfsr;
+  logic [2:0]  level;
+  logic        dither_slot;
+
+  assign level       = {lfsr[10], lfsr[5], lfsr[0]};
+  assign dither_slot = phase_two && !irst;
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd)               lfsr <= DITHER_SEED;
+    else if (irst)        lfsr <= DITHER_SEED;
+    else if (dither_slot) lfsr <= {lfsr[0] ^ lfsr[2] ^ lfsr[3] ^ lfsr[5], lfsr[15:1]};
+
+  // Leg signs
+  always_ff @(negedge clk or posedge pd)
+    if (pd) begin
+      dith_a <= 3'd0;
+      dith_b <= 3'd0;
+    end else if (dither_slot) begin
+      case (count)
+        3'd4: dith_a <= level;
+        3'd5: begin
+          dith_a <= ~dith_a;
+          dith_b <= level;
+        end
+        3'd6: begin
+          dith_a <= level;
+          dith_b <= ~dith_b;
+        end
+        3'd7: dith_a <= ~dith_a;
+        default: ;
+      endcase
+    end
+
+  // Leg pulses, made like dac_on
+  logic dither_a_toggle, dither_a_copy, dither_b_toggle, dither_b_copy;
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd) begin
+      dither_a_toggle <= 1'b0;
+      dither_b_toggle <= 1'b0;
+    end else begin
+      if (dither_slot) dither_a_toggle <= !dither_a_toggle;
+      if (dither_slot && count[1] != count[0]) dither_b_toggle <= !dither_b_toggle;
+    end
+
+  always_ff @(posedge clk or posedge pd)
+    if (pd) begin
+      dither_a_copy <= 1'b0;
+      dither_b_copy <= 1'b0;
+    end else begin
+      dither_a_copy <= dither_a_toggle;
+      dither_b_copy <= dither_b_toggle;
+    end
+
+  assign dith_on_a = dither_a_toggle ^ dither_a_copy;
+  assign dith_on_b = dither_b_toggle ^ dither_b_copy;
 
   // Comparator clock
   // Only the rising edges 4 to 7 of a frame clock the comparator. The

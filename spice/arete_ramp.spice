@@ -4,13 +4,17 @@
 
 .subckt arete_ramp vdda vddd vss ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 xcore vdda vss ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap rst
++     dith_on_a dith_a2 dith_a1 dith_a0 dith_on_b dith_b2 dith_b1 dith_b0
 +     arete_ramp_core
 ain   [cmp exc pd clk] [d_cmp d_exc d_pd d_clk] sequencer_in
-aout  [d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
-+     [cmp_clk valid strobe code3 code2 code1 code0 irst dac_dir dac_on ph1 chop swap rst]
+aout  [d_donb d_db2 d_db1 d_db0 d_dona d_da2 d_da1 d_da0
++      d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
++     [dith_on_b dith_b2 dith_b1 dith_b0 dith_on_a dith_a2 dith_a1 dith_a0
++      cmp_clk valid strobe code3 code2 code1 code0 irst dac_dir dac_on ph1 chop swap rst]
 +     sequencer_out
 aseq  [d_cmp d_exc d_pd d_clk]
-+     [d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
++     [d_donb d_db2 d_db1 d_db0 d_dona d_da2 d_da1 d_da0
++      d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
 +     sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer.vvp"]
 .ends arete_ramp
@@ -20,19 +24,27 @@ aseq  [d_cmp d_exc d_pd d_clk]
 .subckt arete_ramp_pair vdda vddd vss ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
 +     ibias_b pd_b inp_b inn_b code3_b code2_b code1_b code0_b strobe_b valid_b
 xfirst  vdda vss ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap rst
++       dith_on_a dith_a2 dith_a1 dith_a0 dith_on_b dith_b2 dith_b1 dith_b0
 +       arete_ramp_core
 xsecond vdda vss ibias_b pd_b exc inp_b inn_b cmp_b cmp_clk_b irst_b dac_dir_b dac_on_b ph1_b chop_b swap_b rst_b
++       dith_on_a_b dith_a2_b dith_a1_b dith_a0_b dith_on_b_b dith_b2_b dith_b1_b dith_b0_b
 +       arete_ramp_core
 ain     [cmp exc pd clk] [d_cmp d_exc d_pd d_clk] sequencer_in
-aout    [d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
-+       [cmp_clk valid strobe code3 code2 code1 code0 irst dac_dir dac_on ph1 chop swap rst]
+aout    [d_donb d_db2 d_db1 d_db0 d_dona d_da2 d_da1 d_da0
++        d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
++       [dith_on_b dith_b2 dith_b1 dith_b0 dith_on_a dith_a2 dith_a1 dith_a0
++        cmp_clk valid strobe code3 code2 code1 code0 irst dac_dir dac_on ph1 chop swap rst]
 +       sequencer_out
 ain_b   [cmp_b exc pd_b clk] [e_cmp e_exc e_pd e_clk] sequencer_in
-aout_b  [e_cmpclk e_valid e_strobe e_code3 e_code2 e_code1 e_code0 e_irst e_dir e_on e_ph1 e_chop e_swap e_rst]
-+       [cmp_clk_b valid_b strobe_b code3_b code2_b code1_b code0_b irst_b dac_dir_b dac_on_b ph1_b chop_b swap_b rst_b]
+aout_b  [e_donb e_db2 e_db1 e_db0 e_dona e_da2 e_da1 e_da0
++        e_cmpclk e_valid e_strobe e_code3 e_code2 e_code1 e_code0 e_irst e_dir e_on e_ph1 e_chop e_swap e_rst]
++       [dith_on_b_b dith_b2_b dith_b1_b dith_b0_b dith_on_a_b dith_a2_b dith_a1_b dith_a0_b
++        cmp_clk_b valid_b strobe_b code3_b code2_b code1_b code0_b irst_b dac_dir_b dac_on_b ph1_b chop_b swap_b rst_b]
 +       sequencer_out
 aseq    [e_cmp e_exc e_pd e_clk d_cmp d_exc d_pd d_clk]
-+       [e_cmpclk e_valid e_strobe e_code3 e_code2 e_code1 e_code0 e_irst e_dir e_on e_ph1 e_chop e_swap e_rst
++       [e_donb e_db2 e_db1 e_db0 e_dona e_da2 e_da1 e_da0
++        e_cmpclk e_valid e_strobe e_code3 e_code2 e_code1 e_code0 e_irst e_dir e_on e_ph1 e_chop e_swap e_rst
++        d_donb d_db2 d_db1 d_db0 d_dona d_da2 d_da1 d_da0
 +        d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
 +       sequencer_pair_rtl
 .model sequencer_pair_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_pair.vvp"]
@@ -47,13 +59,15 @@ aseq    [e_cmp e_exc e_pd e_clk d_cmp d_exc d_pd d_clk]
 * Analog blocks and wire loads
 .subckt arete_ramp_core vdda vss ibias pd exc inp inn cmp
 +     cmp_clk irst dac_dir dac_on ph1 chop swap rst
++     dith_on_a dith_a2 dith_a1 dith_a0 dith_on_b dith_b2 dith_b1 dith_b0
 
 * Analog blocks
 xbias  vdda vss ibias pd ib_pre ib_int ib_dac vcm vcmi                               bias
 xpre   vdda vss inp inn exc rst swap chop pd ib_pre vcm vcmi prep pren              preamp
 xint   vdda vss prep pren ph1 chop irst pd ib_int vcm sump sumn intp intn            integrator
 xcmp   vdda vss intp intn cmp_clk pd cmp                                                 comparator
-xdac   vdda vss dac_on dac_dir pd ib_dac vcm sump sumn                               dac
+xdac   vdda vss dac_on dac_dir dith_on_a dith_a0 dith_a1 dith_a2 dith_on_b dith_b0 dith_b1 dith_b2
++      pd ib_dac vcm sump sumn                                                         dac
 
 * Wire loads between blocks
 xw_prep    prep    vss  cparasitic c=40f
@@ -77,5 +91,13 @@ xw_ph1     ph1     vss  cparasitic c=15f
 xw_irst    irst    vss  cparasitic c=15f
 xw_on      dac_on  vss  cparasitic c=15f
 xw_dir     dac_dir vss  cparasitic c=15f
+xw_dona    dith_on_a vss cparasitic c=15f
+xw_da0     dith_a0 vss  cparasitic c=15f
+xw_da1     dith_a1 vss  cparasitic c=15f
+xw_da2     dith_a2 vss  cparasitic c=15f
+xw_donb    dith_on_b vss cparasitic c=15f
+xw_db0     dith_b0 vss  cparasitic c=15f
+xw_db1     dith_b1 vss  cparasitic c=15f
+xw_db2     dith_b2 vss  cparasitic c=15f
 
 .ends arete_ramp_core

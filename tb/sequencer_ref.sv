@@ -14,6 +14,10 @@ module sequencer_ref (
   output logic       rst,
   output logic       dac_on,
   output logic       dac_dir,
+  output logic       dith_on_a,
+  output logic [2:0] dith_a,
+  output logic       dith_on_b,
+  output logic [2:0] dith_b,
   output logic       swap,
   output logic       chop,
   output logic       compare_enable,
@@ -51,6 +55,19 @@ module sequencer_ref (
   logic reset_pulse;
   logic [3:0] decision;
 
+  // dither sequence
+  localparam logic [15:0] SEED = 16'hACE1;
+
+  logic [15:0] dither_state;
+
+  function automatic logic [15:0] next_state(input logic [15:0] state);
+    return {state[0] ^ state[2] ^ state[3] ^ state[5], state[15:1]};
+  endfunction
+
+  function automatic logic [2:0] level_bits(input logic [15:0] state);
+    return {state[10], state[5], state[0]};
+  endfunction
+
   function automatic logic [3:0] signed_count(input logic [3:0] bits);
     int total;
     total = 0;
@@ -87,6 +104,8 @@ module sequencer_ref (
       hold_reset      <= 1'b0;
       reset_pulse     <= 1'b0;
       dac_on          <= 1'b0;
+      dith_on_a       <= 1'b0;
+      dith_on_b       <= 1'b0;
       code            <= 4'd0;
       strobe          <= 1'b0;
       valid           <= 1'b0;
@@ -95,6 +114,8 @@ module sequencer_ref (
       strobe      <= 1'b0;
       reset_pulse <= 1'b0;
       dac_on      <= 1'b0;
+      dith_on_a   <= 1'b0;
+      dith_on_b   <= 1'b0;
 
       // frame end, loss or realignment
       if (locked && position == 7) begin
@@ -140,6 +161,9 @@ module sequencer_ref (
 
   always @(negedge clk or posedge pd)
     if (pd) begin
+      dither_state    = SEED;
+      dith_a         <= 3'd0;
+      dith_b         <= 3'd0;
       dac_dir        <= 1'b0;
       decision       <= 4'd0;
       chop           <= 1'b0;
@@ -151,6 +175,28 @@ module sequencer_ref (
         decision[position - 4] <= cmp;
         dac_on                 <= (frame_number >= 2);
       end
+
+      // dither legs, A for D1 and D3, B for D2
+      if (irst)
+        dither_state = SEED;
+      else if (locked && position >= 4) begin
+        case (position)
+          4: dith_a <= level_bits(dither_state);
+          5: begin
+            dith_a <= ~dith_a;
+            dith_b <= level_bits(dither_state);
+          end
+          6: begin
+            dith_a <= level_bits(dither_state);
+            dith_b <= ~dith_b;
+          end
+          7: dith_a <= ~dith_a;
+        endcase
+        dith_on_a    <= 1'b1;
+        dith_on_b    <= (position == 5 || position == 6);
+        dither_state  = next_state(dither_state);
+      end
+
       if (!locked || position == 7)
         chop <= (clocks_awake >= 2) ? level : 1'bx;
       if (locked && position == 4 && even_frame)

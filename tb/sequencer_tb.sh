@@ -14,7 +14,7 @@ log="$run_dir/sequencer_tb.log"
 # Compile and simulate
 iverilog -g2012 -Wall -s sequencer_tb -o "$image" \
     rtl/sequencer.sv tb/sequencer_ref.sv tb/sequencer_tb.sv
-vvp -n "$image" >"$log"
+vvp -n "$image" +dither_levels=tests/cases/dither_levels.txt >"$log"
 
 # Figures
 status=0

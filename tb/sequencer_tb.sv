@@ -11,6 +11,10 @@ module sequencer_tb;
   localparam real QUARTER    = PERIOD / 4.0;
   localparam int  WAKE_LIMIT = 45;
   localparam real TOLERANCE  = 0.001;
+  localparam int  OUTPUTS    = 22;
+  localparam int  LEVELS     = 32;
+
+  localparam logic [15:0] DITHER_SEED = 16'hACE1;
 
   typedef enum {NORMAL, DROP, EARLY, LATE, WRONG_POLARITY} action_t;
   typedef enum {RANDOM, ONES, ZEROS, ALTERNATE, THREE_HIGH, THREE_LOW} pattern_t;
@@ -40,24 +44,29 @@ module sequencer_tb;
   // The running pair sees CLK from time zero. The cold pair gets no CLK until
   // its PD falls, so its excitation samples start unknown.
 
-  logic       ph1, irst, rst, dac_on, dac_dir, swap, chop, cmp_clk, strobe, valid;
-  logic [3:0] code;
-  wire [13:0] running_design, running_model, cold_design, cold_model;
-  wire        running_enable, cold_enable;
+  logic              ph1, irst, rst, dac_on, dac_dir, swap, chop, cmp_clk, strobe, valid;
+  logic              dith_on_a, dith_on_b;
+  logic [2:0]        dith_a, dith_b;
+  logic [3:0]        code;
+  wire [OUTPUTS-1:0] running_design, running_model, cold_design, cold_model;
+  wire               running_enable, cold_enable;
 
   sequencer running (
-    .clk, .pd, .exc, .cmp, .rst, .swap, .chop, .ph1, .dac_on, .dac_dir, .irst,
-    .cmp_clk, .code, .strobe, .valid
+    .clk, .pd, .exc, .cmp, .rst, .swap, .chop, .ph1, .dac_on, .dac_dir,
+    .dith_on_a, .dith_a, .dith_on_b, .dith_b, .irst, .cmp_clk, .code, .strobe, .valid
   );
 
-  assign running_design = {ph1, irst, rst, dac_on, dac_dir, swap, chop, cmp_clk, code, strobe, valid};
+  assign running_design = {dith_on_b, dith_b, dith_on_a, dith_a,
+                           ph1, irst, rst, dac_on, dac_dir, swap, chop, cmp_clk, code, strobe, valid};
 
   sequencer_ref running_ref (
     .clk, .pd, .exc, .cmp,
     .ph1     (running_model[13]), .irst    (running_model[12]), .rst  (running_model[11]),
     .dac_on  (running_model[10]), .dac_dir (running_model[9]),  .swap (running_model[8]),
     .chop    (running_model[7]),  .compare_enable (running_enable),
-    .code    (running_model[5:2]), .strobe (running_model[1]),  .valid (running_model[0])
+    .code    (running_model[5:2]), .strobe (running_model[1]),  .valid (running_model[0]),
+    .dith_a  (running_model[16:14]), .dith_on_a (running_model[17]),
+    .dith_b  (running_model[20:18]), .dith_on_b (running_model[21])
   );
 
   assign running_model[6] = clk && running_enable;
@@ -67,7 +76,9 @@ module sequencer_tb;
     .ph1     (cold_design[13]), .irst    (cold_design[12]), .rst  (cold_design[11]),
     .dac_on  (cold_design[10]), .dac_dir (cold_design[9]),  .swap (cold_design[8]),
     .chop    (cold_design[7]),  .cmp_clk (cold_design[6]),
-    .code    (cold_design[5:2]), .strobe (cold_design[1]),  .valid (cold_design[0])
+    .code    (cold_design[5:2]), .strobe (cold_design[1]),  .valid (cold_design[0]),
+    .dith_a  (cold_design[16:14]), .dith_on_a (cold_design[17]),
+    .dith_b  (cold_design[20:18]), .dith_on_b (cold_design[21])
   );
 
   sequencer_ref cold_ref (
@@ -75,7 +86,9 @@ module sequencer_tb;
     .ph1     (cold_model[13]), .irst    (cold_model[12]), .rst  (cold_model[11]),
     .dac_on  (cold_model[10]), .dac_dir (cold_model[9]),  .swap (cold_model[8]),
     .chop    (cold_model[7]),  .compare_enable (cold_enable),
-    .code    (cold_model[5:2]), .strobe (cold_model[1]),  .valid (cold_model[0])
+    .code    (cold_model[5:2]), .strobe (cold_model[1]),  .valid (cold_model[0]),
+    .dith_a  (cold_model[16:14]), .dith_on_a (cold_model[17]),
+    .dith_b  (cold_model[20:18]), .dith_on_b (cold_model[21])
   );
 
   assign cold_model[6] = cold_clk && cold_enable;
@@ -94,17 +107,21 @@ module sequencer_tb;
 
   function automatic string output_name(input int index);
     case (index)
-      13:      return "ph1";
-      12:      return "irst";
-      11:      return "rst";
-      10:      return "dac_on";
-      9:       return "dac_dir";
-      8:       return "swap";
-      7:       return "chop";
-      6:       return "cmp_clk";
-      1:       return "strobe";
-      0:       return "valid";
-      default: return $sformatf("code[%0d]", index - 2);
+      21:         return "dith_on_b";
+      18, 19, 20: return $sformatf("dith_b[%0d]", index - 18);
+      17:         return "dith_on_a";
+      14, 15, 16: return $sformatf("dith_a[%0d]", index - 14);
+      13:         return "ph1";
+      12:         return "irst";
+      11:         return "rst";
+      10:         return "dac_on";
+      9:          return "dac_dir";
+      8:          return "swap";
+      7:          return "chop";
+      6:          return "cmp_clk";
+      1:          return "strobe";
+      0:          return "valid";
+      default:    return $sformatf("code[%0d]", index - 2);
     endcase
   endfunction
 
@@ -243,8 +260,9 @@ module sequencer_tb;
   // Both halves of every clock are sampled a quarter period after the edge.
   // A model bit that is unknown makes no prediction.
 
-  task automatic compare(input string name, input logic [13:0] observed, input logic [13:0] predicted);
-    for (int i = 0; i < 14; i++) begin
+  task automatic compare(input string name, input logic [OUTPUTS-1:0] observed,
+                         input logic [OUTPUTS-1:0] predicted);
+    for (int i = 0; i < OUTPUTS; i++) begin
       if (observed[i] === 1'bx || observed[i] === 1'bz) begin
         unknown_outputs++;
         $display("UNKNOWN %s.%s at %0.3f ns: %b", name, output_name(i), $realtime, observed[i]);
@@ -323,6 +341,7 @@ module sequencer_tb;
 
   // per-frame counts
   int   dac_pulses, reset_pulses, compare_pulses, swap_moves;
+  int   dither_a_pulses, dither_b_pulses;
   int   previous_swap_moves = 0;
   int   clocks_since_strobe = 0;
   bit   previous_valid      = 1'b0;
@@ -349,6 +368,10 @@ module sequencer_tb;
           fail("strobe.spacing", $sformatf("%0d clocks since the last STROBE", clocks_since_strobe));
         if (dac_pulses != 4)
           fail("dac_on.count", $sformatf("%0d DAC pulses in the frame", dac_pulses));
+        if (dither_a_pulses != 4)
+          fail("dith_on_a.count", $sformatf("%0d set A pulses in the frame", dither_a_pulses));
+        if (dither_b_pulses != 2)
+          fail("dith_on_b.count", $sformatf("%0d set B pulses in the frame", dither_b_pulses));
         if (reset_pulses != 1)
           fail("rst.count", $sformatf("%0d reset pulses in the frame", reset_pulses));
         if (compare_pulses != 4)
@@ -373,6 +396,8 @@ module sequencer_tb;
       previous_swap_moves = swap_moves;
       clocks_since_strobe = 0;
       dac_pulses          = 0;
+      dither_a_pulses     = 0;
+      dither_b_pulses     = 0;
       reset_pulses        = 0;
       compare_pulses      = 0;
       swap_moves          = 0;
@@ -380,6 +405,212 @@ module sequencer_tb;
     end
     if (!valid) previous_valid = 1'b0;
   end
+
+  // ---------------------------------------------------------------------------
+  // Dither checks
+  // ---------------------------------------------------------------------------
+  // Slots are placed by counting CLK edges from the rise of ph1, because the
+  // stopped-clock step stretches a frame in time. The level of each inject
+  // slot is compared with the list in order, and every restart of the LFSR
+  // (PD, or irst rising) starts the list again.
+
+  int          expected_levels[LEVELS];
+  bit          levels_read         = 1'b0;
+  int          frame_edges         = 0;
+  int          level_index         = 0;
+  int          level_checks        = 0;
+  int          runs_after_release  = 0;
+  int          runs_after_realign  = 0;
+  int          seeds_after_release = 0;
+  int          seeds_after_realign = 0;
+  bit          restart_by_pd       = 1'b1;
+  real         irst_rise_time      = -1.0;
+  logic [15:0] irst_rise_state     = DITHER_SEED;
+  int          irst_rise_pulses    = 0;
+  logic [2:0]  injected_a, injected_b;
+  real         dither_a_rise       = -1.0;
+  real         dither_b_rise       = -1.0;
+
+  // level list from its case file
+  task automatic store_level(input bit negative, input int digits, input int magnitude,
+                             inout int count, inout bit garbled);
+    int value;
+    value = negative ? -magnitude : magnitude;
+    if (digits != 1 || value % 2 == 0 || value < -7 || value > 7 || count >= LEVELS)
+      garbled = 1'b1;
+    else
+      expected_levels[count] = value;
+    count++;
+  endtask
+
+  task automatic read_levels;
+    string path, line;
+    int    file, count, data_lines, digits, magnitude;
+    bit    garbled, negative, in_token;
+    byte   character;
+    if (!$value$plusargs("dither_levels=%s", path)) begin
+      fail("dither.levels_file", "no +dither_levels= path given");
+      return;
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      fail("dither.levels_file", {path, " cannot be opened"});
+      return;
+    end
+
+    count      = 0;
+    data_lines = 0;
+    garbled    = 1'b0;
+    while (!$feof(file) && !garbled) begin
+      line = "";
+      if ($fgets(line, file) == 0) break;
+      if (line.len() > 0 && line[0] == "#") continue;
+
+      // tokens of an optional minus sign and one digit
+      in_token = 1'b0;
+      for (int i = 0; i <= line.len(); i++) begin
+        character = (i < line.len()) ? line[i] : " ";
+        if (character == " " || character == "\t" || character == "\n" || character == 8'h0d) begin
+          if (in_token) store_level(negative, digits, magnitude, count, garbled);
+          in_token = 1'b0;
+        end else begin
+          if (!in_token) begin
+            in_token  = 1'b1;
+            negative  = 1'b0;
+            digits    = 0;
+            magnitude = 0;
+          end
+          if (character == "-" && !negative && digits == 0)
+            negative = 1'b1;
+          else if (character >= "0" && character <= "9") begin
+            digits++;
+            magnitude = 10 * magnitude + (character - "0");
+          end else
+            garbled = 1'b1;
+        end
+      end
+      if (count > 0) data_lines++;
+      if (data_lines > 1) garbled = 1'b1;
+    end
+    $fclose(file);
+
+    if (garbled || count != LEVELS)
+      fail("dither.levels_file", $sformatf("%s is garbled, expected one line of %0d odd levels from -7 to 7",
+                                           path, LEVELS));
+    else
+      levels_read = 1'b1;
+  endtask
+
+  function automatic int level_of(input logic [2:0] bits);
+    int total;
+    total = 0;
+    for (int i = 0; i < 3; i++)
+      total += bits[i] ? (1 << i) : -(1 << i);
+    return total;
+  endfunction
+
+  task automatic take_level(input logic [2:0] bits);
+    int level;
+    level = level_of(bits);
+    if (level_index < LEVELS && levels_read) begin
+      level_checks++;
+      if (level != expected_levels[level_index])
+        fail("dither.level", $sformatf("level %0d after the restart is %0d, the list gives %0d",
+                                       level_index + 1, level, expected_levels[level_index]));
+      if (level_index == LEVELS - 1) begin
+        if (restart_by_pd) runs_after_release++;
+        else               runs_after_realign++;
+      end
+    end
+    level_index++;
+  endtask
+
+  task automatic check_removal(input string name, input logic [2:0] observed, input logic [2:0] injected);
+    if (observed !== ~injected)
+      fail({name, ".removal"}, $sformatf("sign bits %b after an inject of %b", observed, injected));
+  endtask
+
+  always @(clk)        frame_edges++;
+  always @(posedge ph1) frame_edges = 0;
+
+  // restarts
+  always @(posedge pd) begin
+    restart_by_pd = 1'b1;
+    level_index   = 0;
+  end
+
+  always @(posedge irst)
+    if (!pd) begin
+      restart_by_pd    = 1'b0;
+      irst_rise_time   = $realtime;
+      irst_rise_state  = running.lfsr;
+      irst_rise_pulses = dither_a_pulses;
+      level_index      = 0;
+      #(QUARTER);
+      if (dith_on_a !== 1'b0 || dith_on_b !== 1'b0)
+        fail("dither.dangling", "a dither pulse is high after irst rose");
+    end
+
+  always @(negedge irst)
+    if (running.lfsr !== DITHER_SEED)
+      fail("dither.seed", $sformatf("LFSR at %h when irst fell, seed %h", running.lfsr, DITHER_SEED));
+    else if (restart_by_pd)
+      seeds_after_release++;
+    else
+      seeds_after_realign++;
+
+  // slots of set A (inject L1, remove, inject L3, remove)
+  always @(posedge dith_on_a) begin : dither_a_slot
+    dither_a_rise = $realtime;
+    if (clk !== 1'b0) fail("dith_on_a.start", "pulse started with CLK high");
+    if (irst !== 1'b0) fail("dith_on_a.frame", "pulse with irst high");
+    #(QUARTER);
+    dither_a_pulses++;
+    if ($isunknown(dith_a))
+      fail("dith_a.level", $sformatf("sign bits %b in a slot", dith_a));
+    else
+      case (frame_edges)
+        9, 13: begin
+          injected_a = dith_a;
+          take_level(dith_a);
+        end
+        11, 15:  check_removal("dith_a", dith_a, injected_a);
+        default: fail("dith_on_a.position", $sformatf("pulse %0.1f clocks into the frame", frame_edges / 2.0));
+      endcase
+  end
+
+  // slots of set B (inject L2, remove)
+  always @(posedge dith_on_b) begin : dither_b_slot
+    dither_b_rise = $realtime;
+    if (clk !== 1'b0) fail("dith_on_b.start", "pulse started with CLK high");
+    if (irst !== 1'b0) fail("dith_on_b.frame", "pulse with irst high");
+    #(QUARTER);
+    dither_b_pulses++;
+    if ($isunknown(dith_b))
+      fail("dith_b.level", $sformatf("sign bits %b in a slot", dith_b));
+    else
+      case (frame_edges)
+        11: begin
+          injected_b = dith_b;
+          take_level(dith_b);
+        end
+        13:      check_removal("dith_b", dith_b, injected_b);
+        default: fail("dith_on_b.position", $sformatf("pulse %0.1f clocks into the frame", frame_edges / 2.0));
+      endcase
+  end
+
+  always @(negedge dith_on_a)
+    if (!pd && !near($realtime - dither_a_rise, HALF))
+      fail("dith_on_a.width", $sformatf("pulse lasted %0.3f ns", $realtime - dither_a_rise));
+
+  always @(negedge dith_on_b)
+    if (!pd && !near($realtime - dither_b_rise, HALF))
+      fail("dith_on_b.width", $sformatf("pulse lasted %0.3f ns", $realtime - dither_b_rise));
+
+  // sign bits move only on a falling CLK edge, so they hold through each slot
+  always @(dith_a or dith_b)
+    if ($realtime != last_pd_edge && ($realtime != last_clock_edge || clk !== 1'b0))
+      fail("dither.sign_timing", $sformatf("sign bits moved to %b %b away from a falling edge", dith_a, dith_b));
 
   // ---------------------------------------------------------------------------
   // Scenario steps
@@ -471,6 +702,8 @@ module sequencer_tb;
   task automatic disturb(input action_t kind, input string name);
     real edge_time, start_time, lag;
     bit  found;
+    int  seeds_before;
+    seeds_before = seeds_after_realign;
     action      = kind;
     action_slot = exc_slot + 1;
     @(disturbance_done);
@@ -495,6 +728,17 @@ module sequencer_tb;
     lag = (valid_fall_time - start_time) / PERIOD;
     if (lag < 0.0 || lag > 3.0)
       fail({name, ".valid_drop"}, $sformatf("VALID fell %0.3f clocks after the disturbance", lag));
+
+    // LFSR cut while running, back at the seed when irst falls
+    if (irst_rise_time < start_time)
+      fail({name, ".dither_restart"}, "irst did not rise after the disturbance");
+    else if (irst_rise_state === DITHER_SEED)
+      fail({name, ".dither_restart"}, "the LFSR was still at its seed when the frame was cut");
+    if (kind == EARLY && (irst_rise_pulses < 1 || irst_rise_pulses > 3))
+      fail({name, ".dither_restart"}, $sformatf("frame cut after %0d set A pulses, not inside phase II",
+                                                irst_rise_pulses));
+    if (seeds_after_realign == seeds_before)
+      fail({name, ".dither_seed"}, "no LFSR check as irst fell after the realignment");
     action = NORMAL;
   endtask
 
@@ -509,6 +753,8 @@ module sequencer_tb;
     #9000;
     @(negedge clk);
     #(0.1 * PERIOD);
+    if (cold.lfsr !== DITHER_SEED)
+      fail("cold_start.lfsr", $sformatf("LFSR at %h in power-down, seed %h", cold.lfsr, DITHER_SEED));
     cold_clock_enable = 1'b1;
     last_cold_pd_edge = $realtime;
     cold_pd = 1'b0;
@@ -522,6 +768,8 @@ module sequencer_tb;
     real stop_time, restart_time, fall_lag, rise_lag;
     bit  found, held_during_stop, phase_one_held;
 
+    read_levels();
+
     // reset test
     #1;
     assert_pd();
@@ -529,6 +777,9 @@ module sequencer_tb;
     #(0.4 * PERIOD);
     release_pd("wake.power_on");
     settle();
+
+    // first 32 dither levels after the release
+    wait_strobes(6);
 
     // release with EXC low and high, at eight places after its edge
     for (int level = 0; level < 2; level++)
@@ -570,8 +821,11 @@ module sequencer_tb;
     #(0.1 * PERIOD);
     assert_pd();
     #100;
-    if (valid !== 1'b0 || strobe !== 1'b0 || ph1 !== 1'b0 || irst !== 1'b1 || rst !== 1'b0)
+    if (valid !== 1'b0 || strobe !== 1'b0 || ph1 !== 1'b0 || irst !== 1'b1 || rst !== 1'b0
+        || dith_on_a !== 1'b0 || dith_on_b !== 1'b0 || dith_a !== 3'd0 || dith_b !== 3'd0)
       fail("pd_glitch.reset", "outputs not at their power-down levels during the glitch");
+    if (running.lfsr !== DITHER_SEED)
+      fail("pd_glitch.lfsr", $sformatf("LFSR at %h during the glitch, seed %h", running.lfsr, DITHER_SEED));
     release_pd("pd_glitch");
     $display("note: PD glitch: outputs reset at once, VALID rose %0.2f clocks after PD fell", wake_last);
     settle();
@@ -630,6 +884,13 @@ module sequencer_tb;
         fail("bench.coverage", $sformatf("only %0d codes checked under pattern %0d", pattern_checks[kind], kind));
     if (wake_low_checks < 8 || wake_high_checks < 8 || realignments < 4)
       fail("bench.coverage", "a release or disturbance step did not run");
+    if (runs_after_release < 2 || seeds_after_release < 19 || seeds_after_realign < 5)
+      fail("bench.coverage", $sformatf("dither list run %0d times, seed checked %0d times after release and %0d after realignment",
+                                       runs_after_release, seeds_after_release, seeds_after_realign));
+    $display("note: dither: %0d levels checked, all %0d of the list %0d times after PD release and %0d after realignment",
+             level_checks, LEVELS, runs_after_release, runs_after_realign);
+    $display("note: dither: LFSR at its seed as irst fell, %0d times after PD release and %0d after realignment",
+             seeds_after_release, seeds_after_realign);
     if (cold_design[0] !== 1'b1)
       fail("cold_start.valid", "VALID low at the end of the run");
 

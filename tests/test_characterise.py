@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model import agreement, characterise  # noqa: E402
+from model import agreement, characterise, converter, dither  # noqa: E402
+from model.parameters import Parameters  # noqa: E402
 
 PERIOD = characterise.CLOCK_PERIOD
 T0 = characterise.FRAMES_T0
@@ -125,6 +126,45 @@ def test_compose_unknown_parameter_fails(tmp_path):
         characterise.compose(str(tmp_path / "missing.sp"), "/h", "/n")
 
 
+# ---------------------------------------------------------------------------
+# Dither legs
+# ---------------------------------------------------------------------------
+
+DITHER_LOG = """\
+dither_a0_v = -2.10e-02
+dither_a1_v = -4.40e-02
+dither_a2_v = -8.90e-02
+dither_b0_v = -2.30e-02
+dither_b1_v = 4.50e-02
+dither_b2_v = -9.10e-02
+count_v = -1.25e-01
+"""
+
+
+def test_dither_legs_scale_to_the_loop_count_and_keep_their_sign():
+    legs = characterise.dither_legs(DITHER_LOG, 0.140)
+    assert list(legs) == ["dither_a0", "dither_a1", "dither_a2", "dither_b0", "dither_b1", "dither_b2"]
+    assert legs["dither_a0"] == pytest.approx(-0.021 / 0.125 * 0.140, rel=1e-12)
+    assert legs["dither_a2"] == pytest.approx(-0.089 / 0.125 * 0.140, rel=1e-12)
+    assert legs["dither_b1"] == pytest.approx(0.045 / 0.125 * 0.140, rel=1e-12)
+    positive_count = characterise.dither_legs(DITHER_LOG.replace("-1.25e-01", "1.25e-01"), 0.140)
+    assert positive_count == legs
+
+
+@pytest.mark.parametrize("change", [("dither_b2_v = -9.10e-02\n", ""), ("count_v = -1.25e-01\n", ""),
+                                    ("count_v = -1.25e-01", "count_v = 0"),
+                                    ("dither_a1_v = -4.40e-02", "dither_a1_v = nan"),
+                                    ("dither_a0_v = -2.10e-02", "dither_a0_v = -2.10e-02\ndither_a0_v = -2.1e-02")])
+def test_dither_legs_missing_or_garbled_fail(change):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.dither_legs(DITHER_LOG.replace(*change), 0.140)
+
+
+def test_missing_dither_deck_fails(tmp_path):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.compose(str(tmp_path / "dac_dither.sp"), "/h", "/n")
+
+
 NETLIST = """\
 .subckt preamp vdda vss inp inn exc rst swap chop pd ib vcm vcmi outp outn
 X16 inp von cap_cmim l=20u w=21u
@@ -208,3 +248,15 @@ def test_circuit_codes_garbled_file_fails(tmp_path):
     path.write_text("time v(clk)\n1 2\nnot numbers\n")
     with pytest.raises(characterise.codes.WaveformError):
         agreement.circuit_codes(str(path), HIGH)
+
+
+def test_model_codes_run_the_dither_from_the_seed():
+    # 24 noiseless codes near +200 fF, where a sequence one frame late
+    # changes the codes.
+    params = Parameters.nominal()
+    codes = agreement.model_codes(params, 197.0)
+    expected, _ = converter.simulate(params, 197e-15, 24, noise=False, residue=0.0, dither=dither.SEED)
+    late, _ = converter.simulate(params, 197e-15, 24, noise=False, residue=0.0,
+                                 dither=dither.advance(dither.SEED, 1))
+    assert list(codes) == list(expected)
+    assert list(codes) != list(late)

@@ -153,3 +153,89 @@ def test_time_running_backwards(tmp_path):
     path.write_text("time v(clk)\n0 0\n2e-9 1.2\n1e-9 0\n")
     with pytest.raises(codes.WaveformError, match="backwards"):
         codes.read_wrdata(path, ("clk",))
+
+
+# ---------------------------------------------------------------------------
+# Dither legs in the phase II slots
+# ---------------------------------------------------------------------------
+
+UNIT = 1 / 6
+DITHER_LEVELS = [(7, 5, -3), (-7, 7, -1), (-3, -7, -1), (-3, -5, 1), (5, -5, -7), (5, -1, 1),
+                 (3, -1, 3), (-3, -3, -5), (7, -5, -5), (3, 7, 1), (1, 5, -7), (-1, 3, 5)]
+
+
+def dither_file(tmp_path, increment, unit=UNIT, levels=DITHER_LEVELS, frames=10):
+    time, columns, truth_codes, truth_residues = waveforms.loop_signals(
+        increment, frames, dither_unit=unit, levels=levels)
+    path = tmp_path / "convert.txt"
+    waveforms.write(path, time, columns)
+    return path, time, columns, truth_codes, truth_residues
+
+
+@pytest.mark.parametrize("increment", [2.08, -2.08])
+def test_gain_with_dither_levels(tmp_path, increment):
+    path, _, _, truth_codes, truth_residues = dither_file(tmp_path, increment)
+    figures, chosen = convert_post.report(path, 250 if increment > 0 else -250, waveforms.LOGIC)
+    assert list(chosen) == list(truth_codes[3:7])
+    assert figures["gain"] == pytest.approx(8.32, rel=0.005)
+    assert figures["count_mv"] == pytest.approx(140, rel=0.01)
+    assert figures["dither_unit_a"] == pytest.approx(UNIT, rel=0.02)
+    assert figures["dither_unit_b"] == pytest.approx(UNIT, rel=0.02)
+    assert figures["residue_peak"] == pytest.approx(np.max(np.abs(truth_residues[3:7])), abs=0.03)
+
+
+def test_dither_lines_ignored_give_a_wrong_count(tmp_path):
+    # The same run with the dither lines held low reads each slot's level
+    # change as DAC step, so one count comes out far from 140 mV.
+    path, time, columns, _, _ = dither_file(tmp_path, 2.08)
+    for name in codes.CONTROL_LINES[1:]:
+        columns["xdut." + name] = np.zeros_like(time)
+    waveforms.write(path, time, columns)
+    figures, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    assert abs(figures["count_mv"] - 140) > 10
+
+
+def test_inverted_leg_polarity_shows_in_the_unit(tmp_path):
+    path, time, columns, _, _ = dither_file(tmp_path, 2.08)
+    for name in ("dith_a0", "dith_a1", "dith_a2"):
+        columns["xdut." + name] = waveforms.LOGIC - columns["xdut." + name]
+    waveforms.write(path, time, columns)
+    figures, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    assert figures["dither_unit_a"] == pytest.approx(-UNIT, rel=0.05)
+    assert figures["dither_unit_b"] == pytest.approx(UNIT, rel=0.05)
+
+
+def test_strobe_swing_holds_the_level(tmp_path):
+    # The D0 strobe sees the residue plus the frame's input, half of it on
+    # each side, and the dithered strobes add the injected level.
+    path, _, _, _, residues = dither_file(tmp_path, 2.08, unit=1e-3)
+    small, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    first_strobe = np.max(np.abs(np.concatenate([[0.0], residues[:-1]]) + 2.08)) * 140 / 2
+    assert small["strobe_swing_mv"] == pytest.approx(first_strobe, rel=0.03)
+
+    path, _, _, _, _ = dither_file(tmp_path, 2.08, unit=0.5)
+    large, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    assert large["strobe_swing_mv"] > small["strobe_swing_mv"] + 0.5 * 140 / 2
+
+
+def test_missing_dither_line_fails(tmp_path):
+    path, time, columns, _, _ = dither_file(tmp_path, 2.08)
+    del columns["xdut.dith_on_b"]
+    waveforms.write(path, time, columns)
+    with pytest.raises(codes.WaveformError, match="no column"):
+        convert_post.report(path, 250, waveforms.LOGIC)
+
+
+def test_settle_error_reads_the_discarded_frames_too(tmp_path):
+    # A step of 0.05 count between the second frame's first strobe and its
+    # settled reading, two frames before the first valid code
+    time, columns, _, _ = waveforms.loop_signals(2.08, 10, tau=1e-9)
+    strobes = codes.crossings(time, columns["xdut.xcore.xcmp.strobe"], waveforms.LOGIC / 2)
+    early = strobes[4]
+    moved = (time > early + 20e-9) & (time < early + 300e-9)
+    for side, sign in (("intp", 1), ("intn", -1)):
+        columns["xdut.xcore." + side] = columns["xdut.xcore." + side] + sign * moved * 0.05 * 0.14 / 2
+    path = tmp_path / "convert.txt"
+    waveforms.write(path, time, columns)
+    figures, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    assert figures["settle_error"] == pytest.approx(0.05, rel=0.05)

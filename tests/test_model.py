@@ -11,10 +11,16 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from model import converter, decimate, resolution  # noqa: E402
+from model import converter, decimate, dither, resolution  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
 
-NOMINAL = Parameters.nominal()
+# Hand values below use the first cut's integrator (5.6 pF, 0.14 V a count),
+# whose gain in counts per farad the 8.4 pF design keeps within 0.4 %.
+DESIGN = Parameters.nominal()
+NOMINAL = DESIGN.with_values(
+    "hand reference", step_per_farad=1.13e12, dac_step=0.140, c_int=5.6e-12,
+    dither_a0=-0.140 / 6, dither_a1=-0.280 / 6, dither_a2=-0.560 / 6,
+    dither_b0=-0.140 / 6, dither_b1=-0.280 / 6, dither_b2=-0.560 / 6)
 GAIN = 1.13e12 / 0.140
 TRIANGLE_RMS = 0.020412
 LEVELS = {-4, -2, 0, 2, 4}
@@ -25,10 +31,11 @@ LEVELS = {-4, -2, 0, 2, 4}
 # ---------------------------------------------------------------------------
 
 def test_nominal_listing_names_every_value_and_source():
-    lines = NOMINAL.lines()
-    assert len(lines) == len(Parameters.names()) == 20
+    lines = DESIGN.lines()
+    assert len(lines) == len(Parameters.names()) == 27
     assert lines[0] == "t_clk = 7.8125e-07 s  (design value)"
-    assert "step_per_farad = 1.13e+12 V/F  (design value)" in lines
+    assert "step_per_farad = 7.533e+11 V/F  (design value)" in lines
+    assert "c_int = 8.4e-12 F  (design value)" in lines
     assert all(line.endswith("(design value)") for line in lines)
 
 
@@ -50,6 +57,19 @@ def test_bad_parameter_fails(change):
 def test_unknown_parameter_fails():
     with pytest.raises(ParameterError):
         NOMINAL.with_values("test", c_int_typo=1e-12)
+
+
+def test_nominal_dither_legs_pulse_like_a_positive_decision():
+    # A leg with its sign bit at 1 takes charge off the held voltage, as the
+    # main pulse of a +1 decision does, in steps of 1, 2 and 4 sixths of a count.
+    for set_name in ("a", "b"):
+        legs = DESIGN.dither_legs(set_name)
+        assert legs == pytest.approx([-0.093 / 6, -0.186 / 6, -0.372 / 6], rel=1e-12)
+    assert DESIGN.dither_noise_white == pytest.approx(7 / 6 * DESIGN.dac_noise_white, rel=1e-12)
+    with pytest.raises(ParameterError):
+        NOMINAL.dither_legs("c")
+    with pytest.raises(ParameterError):
+        NOMINAL.with_values("test", dither_noise_white=-1e-25)
 
 
 def test_gain_in_counts_per_farad():
@@ -79,6 +99,11 @@ def test_resistor_hand_value():
 def test_dac_pulse_hand_value():
     # sqrt(2e-25 x 390.625 ns / 2) / (1 uA x 390.625 ns) = 5.06e-4
     assert converter.dac_pulse_noise(NOMINAL) == pytest.approx(5.0596e-4, rel=1e-3)
+
+
+def test_dither_set_noise_hand_value():
+    # 0.14 V x sqrt(2.333e-25 x 390.625 ns / 2) / (1 uA x 390.625 ns) = 76.5 uV
+    assert converter.dither_set_noise(NOMINAL) == pytest.approx(76.51e-6, rel=1e-3)
 
 
 def test_flicker_variance_follows_its_spectrum():
@@ -168,6 +193,123 @@ def test_bad_input_fails(dcap, conversions):
 
 
 # ---------------------------------------------------------------------------
+# Threshold dither in the loop
+# ---------------------------------------------------------------------------
+
+def plain(params):
+    """No loss, settling, kick or asymmetry, so that a frame can be traced by hand."""
+    return params.with_values("test", loss_per_frame=0.0, settle_fraction=0.0, comparator_kick=0.0,
+                              dac_asymmetry=0.0)
+
+
+def flipped(params):
+    names = [f"dither_{set_name}{leg}" for set_name in "ab" for leg in range(3)]
+    return params.with_values("test", **{name: -getattr(params, name) for name in names})
+
+
+def test_dithered_frames_known_answer():
+    # Levels 7, 5, -3 then -7, 7, -1 units of 0.14 V / 6, a leg at sign bit 1
+    # taking charge off. From 0.13 V the comparator sees 0.13, -0.1733, 0.0133
+    # and 0.06 V (decisions + - + +, code 2, residue -0.15 V), then -0.15,
+    # 0.0133, -0.1733 and 0.0133 V (- + - +, code 0, residue -0.15 V).
+    codes, residues = converter.simulate(plain(NOMINAL), 0.0, 2, noise=False, residue=0.13,
+                                         dither=dither.SEED)
+    assert list(codes) == [2, 0]
+    assert residues == pytest.approx([-0.15, -0.15], abs=1e-12)
+
+
+def test_dither_of_the_wrong_sign_fails_the_known_answer():
+    # The same frame with the legs' sign inverted sees 0.13, 0.1533, -0.0333
+    # and -0.08 V, so its code is 0.
+    codes, residues = converter.simulate(flipped(plain(NOMINAL)), 0.0, 1, noise=False, residue=0.13,
+                                         dither=dither.SEED)
+    assert list(codes) == [0]
+    assert residues == pytest.approx([0.13], abs=1e-12)
+
+
+@pytest.mark.parametrize("residue, expected", [(0.01, 2), (-0.01, 0)])
+def test_first_decision_is_never_dithered(residue, expected):
+    # Legs of 0.5 V force D1 to D3 to -1, +1, +1 from the states 0x0421,
+    # 0x0210 and 0x0108, so the code shows D0, which must follow the residue
+    # alone even where L1 (sign bit 1) would push it the other way.
+    params = plain(NOMINAL).with_values("test", dither_a0=-0.5, dither_a1=0.0, dither_a2=0.0,
+                                        dither_b0=-0.5, dither_b1=0.0, dither_b2=0.0)
+    codes, _ = converter.simulate(params, 0.0, 1, noise=False, residue=residue, dither=0x0421)
+    assert list(codes) == [expected]
+
+
+def test_slots_of_a_frame_leave_no_dither_charge():
+    params = NOMINAL.with_values("test", dither_a0=-0.021, dither_a1=-0.049, dither_a2=-0.090,
+                                 dither_b0=-0.025, dither_b1=-0.045, dither_b2=-0.097)
+    start = dither.positions(dither.spaced_states(64))
+    shifts = converter.dither_shifts(params, start, 1000, 300)
+    assert shifts.shape == (300, 4, 64)
+    assert np.max(np.abs(shifts.sum(axis=1))) < 1e-15
+    assert np.max(np.abs(shifts[:, 0])) == pytest.approx(0.021 + 0.049 + 0.090, rel=1e-12)
+
+
+def test_slot_shifts_follow_the_level_sequence():
+    shifts = converter.dither_shifts(NOMINAL, np.array([0]), 0, 2)[:, :, 0] / (0.140 / 6)
+    assert shifts[0] == pytest.approx([-7, -5 + 7, 3 + 5, -3], abs=1e-9)
+    assert shifts[1] == pytest.approx([7, -7 - 7, 1 + 7, -1], abs=1e-9)
+
+
+def test_dithered_residue_keeps_the_charge_balance():
+    params = NOMINAL.with_values("test", comparator_kick=0.0, loss_per_frame=0.0)
+    dcap = np.linspace(-200e-15, 200e-15, 500)
+    codes, residues = converter.simulate(params, dcap, 500, noise=False, residue=0.02, dither=dither.SEED)
+    before = np.concatenate([[0.02], residues[:-1]])
+    expected = before + params.step_per_farad * dcap - codes * params.dac_step
+    assert residues == pytest.approx(expected, abs=1e-12)
+    assert np.max(np.abs(residues)) <= (1 + 7 / 6) * params.dac_step * 1.02
+
+
+def test_dither_set_noise_enters_six_set_slots_a_frame():
+    # Set A is on in four slots and set B in two, so the frame's charge
+    # error has six times the variance of one set in one slot.
+    silent = NOMINAL.with_values("test", temperature=0.0, preamp_noise=0.0, comparator_noise=0.0,
+                                 dac_noise_white=0.0, dac_noise_flicker=0.0, loss_per_frame=0.0,
+                                 comparator_kick=0.0, dither_noise_white=1e-21)
+    frames = 4000
+    codes, residues = converter.simulate(silent, np.zeros((8, 1)), frames, seed=3, residue=0.0,
+                                         dither=dither.spaced_states(8))
+    before = np.concatenate([np.zeros((8, 1)), residues[:, :-1]], axis=1)
+    error = residues - before + codes * silent.dac_step
+    expected = 6 * converter.dither_set_noise(silent) ** 2
+    assert np.var(error) == pytest.approx(expected, rel=0.05)
+
+
+def test_undithered_loop_draws_no_dither_noise():
+    loud = NOMINAL.with_values("test", dither_noise_white=1e-18)
+    first = converter.simulate(NOMINAL, 20e-15, 300, seed=2)
+    second = converter.simulate(loud, 20e-15, 300, seed=2)
+    assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
+
+
+def test_dither_states_per_record_match_single_runs():
+    states = dither.spaced_states(3)
+    dcaps = np.array([[-40e-15], [1e-18], [90e-15]])
+    together, _ = converter.simulate(NOMINAL, dcaps, 300, noise=False, dither=states)
+    for row in range(3):
+        alone, _ = converter.simulate(NOMINAL, dcaps[row, 0], 300, noise=False, dither=int(states[row]))
+        assert np.array_equal(together[row], alone)
+
+
+def test_dither_runs_on_across_calls():
+    whole, _ = converter.simulate(NOMINAL, 3e-18, 600, noise=False, dither=dither.SEED)
+    first, residues = converter.simulate(NOMINAL, 3e-18, 250, noise=False, dither=dither.SEED)
+    second, _ = converter.simulate(NOMINAL, 3e-18, 350, noise=False, residue=residues[-1],
+                                   dither=dither.advance(dither.SEED, 250))
+    assert np.array_equal(whole, np.concatenate([first, second]))
+
+
+@pytest.mark.parametrize("states", [0, 70000, 1.5, [dither.SEED, dither.SEED], "seed"])
+def test_bad_dither_state_fails(states):
+    with pytest.raises(converter.InputError):
+        converter.simulate(NOMINAL, np.zeros((3, 1)), 10, dither=states)
+
+
+# ---------------------------------------------------------------------------
 # Decimator
 # ---------------------------------------------------------------------------
 
@@ -220,13 +362,14 @@ def test_resolution_known_answer_from_reset_noise():
 
 # Each factor doubles the source's rms, except the flicker's, which is
 # quadrupled because its share at +250 fF (about 1.2 aF) is within the scatter
-# of 32 records.
+# of 32 records. The loop runs without its dither, whose share at +250 fF
+# would hide the preamplifier's.
 @pytest.mark.parametrize("name, factor", [("c_in", 4.0), ("preamp_noise", 2.0), ("dac_noise_white", 4.0),
                                           ("dac_noise_flicker", 16.0)])
 def test_resolution_grows_with_a_noise_source(name, factor):
-    base = resolution.resolution(NOMINAL, 250e-15, records=32, seed=3, warmup=1)
+    base = resolution.resolution(NOMINAL, 250e-15, records=32, seed=3, warmup=1, dithered=False)
     louder = NOMINAL.with_values("test", **{name: factor * getattr(NOMINAL, name)})
-    assert resolution.resolution(louder, 250e-15, records=32, seed=3, warmup=1) > 1.02 * base
+    assert resolution.resolution(louder, 250e-15, records=32, seed=3, warmup=1, dithered=False) > 1.02 * base
 
 
 def test_resolution_of_several_dcaps():
@@ -272,16 +415,53 @@ def test_dead_zone_known_answer(loss):
     # Half a zone is where loss x one count of residue equals the step: loss x dac_step / step_per_farad
     params = NOMINAL.with_values("test", loss_per_frame=loss)
     expected = 2 * loss * 0.140 / 1.13e12 * 1e18
-    assert resolution.dead_zone(params, points=61) == pytest.approx(expected, rel=0.1)
+    assert resolution.dead_zone(params, points=61, dithered=False) == pytest.approx(expected, rel=0.1)
 
 
 def test_dead_zone_widens_with_loss():
-    narrow = resolution.dead_zone(NOMINAL.with_values("test", loss_per_frame=400e-6), points=41)
-    wide = resolution.dead_zone(NOMINAL.with_values("test", loss_per_frame=800e-6), points=41)
+    narrow = NOMINAL.with_values("test", loss_per_frame=400e-6)
+    wide = NOMINAL.with_values("test", loss_per_frame=800e-6)
+    narrow, wide = (resolution.dead_zone(params, points=41, dithered=False) for params in (narrow, wide))
     assert wide > 1.5 * narrow
+
+
+def test_dither_opens_the_dead_zone():
+    # The undithered zone at 800 ppm is 198 aF wide.
+    params = NOMINAL.with_values("test", loss_per_frame=800e-6)
+    plain_zone = resolution.dead_zone(params, points=41, dithered=False)
+    assert resolution.dead_zone(params, points=41) < 0.1 * plain_zone
+
+
+def test_streams_start_at_different_phases():
+    states = resolution.stream_states(128)
+    assert len(np.unique(states)) == 128 and states[0] == dither.SEED
+
+
+def test_dither_brings_small_inputs_within_the_limit():
+    # Without the dither the loop changes its code once in thousands of
+    # frames at +10 aF, and a record's output jumps with where that falls.
+    plain_rms = resolution.resolution(NOMINAL, 10e-18, records=64, seed=6, warmup=1, dithered=False)
+    dithered_rms = resolution.resolution(NOMINAL, 10e-18, records=64, seed=6, warmup=1)
+    assert plain_rms > 20 and dithered_rms < 12
+
+
+def test_cases_cover_both_signs_near_zero_and_full_scale():
+    values = sorted(resolution.CASES.values())
+    assert values == pytest.approx([-250e-15, -3e-18, 0.0, 2e-18, 10e-18, 250e-15])
+    assert list(resolution.CASES)[:3] == ["res_0", "res_p250", "res_m250"]
 
 
 def test_resolution_command_needs_parameters():
     with pytest.raises(SystemExit) as stop:
         resolution.command([])
     assert stop.value.code != 0
+
+
+def test_resolution_report_prints_every_case(capsys):
+    resolution.main(NOMINAL, records=8)
+    printed = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+    for name in ("res_0", "res_p250", "res_m250", "res_p2a", "res_m3a", "res_p10a", "res", "dead_zone"):
+        assert float(printed[name].split()[0]) >= 0
+    worst = max(float(printed[name]) for name in resolution.CASES)
+    assert float(printed["res"]) == worst
+    assert printed["dither_a2"].startswith("-0.0933333 V")

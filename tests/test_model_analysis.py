@@ -165,7 +165,17 @@ def test_worst_case_of_nothing_fails(errors):
 def test_ideal_front_end_is_ideal():
     params = sqnr.ideal_parameters()
     for name in ("input_offset", "dac_asymmetry", "loss_per_frame", "settle_fraction", "comparator_offset",
-                 "comparator_kick", "temperature", "preamp_noise", "dac_noise_white", "dac_noise_flicker"):
+                 "comparator_kick", "temperature", "preamp_noise", "dac_noise_white", "dac_noise_flicker",
+                 "dither_noise_white"):
         assert getattr(params, name) == 0.0
     assert params.comparator_noise == pytest.approx(sqnr.DITHER_COUNTS * params.dac_step)
     assert params.gain == Parameters.nominal().gain
+
+
+def test_dithered_loop_has_only_its_own_dither():
+    params = sqnr.dithered_parameters()
+    nominal = Parameters.nominal()
+    assert params.comparator_noise == 0.0 and params.dither_noise_white == 0.0
+    assert params.dither_legs("a") == nominal.dither_legs("a")
+    assert params.dither_legs("b") == nominal.dither_legs("b")
+    assert params.loss_per_frame == 0.0 and params.gain == nominal.gain

@@ -59,13 +59,23 @@ def write(path, time, columns):
         np.savetxt(handle, np.column_stack([time, *(columns[name] for name in names)]), fmt="%.9e")
 
 
+def level_bits(level):
+    """Sign bits of a dither level in units (-7 to 7, odd), bit i of weight 2^i."""
+    word = (level + 7) // 2
+    return [(word >> bit) & 1 for bit in range(3)]
+
+
 def loop_signals(increment, frames, valid_from=3, first_frame=6, tau=100e-9, strobe_delay=150e-9,
-                 count_volts=0.14, release_clock=2.5):
+                 count_volts=0.14, release_clock=2.5, dither_unit=0.0, levels=None):
     """A first-order loop with an ideal quantizer, seen through a lagging integrator.
 
     Phase I ramps the integrator by increment counts over clocks 0 to 4 of a frame,
     each phase II clock n decides at n + strobe_delay and ramps one count against
     the decision from n + 0.5 to n + 1. The output lags the ideal state by tau.
+    With levels (L1, L2, L3 per frame, in units of dither_unit counts) the
+    dither sets inject and remove them in the slots the sequencer uses, set A
+    carrying L1 and L3 and set B carrying L2, and a leg with its bit high
+    lowers the output as a pulse with dir high does.
     Returns the columns, the differential output and the ideal codes and residues.
     """
     clocks = first_frame + 8 * (frames + 1) + 6
@@ -75,6 +85,9 @@ def loop_signals(increment, frames, valid_from=3, first_frame=6, tau=100e-9, str
 
     state = np.zeros_like(time)
     strobe_cmp = np.zeros_like(time)
+    lines = {name: np.zeros_like(time) for name in
+             ("dac_dir", "dith_on_a", "dith_a0", "dith_a1", "dith_a2",
+              "dith_on_b", "dith_b0", "dith_b1", "dith_b2")}
     level = 0.0
     codes, residues = [], []
     for k in range(frames + 1):
@@ -82,6 +95,9 @@ def loop_signals(increment, frames, valid_from=3, first_frame=6, tau=100e-9, str
         phase1 = (position >= start) & (position < start + 4)
         state = np.where(phase1, level + increment * (position - start) / 4, state)
         level += increment
+        first, second, third = levels[k] if levels is not None else (0, 0, 0)
+        slots_a = [first, -first, third, -third]
+        slots_b = [0, second, -second, 0]
         code = 0
         for n in range(4, 8):
             decision = 1 if level > 0 else -1
@@ -89,11 +105,21 @@ def loop_signals(increment, frames, valid_from=3, first_frame=6, tau=100e-9, str
             edge = start + n
             hold = (position >= edge) & (position < edge + 0.5)
             ramp = (position >= edge + 0.5) & (position < edge + 1)
+            registered = (position >= edge + 0.5) & (position < edge + 1.5)
+            charge = decision + dither_unit * (slots_a[n - 4] + slots_b[n - 4])
             state = np.where(hold, level, state)
-            state = np.where(ramp, level - decision * (position - edge - 0.5) * 2, state)
-            level -= decision
+            state = np.where(ramp, level - charge * (position - edge - 0.5) * 2, state)
+            level -= charge
             strobe_cmp = np.where((position >= edge + strobe_delay / PERIOD) & (position < edge + 0.5),
                                   LOGIC, strobe_cmp)
+            lines["dac_dir"] = np.where(registered, LOGIC if decision > 0 else 0.0, lines["dac_dir"])
+            for group, slot_level in (("a", slots_a[n - 4]), ("b", slots_b[n - 4])):
+                if levels is None or (group == "b" and n in (4, 7)):
+                    continue
+                lines[f"dith_on_{group}"] = np.where(ramp, LOGIC, lines[f"dith_on_{group}"])
+                for bit, value in enumerate(level_bits(slot_level)):
+                    name = f"dith_{group}{bit}"
+                    lines[name] = np.where(registered, LOGIC * value, lines[name])
         codes.append(code)
         residues.append(level)
     state = np.where(position >= first_frame + 8 * (frames + 1), level, state)
@@ -121,4 +147,7 @@ def loop_signals(increment, frames, valid_from=3, first_frame=6, tau=100e-9, str
     difference = lagged * count_volts
     columns["xdut.xcore.intp"] = difference / 2
     columns["xdut.xcore.intn"] = -difference / 2
+    columns["xdut.xcore.vcm"] = np.zeros_like(time)
+    for name, values in lines.items():
+        columns["xdut." + name] = values
     return time, columns, np.array(codes), np.array(residues)

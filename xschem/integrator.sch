@@ -346,14 +346,14 @@ C {sg13g2_pr/rppd.sym} 260 1960 0 0 {name=R2 w=0.5e-6 l=1829.11e-6 model=rppd bo
 C {lab_pin.sym} 260 1930 0 1 {name=l227 lab=resn}
 C {lab_pin.sym} 260 1990 0 1 {name=l228 lab=sumn}
 T {R, 940 kOhm} 240 2005 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1960 0 0 {name=C1 model=cap_cmim w=61.05e-6 l=61.05e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1960 0 0 {name=C1 model=cap_cmim w=74.78e-6 l=74.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1930 0 1 {name=l229 lab=sump}
 C {lab_pin.sym} 520 1990 0 1 {name=l230 lab=outn}
-T {C_int, 5.6 pF} 500 2005 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1960 0 0 {name=C2 model=cap_cmim w=61.05e-6 l=61.05e-6 m=1 spiceprefix=X}
+T {C_int, 8.4 pF, dithered residue within V_cm +- 0.24 V at 1.08 V and 85 C} 500 2005 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1960 0 0 {name=C2 model=cap_cmim w=74.78e-6 l=74.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1930 0 1 {name=l231 lab=sumn}
 C {lab_pin.sym} 780 1990 0 1 {name=l232 lab=outp}
-T {C_int, 5.6 pF} 760 2005 0 0 0.15 0.15 {}
+T {C_int, 8.4 pF, dithered residue within V_cm +- 0.24 V at 1.08 V and 85 C} 760 2005 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1960 0 0 {name=MR1N l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1930 0 1 {name=l233 lab=sump}
 C {lab_pin.sym} 1020 1960 0 0 {name=l234 lab=irst_on}
@@ -558,14 +558,14 @@ C {lab_pin.sym} 1540 3240 0 0 {name=l370 lab=nbias}
 C {lab_pin.sym} 1580 3270 0 1 {name=l371 lab=vss}
 C {lab_pin.sym} 1580 3240 0 1 {name=l372 lab=vss}
 T {4 uA sink, weak inversion for a low Vdsat} 1540 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 3240 0 0 {name=C3 model=cap_cmim w=31.57e-6 l=31.57e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 3240 0 0 {name=C3 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 3210 0 1 {name=l373 lab=outp}
 C {lab_pin.sym} 1820 3270 0 1 {name=l374 lab=zeroa}
-T {Miller, sets crossover} 1800 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3460 0 0 {name=C4 model=cap_cmim w=31.57e-6 l=31.57e-6 m=1 spiceprefix=X}
+T {Miller 1.95 pF, PM near 68 deg at ff_hot for strobe settling} 1800 3285 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3460 0 0 {name=C4 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3430 0 1 {name=l375 lab=outn}
 C {lab_pin.sym} 0 3490 0 1 {name=l376 lab=zerob}
-T {Miller, sets crossover} -20 3505 0 0 0.15 0.15 {}
+T {Miller 1.95 pF, PM near 68 deg at ff_hot for strobe settling} -20 3505 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 260 3460 0 0 {name=R3 w=0.5e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 3430 0 1 {name=l377 lab=zeroa}
 C {lab_pin.sym} 260 3490 0 1 {name=l378 lab=driva}

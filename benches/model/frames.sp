@@ -96,7 +96,9 @@ rdir   dird   dac_dir 100
 * ---------------------------------------------------------------------------
 * Analog core of the macro
 * ---------------------------------------------------------------------------
+* The dither legs stay off, since the legs are measured on their own.
 xdut   vdda 0 ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap rst
++      0 0 0 0 0 0 0 0
 +      arete_ramp_core
 ccmp   cmp    0  20f
 

@@ -1,6 +1,6 @@
 Arete-Ramp DAC current noise and passive values for the model
 * ---------------------------------------------------------------------------
-* passives.sp  DAC current, its noise, and copies of R, C_int and C_f
+* passives.sp  DAC and dither-leg noise, copies of R, C_int and C_f
 * ---------------------------------------------------------------------------
 
 .include benches/lib/sensor.spice
@@ -26,11 +26,20 @@ rint   vdda   ib_int 100k
 vvcm   vcmd   0  {vdd/2}
 
 * on high and dir low hold one pulse's state: source into outp, sink from outn.
+* The dither legs' sign bits are low as well, and their sets are off until
+* the control block turns set A on for its own noise.
 von    ond    0  {vdd}
 ron    ond    on 100
 vdir   dird   0  0
 rdir   dird   dir 100
-xdac   vdda 0 on dir pd ib_dac vcm dacp dacn dac
+vona   onad   0  0
+rona   onad   dith_on_a 100
+vonb   onbd   0  0
+ronb   onbd   dith_on_b 100
+vbits  bitsd  0  0
+rbits  bitsd  bits 100
+xdac   vdda 0 on dir dith_on_a bits bits bits dith_on_b bits bits bits pd ib_dac vcm dacp dacn
++      dac
 
 * The outputs end on a stiff vcm through 0 V meters, as on the integrator's
 * virtual ground. The CCVS reads half the differential current, noiselessly.
@@ -50,6 +59,8 @@ xccopy cint_n 0  cap_cmim w={ci_w} l={ci_l} m=1
 vcf    cf_n   0  dc 0 ac 1
 xcfcopy cf_n  0  cap_cmim w={cf_w} l={cf_l} m=1
 
+.csparam vhigh = {vdd}
+
 .control
 op
 let dac_current = (i(vmp) - i(vmn))/2
@@ -67,6 +78,14 @@ echo "c_f = $&c_f"
 noise v(idiff2) vdda dec 5 1 1meg
 setplot noise1
 wrdata dac_noise.txt onoise_spectrum
+
+* Set A of the dither legs alone at full weight, the main DAC dumping to vcm,
+* static switches (an estimate). Set B is a copy of it.
+alter von dc = 0
+alter vona dc = $&vhigh
+noise v(idiff2) vdda dec 5 1 1meg
+setplot noise3
+wrdata dither_noise.txt onoise_spectrum
 .endc
 
 .end

@@ -1,0 +1,158 @@
+# ---------------------------------------------------------------------------
+# dither.py  Threshold dither sequence of the sequencer's LFSR
+# ---------------------------------------------------------------------------
+
+import argparse
+import functools
+import sys
+
+import numpy as np
+
+SEED = 0xACE1
+WIDTH = 16
+PERIOD = 2 ** WIDTH - 1
+TAPS = (0, 2, 3, 5)
+LEVEL_BITS = (0, 5, 10)
+STEPS_PER_FRAME = 4
+LEVELS_PER_FRAME = 3
+COMMAND = "python3 -m model.dither --levels"
+
+
+class DitherError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# LFSR, x^16 + x^14 + x^13 + x^11 + 1
+# ---------------------------------------------------------------------------
+
+def step(state):
+    """The state after one registered decision."""
+    bit = 0
+    for tap in TAPS:
+        bit ^= (state >> tap) & 1
+    return (state >> 1) | (bit << (WIDTH - 1))
+
+
+def bits(state):
+    """Sign bits b0, b1, b2 of the level that a state selects."""
+    return tuple((state >> position) & 1 for position in LEVEL_BITS)
+
+
+def level(state):
+    """Level in units of I_DAC / 6, one of -7, -5, ..., +7."""
+    return sum((2 * bit - 1) * 2 ** weight for weight, bit in enumerate(bits(state)))
+
+
+def frame_levels(state):
+    """L1, L2 and L3 of a frame that starts at state, and the next frame's state.
+
+    The states at the four registered decisions are S0 to S3. L1, L2 and L3
+    are the levels of S0, S1 and S2, and the state at the last decision is
+    not used for a level.
+    """
+    state = check_state(state)
+    values = []
+    for _ in range(LEVELS_PER_FRAME):
+        values.append(level(state))
+        state = step(state)
+    return tuple(values), step(state)
+
+
+def levels(state, frames):
+    """L1, L2, L3 of each of frames frames from state, one row per frame."""
+    state = check_state(state)
+    rows = []
+    for _ in range(frames):
+        row, state = frame_levels(state)
+        rows.append(row)
+    return rows
+
+
+def check_state(state):
+    if isinstance(state, bool) or not isinstance(state, (int, np.integer)) or not 0 < state <= PERIOD:
+        raise DitherError(f"{state!r} is not a nonzero 16-bit LFSR state")
+    return int(state)
+
+
+# ---------------------------------------------------------------------------
+# Whole cycle, for many streams at once
+# ---------------------------------------------------------------------------
+
+@functools.cache
+def cycle():
+    """States of one whole period from the seed, and the position of each state."""
+    states = np.empty(PERIOD, dtype=np.int64)
+    state = SEED
+    for index in range(PERIOD):
+        states[index] = state
+        state = step(state)
+    if state != SEED or len(np.unique(states)) != PERIOD:
+        raise DitherError("the LFSR is not of maximal length")
+    positions = np.full(PERIOD + 1, -1, dtype=np.int64)
+    positions[states] = np.arange(PERIOD)
+    states.flags.writeable = False
+    positions.flags.writeable = False
+    return states, positions
+
+
+def positions(states):
+    """Positions in the cycle (steps after the seed) of one or more states."""
+    values = np.asarray(states)
+    if values.dtype == bool or not np.issubdtype(values.dtype, np.integer):
+        raise DitherError("LFSR states must be integers")
+    if np.any(values <= 0) or np.any(values > PERIOD):
+        raise DitherError("an LFSR state is zero or wider than 16 bits")
+    return cycle()[1][values]
+
+
+def advance(states, frames):
+    """State after frames whole frames (four steps each), for one or more states."""
+    if not isinstance(frames, (int, np.integer)) or frames < 0:
+        raise DitherError(f"{frames!r} is not a number of frames")
+    moved = cycle()[0][(positions(states) + STEPS_PER_FRAME * frames) % PERIOD]
+    return int(moved) if np.ndim(moved) == 0 else moved
+
+
+def spaced_states(count, start=SEED):
+    """count states evenly spaced over the cycle, the first at start."""
+    if count < 1:
+        raise DitherError("at least one state is needed")
+    offsets = (np.arange(count) * PERIOD) // count
+    return cycle()[0][(positions(start) + offsets) % PERIOD]
+
+
+@functools.cache
+def sign_table():
+    """Signs 2 b - 1 of the three legs at every position of the cycle."""
+    states = cycle()[0]
+    table = np.stack([2 * ((states >> position) & 1) - 1 for position in LEVEL_BITS], axis=1)
+    table = table.astype(float)
+    table.flags.writeable = False
+    return table
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def listing(count):
+    """The first count levels after PD release, as in the sequencer's test case."""
+    frames = -(-count // LEVELS_PER_FRAME)
+    flat = [value for row in levels(SEED, frames) for value in row][:count]
+    title = (f"# First {count} dither levels after PD release from seed 0x{SEED:04X}, "
+             f"generated by {COMMAND} {count}")
+    return title + "\n" + " ".join(str(value) for value in flat) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.dither")
+    parser.add_argument("--levels", type=int, required=True, help="number of levels to print")
+    arguments = parser.parse_args(argv)
+    if arguments.levels < 1:
+        sys.exit("dither: --levels must be positive")
+    sys.stdout.write(listing(arguments.levels))
+
+
+if __name__ == "__main__":
+    main()
