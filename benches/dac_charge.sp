@@ -12,7 +12,7 @@ DAC charge into the integrator, burst symmetry and settling
 .param fa    = {t0 + frame}
 .param fb    = {t0 + 2*frame}
 .param fc    = {t0 + 3*frame}
-.param count = 0.1395
+.param count = 0.093
 .param tol   = {0.02*count}
 
 * ---------------------------------------------------------------------------
@@ -105,7 +105,7 @@ let tc    = 781.25n
 let fa    = 1u + 8*tc
 let fb    = fa + 8*tc
 let fc    = fb + 8*tc
-let count = 0.1395
+let count = 0.093
 let tol   = 0.02*count
 let vd    = v(intp) - v(intn)
 

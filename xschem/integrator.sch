@@ -522,50 +522,50 @@ C {lab_pin.sym} -20 3240 0 0 {name=l346 lab=pd_on}
 C {lab_pin.sym} 20 3270 0 1 {name=l347 lab=vtop}
 C {lab_pin.sym} 20 3240 0 1 {name=l348 lab=vdda}
 T {supply switch, stacks the off drivers} -20 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 3240 0 0 {name=M8 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3240 0 0 {name=M8 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3210 0 1 {name=l349 lab=vtop}
 C {lab_pin.sym} 240 3240 0 0 {name=l350 lab=driva}
 C {lab_pin.sym} 280 3270 0 1 {name=l351 lab=outp}
 C {lab_pin.sym} 280 3240 0 1 {name=l352 lab=vdda}
-T {4 uA driver, weak inversion, low Vsg} 240 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3240 0 0 {name=M9 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 uA driver, weak inversion, low Vsg} 240 3285 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3240 0 0 {name=M9 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3210 0 1 {name=l353 lab=vtop}
 C {lab_pin.sym} 500 3240 0 0 {name=l354 lab=drivb}
 C {lab_pin.sym} 540 3270 0 1 {name=l355 lab=outn}
 C {lab_pin.sym} 540 3240 0 1 {name=l356 lab=vdda}
-T {4 uA driver, weak inversion, low Vsg} 500 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3240 0 0 {name=M10C l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 uA driver, weak inversion, low Vsg} 500 3285 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3240 0 0 {name=M10C l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3210 0 1 {name=l357 lab=outp}
 C {lab_pin.sym} 760 3240 0 0 {name=l358 lab=ncasc}
 C {lab_pin.sym} 800 3270 0 1 {name=l359 lab=xop}
 C {lab_pin.sym} 800 3240 0 1 {name=l360 lab=vss}
 T {sink cascode, second-stage gain} 760 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3240 0 0 {name=M11C l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3240 0 0 {name=M11C l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3210 0 1 {name=l361 lab=outn}
 C {lab_pin.sym} 1020 3240 0 0 {name=l362 lab=ncasc}
 C {lab_pin.sym} 1060 3270 0 1 {name=l363 lab=xon}
 C {lab_pin.sym} 1060 3240 0 1 {name=l364 lab=vss}
 T {sink cascode, second-stage gain} 1020 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3240 0 0 {name=M10 l=8u w=38.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3240 0 0 {name=M10 l=8u w=76.8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3210 0 1 {name=l365 lab=xop}
 C {lab_pin.sym} 1280 3240 0 0 {name=l366 lab=nbias}
 C {lab_pin.sym} 1320 3270 0 1 {name=l367 lab=vss}
 C {lab_pin.sym} 1320 3240 0 1 {name=l368 lab=vss}
-T {4 uA sink, weak inversion for a low Vdsat} 1280 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3240 0 0 {name=M11 l=8u w=38.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 uA sink, weak inversion, sinks a 3.3 uA dither slot} 1280 3285 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3240 0 0 {name=M11 l=8u w=76.8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 3210 0 1 {name=l369 lab=xon}
 C {lab_pin.sym} 1540 3240 0 0 {name=l370 lab=nbias}
 C {lab_pin.sym} 1580 3270 0 1 {name=l371 lab=vss}
 C {lab_pin.sym} 1580 3240 0 1 {name=l372 lab=vss}
-T {4 uA sink, weak inversion for a low Vdsat} 1540 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 3240 0 0 {name=C3 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {8 uA sink, weak inversion, sinks a 3.3 uA dither slot} 1540 3285 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 3240 0 0 {name=C3 model=cap_cmim w=31.57e-6 l=31.57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 3210 0 1 {name=l373 lab=outp}
 C {lab_pin.sym} 1820 3270 0 1 {name=l374 lab=zeroa}
-T {Miller 1.95 pF, PM near 68 deg at ff_hot for strobe settling} 1800 3285 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3460 0 0 {name=C4 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {Miller, sets crossover} 1800 3285 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3460 0 0 {name=C4 model=cap_cmim w=31.57e-6 l=31.57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3430 0 1 {name=l375 lab=outn}
 C {lab_pin.sym} 0 3490 0 1 {name=l376 lab=zerob}
-T {Miller 1.95 pF, PM near 68 deg at ff_hot for strobe settling} -20 3505 0 0 0.15 0.15 {}
+T {Miller, sets crossover} -20 3505 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 260 3460 0 0 {name=R3 w=0.5e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 3430 0 1 {name=l377 lab=zeroa}
 C {lab_pin.sym} 260 3490 0 1 {name=l378 lab=driva}
