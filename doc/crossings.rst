@@ -11,9 +11,10 @@ Crossing corners
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, outside CI, with the corners of
-corners/crossings.toml (`make crossings` repeats the runs). Every figure below
-comes from the schematic in runs of 2026-12-21, before the preamplifier was put
-back as its extracted layout.
+corners/crossings.toml (`make crossings` repeats the runs). The figures of
+section 2 come from the schematic in runs of 2026-12-21, before the
+preamplifier was put back as its extracted layout, and those of section 3 from
+the dithered design.
 
 .. list-table::
    :header-rows: 1
@@ -151,16 +152,16 @@ stretch of 20 nV/√Hz is missed at ss_hot and ff_hot_lowv, as at ff_hot.
 
 The table gives the integrator's loop margins and least cascode margins
 (integrator_loop), its loss of a held residue (integrator_step), its settling
-to 0.02 count after a DAC pulse, the DAC current's settling after release
-(dac_settle) and the comparator's strobe delay and latest decision
-(comparator_delay). The integrator's columns (loop margins, cascode margins,
-loss and settling) come from a second crossing run of the same day, after the
-integrator's cascode repair (Design notes, section 11). The integrator takes
-no part in dac_settle and comparator_delay.
+to 0.02 count after a DAC pulse (dac_charge), the comparator's strobe delay
+and latest decision (comparator_delay), and the DAC dither legs' span, the
+charge a level leaves and the settling of the largest slot (dac_dither). The
+figures come from `make crossings` of 2026-12-21 on the schematic of the
+dithered design, with C_int at 8.4 pF and the integrator's second stage at
+8 µA per side (Design notes, section 12).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 9 9 9 9 9 9 9 10 11
+   :widths: 13 7 7 7 8 7 7 7 8 8 10 11
 
    * - Corner
      - pm dm (°)
@@ -169,78 +170,98 @@ no part in dac_settle and comparator_delay.
      - swing margin (mV)
      - loss (ppm)
      - settle (ns)
-     - DAC (µs)
      - strobe (ns)
      - decision (ns)
+     - span (count)
+     - residual (count)
+     - worst slot (count)
    * - ss_cold_fastrc
-     - 63.8
-     - 68.3
+     - 76.0
+     - 70.6
      - 77
-     - 13.1
-     - 25.2
-     - 65
-     - 6.8
+     - 13.0
+     - 13.2
+     - 40
      - 225
      - 226
+     - 2.324
+     - 0.00008
+     - 0.0001
    * - ss_hot
-     - 69.1
-     - 71.0
+     - 83.9
+     - 73.5
      - 73
-     - −73.9
-     - 28.6
-     - 119
-     - 9.8
+     - −74.1
+     - 14.7
+     - 58
      - 308
      - 310
+     - 2.321
+     - 0.00030
+     - 0.0061
    * - ff_hot_lowv
-     - 59.5
-     - 66.0
+     - 73.8
+     - 68.5
      - 125
-     - −82.3
-     - 64.9
-     - 107
-     - 7.2
+     - −82.6
+     - 34.3
+     - 62
      - 189
      - 190
+     - 2.324
+     - 0.00011
+     - 0.0013
    * - ff_cold_slowrc
-     - 78.9
-     - 74.3
+     - 76.0
+     - 76.8
      - 237
-     - 111.3
-     - 10.5
-     - 49
-     - 8.4
+     - 111.2
+     - 5.3
+     - 81
      - 264
      - 264
+     - 2.327
+     - 0.00002
+     - 0.0036
    * - sf_cold
-     - 71.7
-     - 71.4
+     - 81.7
+     - 73.7
      - 88
-     - 8.3
-     - 20.4
-     - 57
-     - 7.6
+     - 8.2
+     - 10.9
+     - 62
      - 253
      - 254
+     - 2.325
+     - 0.00008
+     - 0.0002
    * - fs_cold
-     - 71.0
-     - 71.4
-     - 81
-     - 3.9
-     - 18.7
-     - 59
-     - 7.6
+     - 81.9
+     - 73.8
+     - 76
+     - 3.8
+     - 9.5
+     - 62
      - 258
      - 259
+     - 2.324
+     - 0.00010
+     - 0.0011
 
-Every row holds at the crossings. The strobe comes at least 80 ns after the
-integrator has settled to 0.02 count (ff_hot_lowv), and the latest decision
-leaves 80 ns before the falling edge that registers it (ss_hot). The least
-cascode margin at mid-swing is 73 mV (ss_hot). The swing margin is the least
-over the outputs at V_cm ± 0.36 V and the input common mode at ±50 mV. At
-1.08 V and 85 °C (ss_hot, ff_hot_lowv) the sink cascodes are still 74 and
-82 mV out of saturation at V_cm − 0.36 V, which is listed in
-signoff/pending (integrator-swing-headroom).
+Every row holds at the crossings but the swing margin at 1.08 V and 85 °C.
+The swing margin is the least over the outputs at V_cm ± 0.36 V and the input
+common mode at ±50 mV. At ss_hot and ff_hot_lowv the sink cascodes are 74 and
+83 mV out of saturation at V_cm − 0.36 V, because two stacked weak-inversion
+devices need about 0.25 V at 85 °C. There the dithered loop reaches at most
+x + 1 + 7/6 counts, with x at the full scale of 2.6 counts, which is 0.24 V
+per side with one count of 84 and 100 mV (integrator_step). The same bench
+with the outputs at V_cm ± 0.24 V (`make crossings`, second run) gives a least
+margin of 30.7 mV at ss_hot and 24.1 mV at ff_hot_lowv, so every cascode stays
+saturated over the range the converter uses.
+
+The preamplifier's benches in the same run used its extracted layout and gave
+an input noise of 14.9 to 21.1 nV/√Hz (.noise estimate) and phase margins of
+at least 86° (differential) and 97° (common mode).
 
 4 Not run
 ---------

@@ -17,9 +17,14 @@ capacitors cancel the common-mode charge. A continuous-time integrator takes the
 demodulated output for four clocks (phase I), and a return-to-zero current DAC
 discharges it for four clocks (phase II), with its sign set each clock by a
 StrongARM comparator. The residue is never reset, so the quantization error is
-first-order shaped, and the code is the signed count of phase II clocks. A
-SystemVerilog sequencer generates every control from the 1.28 MHz clock and
-aligns its frame to the excitation. The code stream is decimated off the macro
+first-order shaped, and the code is the signed count of phase II clocks. Near
+ΔC = 0 such a loop would change its code only once in thousands of
+conversions, so the comparator threshold of the second to fourth decisions is
+dithered: before each of them two sets of DAC legs put one of eight evenly
+spaced levels, spanning 2.33 counts, into the integrator and take it out again
+with the decision's pulse. A SystemVerilog sequencer generates every control,
+and the dither sequence from a 16-bit LFSR, from the 1.28 MHz clock and aligns
+its frame to the excitation. The code stream is decimated off the macro
 over 20 ms by a sinc² filter of 3200 conversions (model/decimate.py).
 
 The macro is built in IHP SG13G2 on the 1.2 V devices. It runs from 1.08 V to
@@ -94,6 +99,14 @@ controls in clocks from the frame start. Every control edge is a CLK edge.
    * - dac_dir, dac_on
      - Registered at the falling edges 4.5 to 7.5, pulses for the CLK low time
      - Return-to-zero DAC pulse of one count
+   * - dith_on_a, dith_a[2:0]
+     - Pulses at 4.5, 5.5, 6.5 and 7.5 for the CLK low time, signs registered
+       on the same falling edges
+     - Set A injects the second decision's level at 4.5, removes it at 5.5,
+       injects the fourth decision's level at 6.5 and removes it at 7.5
+   * - dith_on_b, dith_b[2:0]
+     - Pulses at 5.5 and 6.5 for the CLK low time
+     - Set B injects the third decision's level at 5.5 and removes it at 6.5
    * - rst
      - High from 4.5 to 5
      - Preamplifier reset
@@ -109,6 +122,16 @@ controls in clocks from the frame start. Every control edge is a CLK edge.
    * - CODE, STROBE
      - CODE updated at 8, STROBE high from 8 to 9
      - Sum of the four phase II decisions
+
+The dither levels come from a 16-bit LFSR with the polynomial x^16 + x^14 +
+x^13 + x^11 + 1. It is loaded with 0xACE1 in power-down and while irst is
+high, so it holds 0xACE1 when irst falls at the end of the first frame after
+every alignment, and it steps once at each registered decision after that.
+Bits 0, 5 and 10 of the state at the falling edges 4.5, 5.5 and 6.5 give the
+sign bits of the 1, 2 and 4 unit legs for the second, third and fourth
+decisions. One unit is one sixth of a count, so the levels are −7/6 to +7/6
+count in steps of 1/3 count. A removing slot carries the same legs with their
+sign bits inverted, so a frame leaves no dither charge.
 
 3.2 Wake-up and VALID
 ~~~~~~~~~~~~~~~~~~~~~

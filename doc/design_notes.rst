@@ -23,8 +23,9 @@ and fix, so that it is not repeated. Figures name the run that showed them.
        simulation has already run and can not be reused".
      - Icarus runs once in a process, so two whole circuits cannot each carry
        their own sequencer instance.
-     - The wakeup bench uses arete_ramp_pair, whose single d_cosim instance
-       holds both sequencers.
+     - The wakeup bench used a pair of whole circuits whose single d_cosim
+       instance held both sequencers. It now runs the two circuits as
+       separate simulations (section 12).
    * - d_cosim connected the sequencer's vectors in reverse bit order.
      - The instance lists each vector MSB first.
      - The top level lists every vector MSB first, and the RTL view says so.
@@ -548,11 +549,15 @@ records each.
      - Meets the limit from a span of about 2 counts, if the level is a
        fixed fraction of a count, so the dither must come from the DAC
 
-The dither planned next is injected by a scaled copy of the DAC current before
-each phase II decision and removed with that decision's pulse, so that the
-comparator sees a threshold of eight levels set by a ratio of mirror devices.
-The residue then grows by the largest level, which the integrator's output
-range or C_int must take (Design review, section 5, DD-3).
+   * - Built: eight levels from two sets of DAC legs (1, 2 and 4 units of
+       I_DAC / 6, span 2.33 counts) at the second to fourth decisions
+     - See section 12 and the resolution runs in the datasheet
+     - Meets the limit at every corner
+
+The built dither is injected by scaled copies of the DAC current before each
+dithered phase II decision and removed by the same devices with that
+decision's pulse, so that the comparator sees a threshold of eight levels set
+by a ratio of mirror devices (section 12).
 
 11 Integrator output range
 --------------------------
@@ -593,3 +598,125 @@ range or C_int must take (Design review, section 5, DD-3).
      - None yet. A sink cascode gate that follows VDDA/2 would hold both
        supplies. Listed (integrator-swing-headroom).
 
+
+12 Threshold dither in the circuit
+----------------------------------
+
+The first decision of a frame is never dithered, so the integrator holds no
+level when it is read at 4.45 clocks or strobed after phase I. Set A of the
+DAC legs carries the levels of the second and fourth decisions and set B that
+of the third. Each level is injected in the slot before its decision and
+removed in the slot after it by the same legs with their sign bits inverted.
+The pattern was chosen on a reduced copy of the model's loop (nominal
+parameters, an offset of 0.00024 count a frame, white noise only, a uniform
+eight-level threshold, 128 records at ΔC = 0, 2, −3, 10 aF and 250 fF). The
+review's runs of the full model (nominal parameters, 128 records) gave 6.0
+to 6.6 aF with the first decision undithered and 8.3 to 9.1 aF with only the
+last two (Design review, section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Decisions dithered
+     - Span 2.0 counts
+     - Span 2.4 counts
+   * - Second to fourth (built)
+     - 4.7 to 5.8 aF
+     - 5.0 to 6.6 aF
+   * - Third and fourth
+     - 3.8 to 7.3 aF
+     - 4.8 to 7.2 aF
+   * - Second and fourth, one set of legs
+     - 4.7 to 8.8 aF
+     - 4.8 to 16.2 aF
+   * - Fourth only, one set of legs
+     - 4.8 to 8.6 aF
+     - 4.8 to 15.1 aF
+
+A single set can only serve decisions that are not adjacent, and both such
+patterns lose their margin as the span grows, so two sets were built and the
+second to fourth decisions are dithered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - With 5.6 pF of C_int the dithered loop can reach x + 1 + 7/6 counts
+       at a strobe, 0.29 V per side at ff_hot_lowv, where the sink cascodes
+       are 82 mV out of saturation at 0.36 V. With 7 pF they were still
+       32 mV out at 0.30 V, and reached saturation only below 0.266 V.
+     - Two stacked weak-inversion sink devices need about 8 kT/q, 0.25 V at
+       85 °C, out of the 0.54 V below the output common mode at 1.08 V.
+     - C_int is 8.4 pF. One count is 84 to 102 mV differential, the largest
+       excursion at 1.08 V and 85 °C is 0.24 V per side, and the least
+       cascode margin there is 24.3 mV (ff_hot_lowv) and 30.7 mV (ss_hot).
+       The loss per frame fell from 57 to 38 ppm at ff_hot.
+   * - convert at ff_hot read strobe_settling 0.043 count, and the DAC
+       dither bench's worst slot (1 + 14/6 counts) moved 0.099 count at
+       ff_hot and 0.041 count at tt after its strobe.
+     - The worst slot draws 3.3 µA of DAC and leg current, while the class-A
+       second stage sank only 4 µA per side. The output slewed through the
+       slot, lagged by up to 1.3 counts at its end and rang past the strobe.
+     - The second stage runs at 8 µA per side (M8 to M11, M10C and M11C twice
+       as wide, at the same current density, so the cascode margins are
+       unchanged). The worst slot settles to 0.011 count at the strobe at
+       every corner, and the phase margin rose to 75° at ff_hot.
+   * - Miller capacitors of 1.95 pF instead of 1.5 pF gave 0.009 count at
+       ff_hot, −250 fF in the whole circuit, but 1.7 and 2.2 pF gave 0.029
+       and 0.021 count. A longer zero resistor (60 µm) gave a phase margin
+       of 43° at ss_cold, and 45 µm with 1.95 pF left 0.019 count.
+     - Each of these only moved the strobe along the ringing of a
+       slew-limited output.
+     - Not kept. The Miller capacitors and the zero resistor are as before.
+   * - Splitting the DAC's source and sink into 0.5 µm fingers for the legs'
+       unit devices raised the main current by 20 %.
+     - The narrow-width effect of the kit's lv devices.
+     - The main DAC and its reference diodes are drawn from the same six
+       units as the legs, and the gate filter capacitors were reduced by the
+       legs' gate capacitance, so the 320 kHz poles stay.
+   * - The DAC dither bench stopped at a comparator decision at ss_cold, and
+       with a 5 ns step ceiling it misread the ringing at ff_hot by up to
+       0.03 count.
+     - The stop of section 5, and a step ceiling coarser than the ringing.
+     - The bench runs with a truncation tolerance of 1 and a 2 ns ceiling,
+       which agrees with 0.5 ns.
+   * - With the dither lines in the run, the mean step between phase II
+       clocks no longer gives one count, and the convert bench's gain
+       followed the levels of the counted frames.
+     - Each slot's step holds the level change of both sets.
+     - convert reads the decision and the legs' lines in every slot and
+       solves for one count and the legs' unit by least squares. It also
+       prints the unit, which agrees with the DAC dither bench.
+   * - Power-down current rose from 0.201 to 0.267 µA at ff_hot.
+     - Leakage and gate tunnelling of the legs' logic and dump switches,
+       about 6 nA per leg.
+     - None needed against 0.5 µA.
+   * - The tt convert run at +250 fF rose from 104 to 171 s on one machine.
+     - The DAC grew from 54 to 250 devices, because every leg switch has its
+       own driver, and the whole circuit from about 286 to 482.
+     - None. CI's cost is kept in units of that run (README, section 7).
+   * - In the first sign-off run of the dithered design the wakeup bench, two
+       whole circuits in one simulation, had not finished after 60 minutes
+       at any corner, while the single-circuit convert run took 4.3 minutes
+       beside it.
+     - In one simulation each circuit takes every time point of the other,
+       and each time point costs the evaluation of both.
+     - The wakeup bench runs the reference and the circuit under test as two
+       single-circuit simulations of the same deck, one after the other, and
+       merges their waveforms on the union of their time points. Each run
+       took 7.7 minutes on the same loaded machine. Both operating points at
+       ss_cold now converge by gmin stepping, without the transient fallback
+       that the two-circuit simulation needed, and the bench prints the
+       number of fallbacks (op_fallbacks).
+   * - The frames bench of the characterisation stopped on a time step too
+       small with trouble at node pd at a comparator strobe, at ss_cold in
+       the sign-off run and at other corners and signs with reltol 1e-4 and
+       7e-5.
+     - The stop of section 5, which the DAC legs moved into this bench.
+     - pd is driven through 100 Ω instead of 1 kΩ, and the bench runs at
+       reltol 3e-5, with which both signs complete at tt, ss_cold and
+       ff_hot.

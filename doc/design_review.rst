@@ -404,8 +404,127 @@ them serious, so the plan was not built.
        Each switch gate is driven by the block's own inverter.
      - powerdown at ff_hot.
 
-Nothing of the plan is built yet. The resolution row stays listed in
-signoff/pending with the revised plan: DAC-derived dither of eight levels
-spanning about 2 to 2.8 counts, C_int or the integrator's output range raised
-to take it, and the model, the sequencer and its testbench carrying the same
-sequence.
+The revised plan was built: eight levels from two sets of DAC legs at the
+second to fourth decisions of every frame, C_int raised to 8.4 pF, and the
+model, the sequencer and its testbench carrying the same sequence (section 6
+and Design notes, section 12).
+
+6 Review of the full build and of the dither plan
+-------------------------------------------------
+
+The built design (main at fc240ef) was reviewed from a clean-clone CI run, its
+netlists and waveforms, and runs of cases that the benches do not hold. The
+plan for the threshold dither was then read by a fresh reader with the
+specification, the architecture and the project. The findings are numbered
+FB-1 to FB-11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FB-1
+     - Resolution at ΔC = 0 was 41.5 (ff_hot) to 59.9 aF (ss_cold) against
+       15 aF, while ±250 fF gave 8.2 to 9.4 aF. The first-order loop changes
+       its code once in thousands of conversions near zero.
+     - Serious
+     - Threshold dither at the second to fourth decisions of every frame,
+       eight levels spanning 2.33 counts from two sets of DAC legs, picked
+       by a 16-bit LFSR (Design notes, section 12).
+     - resolution at every corner, the worst of ΔC = 0, ±250 fF, 2, −3 and
+       10 aF over 512 records.
+   * - FB-2
+     - Dither charge put in and taken out by different devices is white
+       error that the loop does not shape, about 3 aF for a 0.1 % difference
+       and 33 aF for 1 %.
+     - Serious
+     - Each level leaves through the legs that put it in, with only their
+       sign bits inverted.
+     - dac_dither prints the charge a set leaves after a level of ±7 units,
+       row dither_residual (at most 0.001 count) at every corner, and the
+       span, row dither_span (at least 2 counts).
+   * - FB-3
+     - Eight levels spanning 2 counts have a variance of 0.43 count²
+       against the quantizer's 0.33 count², so the dither costs peak SQNR.
+     - Minor
+     - None in the circuit. The loss is stated in the datasheet.
+     - The model_sqnr bench prints the SQNR with the converter's own dither
+       beside the ideal loop's figure.
+   * - FB-4
+     - CI took 10.8 minutes and 56 CPU-minutes on one machine and 77 minutes
+       and 423 on another, with the same time points.
+     - Minor
+     - CI's cost is kept in units of the tt convert run at +250 fF of the
+       same run folder, at most 55 units in all and 6 for the longest bench.
+     - The README's cost table, from bench-cpu on the clean-clone run.
+   * - FB-5
+     - The wakeup bench's operating point at ss_cold fell back to ngspice's
+       transient operating point after gmin stepping failed.
+     - Minor
+     - See the README and signoff/pending for the state of this finding.
+     - The wakeup bench at ss_cold in CI, where signoff notes a fallback.
+   * - FB-6
+     - A whole-circuit run at ss_cold with PD pulsed high for two clocks
+       during conversion stopped on a time step too small at 114.4 µs.
+     - Minor
+     - None in the circuit. The case is a recorded run outside CI.
+     - make pd-pulse at tt, ss_cold and ff_hot, with any stop listed in
+       signoff/pending.
+   * - FB-7
+     - With the first decision dithered the first strobe sees up to
+       x + 1 + 2d counts, 414 mV per side at ff_hot and +250 fF for d = 1.
+     - Serious
+     - The first decision is never dithered, so the first strobe sees
+       x + 1 + d. C_int is 8.4 pF, so this is at most 0.24 V per side at
+       1.08 V and 85 °C. residue_peak holds the residue after phase II at
+       1 + 7/6 counts plus the offset.
+     - convert prints strobe_swing (row at most 360 mV, the range over which
+       integrator_cascode_margin_swing holds) and residue_peak (row at most
+       2.22 counts). make crossings reads the cascode margin at ±0.24 V at
+       ss_hot and ff_hot_lowv.
+   * - FB-8
+     - The convert bench reads the integrator at 4.45 clocks and takes one
+       count as the mean step between phase II clocks. A level held there
+       would move the gain by up to ±2 counts/pF.
+     - Serious
+     - No level is held at 4.45 clocks, since the first decision is not
+       dithered and each frame removes its levels. One count is solved by
+       least squares from every slot's decision and leg lines, read from
+       the run.
+     - Unit tests on a synthetic loop with known levels (gain, count and
+       unit), with the leg lines held low (wrong count) and with inverted
+       leg polarity.
+   * - FB-9
+     - A slot between two dithered decisions carries up to 1 + 2d counts,
+       about 0.03 to 0.04 count of settling error at ff_hot against 0.02.
+     - Moderate
+     - The integrator's second stage runs at 8 µA per side, twice its
+       former current, so it no longer slews in the largest slot (Design
+       notes, section 12).
+     - dac_dither runs the worst slot (1 + 14/6 counts) with the comparator
+       clocked as in the frame, row dither_strobe_settling (at most 0.02
+       count). convert reads every strobe after PD release.
+   * - FB-10
+     - The sequencer registers decisions in the first frame, so an LFSR
+       that advances on them is one frame off the model, and the 24-code
+       sums at 190 to 210 fF differ by 4 counts at 13.5 to 23.9 % of points.
+     - Moderate
+     - The LFSR is reloaded with its seed while irst is high and advances
+       on every registered decision afterwards, so it holds 0xACE1 when
+       irst falls, and the model starts there.
+     - sequencer_tb checks the state at every fall of irst and the first 32
+       levels after PD release, and agreement runs the dither in both.
+   * - FB-11
+     - Legs made as copies of the DAC add their current noise to every slot
+       that they drive, estimated at 3.5 to 4 aF at ±250 fF.
+     - Moderate
+     - The model takes the legs' white current noise from a .noise run of
+       set A (an estimate of a clocked circuit) and adds it to every slot in
+       which a set is on. Their slow noise cancels between the injection and
+       the removal within a frame.
+     - resolution at ±250 fF at every corner, with the noise printed as a
+       parameter.

@@ -37,14 +37,3 @@ module sequencer_cosim (
   );
 
 endmodule
-
-// Two sequencers in one instance, for benches with two whole circuits.
-module sequencer_cosim_pair (
-  input  logic [7:0]  inputs,
-  output logic [43:0] outputs
-);
-
-  sequencer_cosim first  (.inputs(inputs[3:0]), .outputs(outputs[21:0]));
-  sequencer_cosim second (.inputs(inputs[7:4]), .outputs(outputs[43:22]));
-
-endmodule

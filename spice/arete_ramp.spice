@@ -19,37 +19,6 @@ aseq  [d_cmp d_exc d_pd d_clk]
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer.vvp"]
 .ends arete_ramp
 
-* Two whole circuits on one sequencer instance
-* Icarus runs once in a process, so both sequencers share one d_cosim.
-.subckt arete_ramp_pair vdda vddd vss ibias pd clk exc inp inn code3 code2 code1 code0 strobe valid
-+     ibias_b pd_b inp_b inn_b code3_b code2_b code1_b code0_b strobe_b valid_b
-xfirst  vdda vss ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap rst
-+       dith_on_a dith_a2 dith_a1 dith_a0 dith_on_b dith_b2 dith_b1 dith_b0
-+       arete_ramp_core
-xsecond vdda vss ibias_b pd_b exc inp_b inn_b cmp_b cmp_clk_b irst_b dac_dir_b dac_on_b ph1_b chop_b swap_b rst_b
-+       dith_on_a_b dith_a2_b dith_a1_b dith_a0_b dith_on_b_b dith_b2_b dith_b1_b dith_b0_b
-+       arete_ramp_core
-ain     [cmp exc pd clk] [d_cmp d_exc d_pd d_clk] sequencer_in
-aout    [d_donb d_db2 d_db1 d_db0 d_dona d_da2 d_da1 d_da0
-+        d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
-+       [dith_on_b dith_b2 dith_b1 dith_b0 dith_on_a dith_a2 dith_a1 dith_a0
-+        cmp_clk valid strobe code3 code2 code1 code0 irst dac_dir dac_on ph1 chop swap rst]
-+       sequencer_out
-ain_b   [cmp_b exc pd_b clk] [e_cmp e_exc e_pd e_clk] sequencer_in
-aout_b  [e_donb e_db2 e_db1 e_db0 e_dona e_da2 e_da1 e_da0
-+        e_cmpclk e_valid e_strobe e_code3 e_code2 e_code1 e_code0 e_irst e_dir e_on e_ph1 e_chop e_swap e_rst]
-+       [dith_on_b_b dith_b2_b dith_b1_b dith_b0_b dith_on_a_b dith_a2_b dith_a1_b dith_a0_b
-+        cmp_clk_b valid_b strobe_b code3_b code2_b code1_b code0_b irst_b dac_dir_b dac_on_b ph1_b chop_b swap_b rst_b]
-+       sequencer_out
-aseq    [e_cmp e_exc e_pd e_clk d_cmp d_exc d_pd d_clk]
-+       [e_donb e_db2 e_db1 e_db0 e_dona e_da2 e_da1 e_da0
-+        e_cmpclk e_valid e_strobe e_code3 e_code2 e_code1 e_code0 e_irst e_dir e_on e_ph1 e_chop e_swap e_rst
-+        d_donb d_db2 d_db1 d_db0 d_dona d_da2 d_da1 d_da0
-+        d_cmpclk d_valid d_strobe d_code3 d_code2 d_code1 d_code0 d_irst d_dir d_on d_ph1 d_chop d_swap d_rst]
-+       sequencer_pair_rtl
-.model sequencer_pair_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_pair.vvp"]
-.ends arete_ramp_pair
-
 * Sequencer pins
 * The bridges stand for the sequencer's own pins, and every control is
 * received by the transistor inverters inside the analog blocks.

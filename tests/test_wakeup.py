@@ -76,3 +76,60 @@ def test_never_valid_fails(tmp_path):
     path = wakeup_file(tmp_path, sequence, sequence, FRAMES + 1)
     with pytest.raises(codes.WaveformError):
         wakeup_post.report(path, waveforms.LOGIC)
+
+
+# ---------------------------------------------------------------------------
+# Two single-circuit runs merged into the bench's columns
+# ---------------------------------------------------------------------------
+
+import wakeup_run  # noqa: E402
+
+
+def single_run(path, sequence, valid_from, release_clock, cm=0.0, step=None):
+    time, columns, _ = waveforms.frame_signals(sequence, valid_from, [0] * FRAMES, release_clock=release_clock)
+    if step is not None:
+        keep = np.arange(len(time)) % step == 0
+        time = time[keep]
+        columns = {name: values[keep] for name, values in columns.items()}
+    columns["xdut.xcore.prep"] = np.full_like(time, 0.65 + cm)
+    columns["xdut.xcore.pren"] = np.full_like(time, 0.55 + cm)
+    waveforms.write(path, time, columns)
+    return path
+
+
+@pytest.mark.parametrize("woken_first", [True, False])
+def test_merged_runs_give_the_sum_error(tmp_path, woken_first):
+    # The two runs have different time grids, and their sums differ by the
+    # four zeros of the low sequence in frames 4 to 19.
+    low, high = [2, 0, 2, 2] * 6, [2, 2, 2, 2] * 6
+    woken, reference = (low, high) if woken_first else (high, low)
+    reference_path = single_run(tmp_path / "reference.txt", reference, 0, 2.5)
+    woken_path = single_run(tmp_path / "woken.txt", woken, 4, 20.5, cm=-0.02, step=3)
+    merged = wakeup_run.merge(reference_path, woken_path, tmp_path / "wakeup.txt")
+    figures = wakeup_post.report(merged, waveforms.LOGIC)
+    assert figures["sum16_error"] == 8
+    assert figures["cm_error"] == pytest.approx(20.0, abs=0.1)
+    assert figures["valid_delay"] == pytest.approx((46 - 20.5) * waveforms.PERIOD * 1e6, abs=0.05)
+
+
+def test_merge_needs_both_runs(tmp_path):
+    reference_path = single_run(tmp_path / "reference.txt", [2] * FRAMES, 0, 2.5)
+    with pytest.raises(codes.WaveformError):
+        wakeup_run.merge(reference_path, tmp_path / "absent.txt", tmp_path / "wakeup.txt")
+
+
+def test_merge_needs_the_preamplifier_outputs(tmp_path):
+    reference_path = single_run(tmp_path / "reference.txt", [2] * FRAMES, 0, 2.5)
+    time, columns, _ = waveforms.frame_signals([2] * FRAMES, 4, [0] * FRAMES, release_clock=20.5)
+    waveforms.write(tmp_path / "woken.txt", time, columns)
+    with pytest.raises(codes.WaveformError, match="no column"):
+        wakeup_run.merge(reference_path, tmp_path / "woken.txt", tmp_path / "wakeup.txt")
+
+
+@pytest.mark.parametrize("log, expected", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", False),
+    ("Warning: Dynamic gmin stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n", True),
+    ("Warning: gmin stepping failed\nsource stepping completed\n", False),
+])
+def test_operating_point_fallback(log, expected):
+    assert wakeup_run.fell_back(log) is expected

@@ -28,7 +28,10 @@ Arete-Ramp analog core over three frames
 * ---------------------------------------------------------------------------
 vdda   vdda   0  {vdd}
 vpd    pdd    0  0
-rpd    pdd    pd 1k
+* pd is driven through 100 ohm, because through 1 kohm the ss_cold run
+* stopped at a comparator strobe with trouble at node pd once the DAC legs
+* were added (Design notes, section 12).
+rpd    pdd    pd 100
 xref   vdda   ibias pd reference
 
 * The first excitation edge rises at 5.5 clocks of frame 0.
@@ -102,9 +105,9 @@ xdut   vdda 0 ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap
 +      arete_ramp_core
 ccmp   cmp    0  20f
 
-* At reltol 1e-4 this bench stopped on a time step too small at a comparator
-* decision at one corner, so it runs at 5e-5.
-.options method=gear reltol=5e-5 rshunt=1e12
+* At reltol 1e-4, 7e-5 and 5e-5 this bench stopped on a time step too small
+* at a comparator decision at some corner and sign, so it runs at 3e-5.
+.options method=gear reltol=3e-5 rshunt=1e12
 .save v(xdut.intp) v(xdut.intn) v(xdut.xcmp.strobe) v(irst)
 .tran 50n {tstop}
 

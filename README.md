@@ -4,8 +4,11 @@ Arete-Ramp is a capacitance-to-digital readout macro for a MEMS pressure sensor 
 IHP SG13G2. A chopped, fully differential charge preamplifier reads the sensor's
 differential capacitance on every edge of its 80 kHz excitation, and a
 self-compensated noise-shaped dual-slope converter turns it into one signed code
-per 6.25 µs conversion. Decimated over 20 ms, the code stream is meant to resolve
-15 aF rms from a 1.2 V supply. The macro has a power-down pin and a defined wake-up.
+per 6.25 µs conversion. The comparator threshold of the last three decisions of
+each conversion is dithered over eight levels by two sets of DAC legs, so that
+the loop keeps moving near ΔC = 0. Decimated over 20 ms, the code stream
+resolves 15 aF rms from a 1.2 V supply. The macro has a power-down pin and a
+defined wake-up.
 
 ## 1 Block diagram
 
@@ -128,11 +131,13 @@ Further targets, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make crossings` | Each block's shortest benches at the six crossing corners of corners/crossings.toml |
+| `make crossings` | Each block's shortest benches at the six crossing corners of corners/crossings.toml, then the integrator's cascode margin at V_cm ± 0.24 V at 1.08 V and 85 °C |
 | `make mismatch` | convert at tt, ±250 fF, five mismatch seeds (corners/mismatch.toml) |
 | `make flow` | The sequencer through the kit's stock OpenROAD flow, with its slacks at slow and fast Liberty |
 | `make duty` | convert at the CLK duty-cycle limits of 47 % and 55 % at ss_cold and ff_hot (corners/limits.toml) |
 | `make stopped-clock` | A typical whole-circuit case with CLK held low for 10.5 µs (corners/limits.toml) |
+| `make pd-pulse` | A whole-circuit case with PD pulsed high for two clocks after VALID, at tt, ss_cold and ff_hot (corners/limits.toml) |
+| `make input-range` | convert at 400 and 600 fF at tt, ss_cold and ff_hot, near and beyond full scale |
 | `make plots` | Redraws doc/preamp_layout.png from the built GDS and the datasheet plots from the runs in build/signoff/arete_ramp |
 
 ## 4 Mismatch
@@ -174,11 +179,16 @@ noise gain (preamp_noise), and the DAC's current noise and the passive values
 | `python3 -m model.sqnr` | Ideal-front-end SQNR against 6.02N + 1.76 − 5.17 + 30 log10(OSR) |
 | `python3 -m model.noise_fit FILE` | White and 1/f fit of an ngspice noise spectrum |
 
-The resolution row is missed at ΔC = 0 (Design notes, section 10),
-where the first-order loop's code changes once in thousands of conversions. In
-the model a threshold dither of eight levels spanning about 2 counts removes
-this. The reviewed plan (Design review, section 5) takes the dither from the
-DAC, so that its size is a fixed fraction of a count, and it is not built.
+The model carries the threshold dither exactly as the circuit makes it. The
+sequencer's LFSR (x^16 + x^14 + x^13 + x^11 + 1) is reloaded with 0xACE1 while
+irst is high and steps once at each registered decision, and bits 0, 5 and 10
+of its state give the signs of the 1, 2 and 4 unit legs. Set A carries the
+levels of the second and fourth decisions of each frame and set B that of the
+third. The characterisation measures each leg's charge with the DAC dither
+bench and the legs' white current noise with .noise, and the model runs the
+same sequence from the state at which the circuit's first counted frame
+starts. `python3 -m model.dither --levels 32` prints the first 32 levels after
+PD release, which the sequencer's testbench checks.
 
 ## 6 Sequencer
 
@@ -186,9 +196,12 @@ rtl/sequencer.sv is checked by a self-checking Icarus testbench (tb/) against a
 reference model of the frame. It covers release with EXC low and high, a
 dropped, a misplaced and a wrong-polarity excitation edge, constant comparator
 patterns, a PD glitch, a stopped clock and a reset test that counts every
-unknown output. flow/sequencer_flow.sh takes it through the kit's stock
-OpenROAD flow with sg13g2_stdcell (169 cells on a 105.4 µm square die) and times
-it with OpenSTA at the slow and fast Liberty with a 5 % derate. The comparator
+unknown output. It also checks the LFSR at every fall of irst, the first 32
+dither levels after PD release against tests/cases/dither_levels.txt, the
+inverted bits of every removing slot, and that a cut frame leaves no dither
+pulse. flow/sequencer_flow.sh takes it through the kit's stock OpenROAD flow
+with sg13g2_stdcell (248 cells after synthesis on a 132.0 µm square die) and
+times it with OpenSTA at the slow and fast Liberty with a 5 % derate. The comparator
 clock gate is the kit's latch-based gating cell in synthesis.
 
 ## 7 Simulation time
