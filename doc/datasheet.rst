@@ -143,6 +143,11 @@ pulse. The next two frames are discarded, and VALID rises with the fourth
 frame's code. A missing, misplaced or wrong-polarity excitation edge drops
 VALID and the frame realigns on that edge.
 
+A PD pulse of two clocks during conversion resets the sequencer like any
+power-down. In a recorded run at +250 fF (`make pd-pulse`, 2026-12-21, whole
+circuit with the extracted preamplifier) VALID fell with PD and rose again
+33.4 µs after PD fell at tt, ss_cold and ff_hot, and every run completed.
+
 The plot shows the codes of a circuit released from power-down at 4 µs against
 those of a circuit never powered down, at +200 fF (wakeup bench, tt).
 
@@ -233,37 +238,37 @@ revision's circuits on 2026-12-21.
      - met
    * - integrator_pm, integrator_cm_pm
      - ≥ 55°, ≥ 45°
-     - 60.3°, 66.3°
+     - 74.9°, 68.9°
      - ff_hot
      - schematic
      - met
    * - bias_wakeup
      - ≤ 20 µs
-     - 1.11 µs
+     - 1.06 µs
      - ss_cold
      - extracted
      - met
    * - pd_current
      - ≤ 0.5 µA
-     - 0.201 µA
+     - 0.268 µA
      - ff_hot
      - extracted
      - met
    * - active_power
      - ≤ 180 µW
-     - 104.1 µW
+     - 117.3 µW
      - tt
      - extracted
      - met
    * - convert_tt
      - 6 to 12 counts/pF
-     - 8.12 at ±250 fF
+     - 8.11 and 8.12 at ±250 fF
      - tt
      - extracted
      - met
    * - convert
      - 6 to 12 counts/pF
-     - 6.87 to 9.75
+     - 6.86 to 9.76
      - ss_cold, ff_hot
      - extracted
      - met
@@ -275,26 +280,26 @@ revision's circuits on 2026-12-21.
      - met
    * - wakeup_sum
      - ≤ 5 counts
-     - 0 counts at every corner (sums 22 to 32)
-     - all
+     - 2 counts (sums 24 against 22)
+     - ss_cold
      - extracted
      - met
    * - resolution
      - ≤ 15 aF
-     - 59.9 aF at ΔC = 0 (8.2 to 9.4 aF at ±250 fF)
+     - 9.89 aF at −250 fF, 6.3 to 7.3 aF near zero
      - ss_cold
      - model
-     - missed, listed
+     - met
    * - resolution_stretch
      - ≤ 6 aF
-     - 59.9 aF
+     - 9.89 aF
      - ss_cold
      - model
      - stretch, missed
    * - model_agreement
      - ≤ 3 counts
-     - 2 counts (sums of 32 to 46)
-     - ss_cold, ff_hot
+     - 0 counts at every corner (sums −32 to −46 and 34 to 48)
+     - all
      - model and extracted
      - met
    * - model_sqnr
@@ -317,13 +322,13 @@ revision's circuits on 2026-12-21.
      - met
    * - flow_setup_slow, flow_hold_slow
      - ≥ 0 ns
-     - 9.00 ns, 0.344 ns
+     - 8.96 ns, 0.318 ns
      - slow Liberty, 5 % derate
      - OpenROAD
      - met
    * - flow_setup_fast, flow_hold_fast
      - ≥ 0 ns
-     - 9.47 ns, 0.116 ns
+     - 9.45 ns, 0.106 ns
      - fast Liberty, 5 % derate
      - OpenROAD
      - met
@@ -350,20 +355,20 @@ corner.
      - One count (mV, differential)
      - Model gain (counts/pF)
    * - ss_cold, 1.08 V, −40 °C
-     - 6.874
-     - 6.877
-     - 125.5
-     - 6.880
+     - 6.861
+     - 6.872
+     - 84.1
+     - 6.868
    * - tt, 1.2 V, 27 °C
-     - 8.119
-     - 8.121
-     - 138.5
-     - 8.121
+     - 8.115
+     - 8.125
+     - 92.6
+     - 8.120
    * - ff_hot, 1.32 V, 85 °C
-     - 9.744
      - 9.747
-     - 152.7
-     - 9.852
+     - 9.758
+     - 102.1
+     - 9.750
 
 The gain follows R × C_int and the DAC current of each corner, and the CLK duty
 cycle (section 3.3). Over five mismatch draws at tt it spread by 1.7 % rms
@@ -378,7 +383,8 @@ records at each ΔC, with the whole circuit's ±250 fF points.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From the integrator reset at wake-up, the sums of the first 24 codes of the
-whole circuit and of the noiseless model are given below.
+whole circuit and of the noiseless model, both with the dither running from
+the LFSR's seed, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -389,39 +395,163 @@ whole circuit and of the noiseless model are given below.
      - Whole circuit
      - Model
    * - tt
-     - ±200 fF
-     - ±38
-     - ±38
+     - +200 fF, −200 fF
+     - 40, −38
+     - 40, −38
    * - ss_cold
-     - ±200 fF
-     - ±32
-     - ±34
+     - +200 fF, −200 fF
+     - 34, −32
+     - 34, −32
    * - ff_hot
-     - ±200 fF
-     - ±46
-     - ±48
+     - +200 fF, −200 fF
+     - 48, −46
+     - 48, −46
+
+The model's 24 codes equal the circuit's one by one at every corner and sign,
+but for one pair of neighbouring codes exchanged at ss_cold and −200 fF.
 
 6 Resolution
 ------------
 
-The resolution is the rms of the sinc² output of 20 ms records, from the model
-with the reset kT/C, the preamplifier's and the resistors' thermal noise, and
-the DAC's white and 1/f noise. At ±250 fF it is 8.2 to 9.4 aF. At ΔC = 0 it is
-41.5 aF (ff_hot) to 59.9 aF (ss_cold), which misses the specification's 15 aF.
-Near zero the loop's input is its offset of about 30 aF, and its code changes
-once in thousands of conversions, so a 20 ms record holds none or one change.
-The model shows that a threshold dither of eight levels spanning about 2 counts
-removes this. It must come from the DAC to hold its size in counts over
-corners, and it is not built (Design notes, section 10, and Design review,
-section 5). The
-leaky integrator also holds inputs within a dead zone of 4.6 aF (ss_cold) to
-11.8 aF (ff_hot) at a still output.
+6.1 Resolution over 20 ms
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model draws the DAC's 1/f noise afresh for every 20 ms record, so drift
-slower than a record is left out. Drawn over a whole stream it would add about
-6 aF at ±250 fF.
+The resolution is the rms of the sinc² output of 20 ms records of 3200
+conversions, over 512 records, from the model with the reset kT/C, the
+preamplifier's and the resistors' thermal noise, the DAC's white and 1/f
+noise, the dither legs' white noise and the circuit's own dither sequence.
+Every parameter is measured on the blocks at the same corner. The table gives
+the resolution runs of the clean-clone CI (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - 0
+     - +2 aF
+     - −3 aF
+     - +10 aF
+     - +250 fF
+     - −250 fF
+     - Worst
+   * - tt
+     - 7.02
+     - 6.83
+     - 6.77
+     - 6.70
+     - 9.08
+     - 9.49
+     - 9.49
+   * - ss_cold
+     - 7.28
+     - 7.28
+     - 7.25
+     - 6.66
+     - 9.62
+     - 9.89
+     - 9.89
+   * - ff_hot
+     - 6.67
+     - 6.29
+     - 6.33
+     - 6.26
+     - 8.77
+     - 9.11
+     - 9.11
+
+All figures are in aF rms, against the specification's 15 aF. Near ΔC = 0 the
+dither keeps the loop moving, so the small inputs resolve to 6.3 to 7.3 aF,
+against 41.5 to 59.9 aF without dither, and no input near zero is held still
+(no dead zone). The model draws the DAC's 1/f noise afresh for every 20 ms
+record, so drift slower than a record is left out. Drawn over a whole stream
+it would add about 6 aF at ±250 fF. The stretch limit of 6 aF is missed.
 
 .. image:: resolution_time.png
+
+6.2 Noise
+~~~~~~~~~
+
+The model's noise sources and their parameters at tt, as the resolution run of
+the clean-clone CI measured them, are listed below. Every .noise figure is an
+estimate of a clocked circuit with its switches static. The dither legs'
+white current noise enters every slot in which a set is on, and their slow
+noise cancels between the injection and the removal of a level within the
+same frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Source
+     - Parameter at tt
+     - Taken from
+   * - Reset kT/C of both preamplifier inputs
+     - C_in = 5.14 pF
+     - noise gain of preamp_noise
+   * - Preamplifier thermal noise
+     - 18.2 nV/√Hz
+     - preamp_noise, .noise at 80 kHz
+   * - Integrator resistors, all eight clocks
+     - R = 929 kΩ, C_int = 8.40 pF
+     - passives bench
+   * - DAC current, white and 1/f
+     - 1.77e-25 A²/Hz, 5.15e-21 A²/Hz at 1 Hz
+     - passives bench, .noise
+   * - Dither legs, one set at full weight, white
+     - 2.21e-25 A²/Hz
+     - passives bench, .noise
+   * - Comparator
+     - 0.91 mV rms
+     - kT/C of its two integration nodes
+
+6.3 SQNR and the dither
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With an ideal front end the loop reaches an SQNR of 111.9 dB against the
+113.8 dB of 6.02N + 1.76 − 5.17 + 30 log10(OSR) for N = 2 and an OSR of 3200
+(model_sqnr). With the converter's own dither the SQNR of the same tones is
+2.5 to 2.9 dB lower at −20 dBFS, 2.7 to 5.2 dB lower at −12 dBFS and 3.6 to
+4.1 dB lower at −6 dBFS. At −2 dBFS the dither pushes the loop into overload
+on the peaks of the lowest tone and the loss reaches 9.9 dB (101.5 dB), with
+108.3 dB at 19.7 Hz.
+
+6.4 Input range
+~~~~~~~~~~~~~~~
+
+Full scale is four counts a conversion, every phase II decision of one sign.
+In fF it is 4 divided by the gain, 493 fF at tt, 582 fF at ss_cold and 410 fF
+at ff_hot. A recorded run (`make input-range`, 2026-12-21, whole circuit with
+the extracted preamplifier) gave the gains below from four valid frames.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - ±250 fF (counts/pF)
+     - 400 fF (counts/pF)
+     - 600 fF (counts/pF)
+   * - tt
+     - 8.12
+     - 7.98
+     - 7.17, codes all +4
+   * - ss_cold
+     - 6.87
+     - 6.80
+     - 6.12
+   * - ff_hot
+     - 9.75
+     - 9.48
+     - 8.54, codes all +4
+
+Up to 400 fF the gain stays within 2.8 % of its value at ±250 fF. Beyond full
+scale every code is +4, and the integrator's residue grows by the excess in
+every conversion (6.7 counts after four frames at 600 fF and ff_hot), until
+the integrator's output leaves its range (0.61 V from vcm at the strobe in
+that run). The code stream then reads full scale and no longer measures the
+input. At ss_cold 600 fF is still inside full scale, but the gain is 11 % low,
+so inputs above about 400 fF should not be used at any corner.
 
 7 Limitations
 -------------
@@ -437,9 +567,8 @@ rose again 36 clocks (28.1 µs) after the restart, after three invalid codes.
 A host must therefore discard codes around any clock interruption, or hold PD
 high while CLK is stopped.
 
-The resolution near ΔC = 0 is missed (section 6), and the dead zone of the
-leaky integrator holds inputs within ±2 to ±6 aF of the loop's offset at a still
-output.
+Inputs above about 400 fF leave the linear range, and inputs beyond full scale
+(410 fF at ff_hot) overload the loop (section 6.4).
 
 8 Layout
 --------

@@ -465,15 +465,19 @@ FB-1 to FB-11.
      - The wakeup bench's operating point at ss_cold fell back to ngspice's
        transient operating point after gmin stepping failed.
      - Minor
-     - See the README and signoff/pending for the state of this finding.
-     - The wakeup bench at ss_cold in CI, where signoff notes a fallback.
+     - The bench runs the reference and the circuit under test as two
+       single-circuit simulations, each like convert. Both operating points
+       converge by gmin stepping at every corner.
+     - The wakeup bench prints op_fallbacks, the number of its runs that
+       needed the transient fallback (0 at tt, ss_cold and ff_hot in CI).
    * - FB-6
      - A whole-circuit run at ss_cold with PD pulsed high for two clocks
        during conversion stopped on a time step too small at 114.4 µs.
      - Minor
      - None in the circuit. The case is a recorded run outside CI.
-     - make pd-pulse at tt, ss_cold and ff_hot, with any stop listed in
-       signoff/pending.
+     - make pd-pulse at tt, ss_cold and ff_hot. The runs of 2026-12-21 with
+       the dithered design completed at all three corners, and VALID rose
+       again 33.4 µs after PD fell.
    * - FB-7
      - With the first decision dithered the first strobe sees up to
        x + 1 + 2d counts, 414 mV per side at ff_hot and +250 fF for d = 1.

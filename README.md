@@ -20,8 +20,9 @@ defined wake-up.
    C_INN          └────▲─────┘           └──────▲──────┘           └─────┬──────┘
                        │ rst swap chop          │ ph1 chop irst    cmp_clk│ cmp
                        │                 ┌──────┴──────┐                 │
-   IBIAS ──► bias ─────┼─────────────────┤ dac         │◄─ dac_on        │
-   (ib, vcm, vcmi)     │                 └─────────────┘   dac_dir       │
+   IBIAS ──► bias ─────┼─────────────────┤ dac and     │◄─ dac_on        │
+   (ib, vcm, vcmi)     │                 │ dither legs │   dac_dir       │
+                       │                 └─────────────┘   dith_*        │
                        │                                     ▲           │
    CLK, PD ──────────► sequencer (SystemVerilog) ────────────┴───────────┘
                        └──► CODE[3:0], STROBE, VALID
@@ -51,59 +52,67 @@ corner and the range. The datasheet gives the same rows.
 | preamp_offset | ≤ 50 µV | 17.8 µV, worst of 10 seeds | tt | extracted | met |
 | preamp_pm | ≥ 55° | 86.7° (86.7 to 88.6) | ss_cold | extracted | met |
 | preamp_cm_pm | ≥ 45° | 100.2° (100.2 to 102.5) | tt | extracted | met |
-| integrator_pm | ≥ 55° | 60.3° (60.3 to 76.2) | ff_hot | schematic | met |
-| integrator_cm_pm | ≥ 45° | 66.3° (66.3 to 73.8) | ff_hot | schematic | met |
-| bias_wakeup | ≤ 20 µs | 1.11 µs (0.71 to 1.11) | ss_cold | extracted | met |
-| pd_current | ≤ 0.5 µA | 0.201 µA | ff_hot | extracted | met |
-| active_power | ≤ 180 µW | 104.1 µW | tt | extracted | met |
-| convert_tt | 6 to 12 counts/pF | 8.12 at −250 and +250 fF | tt | extracted | met |
-| convert | 6 to 12 counts/pF | 6.87 (ss_cold) to 9.75 (ff_hot), both signs | ss_cold | extracted | met |
+| integrator_pm | ≥ 55° | 74.9° (74.9 to 84.6) | ff_hot | schematic | met |
+| integrator_cm_pm | ≥ 45° | 68.9° (68.9 to 76.1) | ff_hot | schematic | met |
+| bias_wakeup | ≤ 20 µs | 1.06 µs (0.67 to 1.06) | ss_cold | extracted | met |
+| pd_current | ≤ 0.5 µA | 0.268 µA | ff_hot | extracted | met |
+| active_power | ≤ 180 µW | 117.3 µW | tt | extracted | met |
+| convert_tt | 6 to 12 counts/pF | 8.11 at −250 fF, 8.12 at +250 fF | tt | extracted | met |
+| convert | 6 to 12 counts/pF | 6.86 (ss_cold) to 9.76 (ff_hot), both signs | ss_cold | extracted | met |
 | wakeup_valid | ≤ 40 µs | 31.9 µs at every corner | all | extracted | met |
-| wakeup_sum | ≤ 5 counts | 0 counts at every corner (sums 22 to 32) | all | extracted | met |
-| resolution | ≤ 15 aF | 59.9 aF at ΔC = 0 (41.5 to 59.9); 8.2 to 9.4 aF at ±250 fF | ss_cold | model | missed, listed |
-| resolution_stretch | ≤ 6 aF | 59.9 aF | ss_cold | model | stretch, missed |
-| model_agreement | ≤ 3 counts | 2 counts (0 at tt; sums of ±32 to ±46) | ss_cold, ff_hot | model and extracted | met |
+| wakeup_sum | ≤ 5 counts | 2 counts (sums 24 against 22; 0 at tt and ff_hot) | ss_cold | extracted | met |
+| resolution | ≤ 15 aF | 9.89 aF at −250 fF (9.11 to 9.89); 6.3 to 7.3 aF at 0, +2, −3 and +10 aF | ss_cold | model | met |
+| resolution_stretch | ≤ 6 aF | 9.89 aF | ss_cold | model | stretch, missed |
+| model_agreement | ≤ 3 counts | 0 counts at every corner (sums −32 to −46 and 34 to 48) | all | model and extracted | met |
 | model_sqnr | ≤ 3 dB | 1.86 dB (formula 113.8 dB, simulated 111.9 dB) | ideal model | model | met |
 | sequencer_bench | 0 | 0 failures | RTL | Icarus | met |
 | sequencer_reset | 0 | 0 unknown outputs | RTL | Icarus | met |
 | flow_route | 0 | 0 violations | | OpenROAD | met |
-| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 9.00 ns, 0.344 ns | slow Liberty, 5 % derate | OpenROAD | met |
-| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 9.47 ns, 0.116 ns | fast Liberty, 5 % derate | OpenROAD | met |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 8.96 ns, 0.318 ns | slow Liberty, 5 % derate | OpenROAD | met |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 9.45 ns, 0.106 ns | fast Liberty, 5 % derate | OpenROAD | met |
 
 The project's own rows are listed below. Each one guards a finding of the design
-review (Design review, sections 1 to 4).
+review (Design review, sections 1 to 6).
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| integrator_loss | ≤ 100 ppm per frame | 57.4 ppm (15.8 to 57.4) | ff_hot | schematic |
+| integrator_loss | ≤ 100 ppm per frame | 31.3 ppm (8.6 to 31.3) | ff_hot | schematic |
 | integrator_cascode_margin | ≥ 10 mV | 77 mV (77 to 230) | ss_cold | schematic |
-| integrator_cascode_margin_swing | ≥ 0 mV | 12.2 mV (12.2 to 19.1), outputs at V_cm ± 0.36 V, input common mode ±50 mV | tt | schematic |
-| strobe_settling | ≤ 0.02 count | 0.0092 count at ±250 fF | ff_hot | extracted |
-| residue_peak | ≤ 1.05 count | 0.87 count at +250 fF | ss_cold | extracted |
+| integrator_cascode_margin_swing | ≥ 0 mV | 12.0 mV (12.0 to 18.8), outputs at V_cm ± 0.36 V, input common mode ±50 mV | tt | schematic |
+| strobe_settling | ≤ 0.02 count | 0.0095 count, every strobe after PD release at ±250 fF | ss_cold | extracted |
+| residue_peak | ≤ 2.22 count | 2.16 count at −250 fF | ff_hot | extracted |
+| strobe_swing | ≤ 360 mV | 249 mV at −250 fF (108 to 249) | ff_hot | extracted |
 | decision_time | ≤ 350 ns | 329.6 ns (175.7 to 329.6) | ss_cold | schematic |
 | preamp_input_low | ≥ −0.2 V | 0.123 V (0.123 to 0.300) | ss_cold | extracted |
 | preamp_input_headroom | ≥ 0.59 V | 0.626 V (0.626 to 0.841) | ss_cold | extracted |
 | preamp_top_plate | ≥ −0.2 V | 0.106 V (0.106 to 0.141) | ss_cold | extracted |
-| vcm_error | ≤ 10 mV | 3.5 mV (2.4 to 3.5) | ss_cold | extracted |
-| vcmi_error | ≤ 6 mV | 2.1 mV (1.4 to 2.1) | ss_cold | extracted |
-| dac_burst_symmetry | ≤ 0.2 % | 0.0009 % (0.0005 to 0.0009) | ss_cold | schematic |
-| dac_settle | ≤ 20 µs | 8.9 µs (7.2 to 8.9) | ss_cold | schematic |
+| vcm_error | ≤ 10 mV | 3.6 mV (1.7 to 3.6) | ss_cold | extracted |
+| vcmi_error | ≤ 6 mV | 2.1 mV (0.9 to 2.1) | ss_cold | extracted |
+| dac_burst_symmetry | ≤ 0.2 % | 0.0012 % (0.0001 to 0.0012) | ss_cold | schematic |
+| dac_settle | ≤ 20 µs | 8.1 µs (6.8 to 8.1) | ss_cold | schematic |
+| dither_span | ≥ 2 counts | 2.324 counts (2.324 to 2.326) | ss_cold | schematic |
+| dither_residual | ≤ 0.001 count | 0.00010 count (0.00007 to 0.00010) | tt | schematic |
+| dither_strobe_settling | ≤ 0.02 count | 0.0107 count after a slot of 1 + 14/6 counts (0.0044 to 0.0107) | ff_hot | schematic |
 
 The wakeup bench also prints the preamplifier output common mode two clocks
-after the third frame's excitation edge against the reference circuit (DR-4):
-0.055 mV at tt, 0.036 mV at ss_cold and 0.027 mV at ff_hot.
+after the third frame's excitation edge against the reference circuit (DR-4),
+and the number of its two runs whose operating point needed ngspice's transient
+fallback: 0.041 mV and 0 at tt, 0.048 mV and 0 at ss_cold, and 0.025 mV and 0 at
+ff_hot.
 
 The powerdown bench also prints each block's share of the power-down current at
-ff_hot: preamplifier 79.7 nA, integrator 49.2 nA, comparator 38.9 nA, DAC 23.7 nA
-and bias 9.1 nA. The convert runs print one count as the integrator's measured
-DAC step, 125.5 mV at ss_cold, 138.5 mV at tt and 152.7 mV at ff_hot (nominal
-139.5 mV).
+ff_hot: DAC 89.7 nA, preamplifier 79.7 nA, integrator 51.0 nA, comparator
+38.9 nA and bias 9.1 nA. The convert runs print one count as the integrator's
+measured DAC step, 84.1 mV at ss_cold, 92.6 mV at tt and 102.1 mV at ff_hot
+(93.0 mV nominal), and the dither legs' unit, 0.1660 to 0.1663 count against
+the 1/6 of the design.
 
 Two figures come from recorded runs that CI does not repeat. The preamplifier's
 loaded gain is 4.7 % below 1.2 V × ΔC / C_f at tt, 4.1 % at ss_cold and 6.4 % at
 ff_hot (`signoff sim signoff/arete_ramp.toml preamp_gain --corner tt,ss_cold,ff_hot`
-on the schematic, 2026-12-21). The block benches at the crossing corners are
-recorded in Crossing corners, and the mismatch run in section 4.
+on the schematic, 2026-12-21, before the dither). The block benches at the
+crossing corners are recorded in Crossing corners, and the mismatch run in
+section 4.
 
 ## 3 Use
 
@@ -207,51 +216,51 @@ clock gate is the kit's latch-based gating cell in synthesis.
 ## 7 Simulation time
 
 Every ngspice run uses one thread, and signoff runs them in parallel on all
-cores. The table lists the time of each bench in the clean-clone `.ci/run` of
-96c279d (2026-12-21) on an 8-core machine, read with `bench-cpu` from its run folders for
-the decks and from the run folders' file times for the commands. A run's time
-there is its wall time under the load of the whole run, with no more runs than
-cores.
+cores. CI's cost is kept in units of the run convert at tt, +250 fF, of the
+same run folder, as `../shared/tools/bench-cpu build/signoff/arete_ramp`
+prints them, because machines of this kind differ by up to seven times in
+speed. The table lists each bench of the clean-clone `.ci/run` of eed534c
+(2026-12-21) on an 8-core machine, where one unit was 222 s. A run's time is
+its wall time under the load of the whole run, with no more runs than cores.
 
-| Bench | Runs | Longest run (min) | Sum (min) |
-|---|---|---|---|
-| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 32.1 | 186.9 |
-| wakeup (two whole circuits, 168 clocks) | 3 | 46.8 | 136.7 |
-| convert | 6 | 9.6 | 56.2 |
-| preamp_offset | 10 | 1.4 | 14.0 |
-| resolution (characterisation and the model) | 3 | 4.1 | 12.1 |
-| bias_wakeup | 3 | 2.9 | 8.7 |
-| power | 1 | 7.2 | 7.2 |
-| preamp_edges | 3 | 1.0 | 2.7 |
-| dac_charge | 3 | 0.9 | 2.6 |
-| sequencer_flow (two threads) | 1 | 2.4 | 2.4 |
-| comparator_delay | 3 | 0.5 | 1.4 |
-| powerdown | 1 | 1.2 | 1.2 |
-| integrator_step | 3 | 0.4 | 1.0 |
-| model_sqnr | 1 | 1.0 | 1.0 |
-| other block benches and sequencer_tb | 13 | 0.3 | 1.4 |
-| total | 60 | | 435 |
+| Bench | Runs | Longest (units) | Sum (units) | Sum (min) |
+|---|---|---|---|---|
+| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 3.75 | 22.0 | 81.5 |
+| wakeup (two single-circuit runs of 168 clocks) | 3 | 4.33 | 12.8 | 47.5 |
+| convert | 6 | 1.00 | 5.7 | 21.1 |
+| resolution (characterisation and the model) | 3 | 0.91 | 2.7 | 10.1 |
+| dac_dither | 3 | 0.44 | 1.3 | 4.7 |
+| sequencer_flow (two threads) | 1 | 0.99 | 1.0 | 3.7 |
+| preamp_offset | 10 | 0.10 | 0.9 | 3.5 |
+| bias_wakeup | 3 | 0.30 | 0.9 | 3.3 |
+| power | 1 | 0.75 | 0.7 | 2.8 |
+| model_sqnr | 1 | 0.61 | 0.6 | 2.2 |
+| other block benches and sequencer_tb | 26 | 0.24 | 1.7 | 5.9 |
+| total | 63 | | 50.3 | 186.3 |
 
-The whole `.ci/run` took 422.8 CPU-minutes of user time and 77.4 minutes of wall
-time, against a ceiling of 180 CPU-minutes, at which a 2-core machine still
-finishes inside CI's 120 minutes, and 35 minutes on 8 cores. Both are listed in
-signoff/pending as simulation-time. The six agreement runs take the most CPU,
-and the wakeup bench sets the wall time. The clean-clone run of the previous
-revision took 326.9 CPU-minutes and 52.0 minutes. The circuit's cost did not
-change between them: the tt convert run at +250 fF has 23,780 time points in
-this run and 23,795 before the integrator's repair, so the difference lies in
-the machine rather than the circuit.
+The run took 50.3 units in all, with 4.33 units for its longest bench, against
+a budget of 55 and 6. The whole `.ci/run`, with the preamplifier's DRC, LVS
+and extraction and both configurations' planted faults, took 36 minutes of
+wall time on 8 cores, with two of the project's own runs still finishing
+beside it in its first minutes. On a 2-core machine as slow as the slowest
+seen (464 s a unit), 50 units are about 390 minutes of CPU and 195 minutes of
+wall time, beyond CI's 120 minutes, which about 31 units would fit. That goal
+is listed in signoff/pending (simulation-time).
 
-A whole-circuit clock costs about 6.4 s of CPU at tt on this machine (the
-72-clock convert run at +250 fF took 464 s on a quiet machine). The four phase
-II clocks of a frame hold 85 % of the time points (Design notes, section 9).
-With a truncation tolerance of 7 (xtrtol) in place of the XSPICE default of 1,
-the same run took about 30 % less with the same codes and residues within
-0.5 mV, but every setting above 1 that was tried (xtrtol 7 at reltol 1e-4 and
-5e-5, xtrtol 3 at 1e-4) let comparator decisions stop runs at some corner. A
-Newton iterate that diverges at a decision turns NaN, and ngspice retries the
-smaller steps from it (Design notes, section 5). The whole-circuit benches
-therefore stay at the default tolerances and reltol 1e-4.
+The DAC's dither legs grew the whole circuit from about 286 to 482 MOS
+devices, and the tt convert run at +250 fF from 104 to 171 s on one machine.
+The units follow that run, so the whole-circuit benches kept their size in
+units, while the wakeup bench, which had held two whole circuits in one
+simulation, now runs them one after the other (Design notes, section 12).
+
+A whole-circuit clock costs most in phase II, where the four clocks of a frame
+hold 85 % of the time points (Design notes, section 9). With a truncation
+tolerance of 7 (xtrtol) in place of the XSPICE default of 1, a convert run
+took about 30 % less with the same codes, but every setting above 1 that was
+tried let comparator decisions stop runs at some corner. A Newton iterate that
+diverges at a decision turns NaN, and ngspice retries the smaller steps from it
+(Design notes, section 5). The whole-circuit benches therefore stay at the
+default tolerances and reltol 1e-4.
 
 ## 8 Repository
 
