@@ -161,9 +161,8 @@ scales with 0.5 / (1 − duty). The slowest comparator decision comes 329.6 ns
 after the rising edge at ss_cold and must be latched by the falling edge. CLK
 must therefore be high for 47 % to 55 % of its period, and it must run whenever
 PD is low (section 7). The table gives the whole circuit at both limits at
-+250 fF (`make duty`, 2026-12-21, extracted preamplifier, run before the
-integrator's cascode repair of the same day), against 6.87 and 9.75 counts/pF
-at 50 %.
++250 fF (`make duty`, 2026-12-21, extracted preamplifier, dithered design),
+against 6.87 and 9.76 counts/pF at 50 %.
 
 .. list-table::
    :header-rows: 1
@@ -175,20 +174,20 @@ at 50 %.
      - Settling at the strobe (count)
    * - ss_cold
      - 47 %
-     - 6.491
-     - 0.0012
+     - 6.482
+     - 0.0071
    * - ss_cold
      - 55 %
-     - 7.637
-     - 0.0005
+     - 7.625
+     - 0.0079
    * - ff_hot
      - 47 %
-     - 9.199
-     - 0.0104
+     - 9.204
+     - 0.0069
    * - ff_hot
      - 55 %
-     - 10.832
-     - 0.0122
+     - 10.841
+     - 0.0083
 
 4 Characteristics
 -----------------
@@ -371,7 +370,7 @@ corner.
      - 9.750
 
 The gain follows R × C_int and the DAC current of each corner, and the CLK duty
-cycle (section 3.3). Over five mismatch draws at tt it spread by 1.7 % rms
+cycle (section 3.3). Over five mismatch draws at tt it spread by 1.6 % rms
 (`make mismatch`, README section 4).
 
 .. image:: transfer.png
@@ -557,15 +556,14 @@ so inputs above about 400 fF should not be used at any corner.
 -------------
 
 CLK must run whenever PD is low. In a recorded tt case at +250 fF
-(`make stopped-clock`, 2026-12-21, extracted preamplifier, before the
-integrator's cascode repair) CLK was held low for
-10.5 µs during a DAC pulse after VALID had risen. The DAC drove the integrator
-to −1.19 V differential (8.6 counts), and VALID stayed high through the hold.
-After the restart the interrupted frame still gave a code with VALID high, VALID
-fell two clocks later when the excitation edge was seen out of place, and it
-rose again 36 clocks (28.1 µs) after the restart, after three invalid codes.
-A host must therefore discard codes around any clock interruption, or hold PD
-high while CLK is stopped.
+(`make stopped-clock`, 2026-12-21, extracted preamplifier, dithered design)
+CLK was held low for 10.5 µs during a DAC pulse after VALID had risen. The DAC
+drove the integrator to −1.19 V differential (12.9 counts), and VALID stayed
+high through the hold. After the restart the interrupted frame still gave a
+code with VALID high, VALID fell two clocks later when the excitation edge was
+seen out of place, and it rose again 36 clocks (28.1 µs) after the restart,
+after three invalid codes. A host must therefore discard codes around any
+clock interruption, or hold PD high while CLK is stopped.
 
 Inputs above about 400 fF leave the linear range, and inputs beyond full scale
 (410 fF at ff_hot) overload the loop (section 6.4).

@@ -595,8 +595,10 @@ by a ratio of mirror devices (section 12).
        the two-device sink needs 0.26 V against the 0.18 V left. A lower
        fixed gate would put M10 in triode at 1.32 V as well and raise the
        loss above 100 ppm.
-     - None yet. A sink cascode gate that follows VDDA/2 would hold both
-       supplies. Listed (integrator-swing-headroom).
+     - No gate can hold both supplies, since the stack itself needs the
+       room. C_int was raised to 8.4 pF for the dither, which keeps the
+       outputs within V_cm ± 0.24 V there, where every cascode is saturated
+       (section 12).
 
 
 12 Threshold dither in the circuit

@@ -307,11 +307,13 @@ fault was shown.
        every cascode is saturated with the outputs at V_cm ± 0.36 V and the
        input common mode at ±50 mV at the three locked corners and four of
        the six crossings. At 1.08 V and 85 °C (ss_hot, ff_hot_lowv) the sink
-       cascodes are still 74 and 82 mV out at V_cm − 0.36 V, which takes a
-       sink cascode gate that follows VDDA (Design notes, section 11).
+       cascodes are still 74 and 82 mV out at V_cm − 0.36 V. C_int, later
+       raised to 8.4 pF for the dither, keeps the outputs within V_cm ±
+       0.24 V there, where they are saturated (section 6, FB-7).
      - integrator_loop prints the least margin over the output and
-       common-mode ranges, row integrator_cascode_margin_swing; the two
-       crossings stay listed (integrator-swing-headroom).
+       common-mode ranges, row integrator_cascode_margin_swing. make
+       crossings reads it at ±0.24 V at ss_hot and ff_hot_lowv (24.1 and
+       30.7 mV).
 
 5 Review of the threshold dither plan
 -------------------------------------

@@ -17,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from model import characterise, converter, decimate, resolution  # noqa: E402
+from model import characterise, converter, decimate, dither, resolution  # noqa: E402
 from model.parameters import ParameterError, Parameters, UNITS  # noqa: E402
 import codes  # noqa: E402
 import wakeup_post  # noqa: E402
@@ -198,18 +198,24 @@ def resolution_by_length(params, dcaps, lengths, records=RECORDS, seed=SEED):
     column = np.repeat(dcaps, streams)[:, np.newaxis]
     rng = np.random.default_rng(seed)
 
+    lfsr = np.tile(resolution.stream_states(streams), len(dcaps))
+
     held = np.zeros(len(column))
     for _ in range(resolution.warmup_records(params)):
-        _, residues = converter.simulate(params, column, decimate.RECORD, seed=rng, residue=held)
+        _, residues = converter.simulate(params, column, decimate.RECORD, seed=rng, residue=held,
+                                         dither=lfsr)
         held = residues[:, -1]
+        lfsr = dither.advance(lfsr, decimate.RECORD)
 
     table = np.empty((len(dcaps), len(lengths)))
     for index, length in enumerate(lengths):
-        state = held.copy()
+        state, sequence = held.copy(), lfsr.copy()
         outputs = []
         for _ in range(RECORDS_PER_STREAM):
-            stream, residues = converter.simulate(params, column, int(length), seed=rng, residue=state)
+            stream, residues = converter.simulate(params, column, int(length), seed=rng, residue=state,
+                                                  dither=sequence)
             state = residues[:, -1]
+            sequence = dither.advance(sequence, int(length))
             outputs.append(sinc2(stream, int(length))[:, 0])
         farads = np.stack(outputs, axis=1).reshape(len(dcaps), -1)[:, :records] / params.gain
         table[:, index] = np.std(farads, axis=1, ddof=1) * 1e18
@@ -225,13 +231,17 @@ def model_transfer(params, dcaps, records=TRANSFER_RECORDS):
     """
     dcaps = np.asarray(dcaps, dtype=float)
     column = dcaps[:, np.newaxis]
+    lfsr = np.full(len(dcaps), dither.SEED)
     _, residues = converter.simulate(params, column, decimate.RECORD, noise=False,
-                                     residue=resolution.idle_residue(params, dcaps))
+                                     residue=resolution.idle_residue(params, dcaps), dither=lfsr)
     held = residues[:, -1]
+    lfsr = dither.advance(lfsr, decimate.RECORD)
     outputs = []
     for _ in range(records):
-        stream, residues = converter.simulate(params, column, decimate.RECORD, noise=False, residue=held)
+        stream, residues = converter.simulate(params, column, decimate.RECORD, noise=False, residue=held,
+                                              dither=lfsr)
         held = residues[:, -1]
+        lfsr = dither.advance(lfsr, decimate.RECORD)
         outputs.append(decimate.decimate(stream)[:, 0])
     return np.mean(outputs, axis=0)
 

@@ -233,8 +233,12 @@ def test_bad_streams_fail(stream, length):
 def test_white_input_noise_through_the_filter():
     # Input noise passes the loop unshaped, so the rms is its sigma times
     # the filter's noise gain, which halves from 400 to 1600 conversions.
+    # Legs of no size leave the loop undithered, whose shaped error is far
+    # below this input noise.
+    legs = {f"dither_{group}{bit}": 0.0 for group in "ab" for bit in range(3)}
     params = NOMINAL.with_values("test", preamp_noise=0.6e-6, comparator_noise=0.0,
-                                 dac_noise_white=0.0, dac_noise_flicker=0.0)
+                                 dac_noise_white=0.0, dac_noise_flicker=0.0,
+                                 dither_noise_white=0.0, **legs)
     sigma = converter.input_noise(params)["total"] * 1e18
     assert 800 < sigma < 1200
     table = plots.resolution_by_length(params, (200e-15, -100e-15), (400, 1600), records=128)

@@ -152,21 +152,22 @@ Further targets, outside CI:
 ## 4 Mismatch
 
 The mismatch run (`make mismatch`) repeated convert at tt, ±250 fF, with five
-mismatch draws, on 2026-12-21 with the extracted preamplifier. The table gives the
-range and standard deviation over the five draws at each sign.
+mismatch draws, on 2026-12-21 with the extracted preamplifier and the dithered
+design. The table gives the range and standard deviation over the five draws
+at each sign.
 
 | Figure | −250 fF | +250 fF | Without mismatch |
 |---|---|---|---|
-| Gain (counts/pF) | 8.028 to 8.363 (σ 0.137) | 8.028 to 8.361 (σ 0.136) | 8.119, 8.121 |
-| One count, the DAC step (mV) | 134.5 to 139.9 (σ 2.26) | 134.5 to 139.9 (σ 2.26) | 138.5 |
-| Residue mean over four frames (count) | −0.255 to 0.106 (σ 0.14) | −0.059 to 0.518 (σ 0.24) | −0.239, 0.009 |
-| Settling at the strobe (count) | 0.0003 to 0.0006 | 0.0002 to 0.0006 | 0.0003, 0.0002 |
+| Gain (counts/pF) | 8.055 to 8.343 (σ 0.127) | 8.063 to 8.354 (σ 0.129) | 8.115, 8.125 |
+| One count, the DAC step (mV) | 90.2 to 93.1 (σ 1.29) | 90.0 to 93.2 (σ 1.44) | 92.6 |
+| Residue mean over four frames (count) | −0.577 to −0.247 (σ 0.15) | −0.440 to −0.100 (σ 0.14) | −0.631, −0.361 |
+| Settling at the strobe (count) | 0.0011 to 0.0020 | 0.0010 to 0.0013 | 0.0020, 0.0011 |
 
-The gain spread of 1.7 % rms follows the DAC step, that is the DAC current's
+The gain spread of 1.6 % rms follows the DAC step, that is the DAC current's
 mismatch. The residue's mean over four frames is set mostly by where the
-quantization pattern of the four frames falls, so the comparator's and the
-integrator's offsets are not resolved by this run. Every draw stays inside
-6 to 12 counts/pF.
+quantization pattern and the dither sequence of the four frames fall, so the
+comparator's and the integrator's offsets are not resolved by this run. Every
+draw stays inside 6 to 12 counts/pF.
 
 ## 5 Model
 
