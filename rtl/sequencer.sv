@@ -116,29 +116,45 @@ module sequencer (
   // taken on the next rising edge, so it lasts exactly the CLK low time.
   // The first frame has no DAC pulse, because its decisions are taken on an
   // integrator held in reset and the last pulse would end as irst falls.
+  // Dither set A pulses in every phase II slot of a frame with irst low, and
+  // set B in the middle two.
   logic dac_toggle, dac_copy, rst_toggle, rst_copy;
+  logic dither_a_toggle, dither_a_copy, dither_b_toggle, dither_b_copy;
   logic rst_pulse;
+  logic dither_slot;
+
+  assign dither_slot = phase_two && !irst;
 
   always_ff @(negedge clk or posedge pd)
     if (pd) begin
-      dac_toggle <= 1'b0;
-      rst_toggle <= 1'b0;
+      dac_toggle      <= 1'b0;
+      rst_toggle      <= 1'b0;
+      dither_a_toggle <= 1'b0;
+      dither_b_toggle <= 1'b0;
     end else begin
       if (phase_two && !first_frame) dac_toggle <= !dac_toggle;
       if (aligned && (count == 3'd4 || (first_frame && !count[2]))) rst_toggle <= !rst_toggle;
+      if (dither_slot) dither_a_toggle <= !dither_a_toggle;
+      if (dither_slot && count[1] != count[0]) dither_b_toggle <= !dither_b_toggle;
     end
 
   always_ff @(posedge clk or posedge pd)
     if (pd) begin
-      dac_copy <= 1'b0;
-      rst_copy <= 1'b0;
+      dac_copy      <= 1'b0;
+      rst_copy      <= 1'b0;
+      dither_a_copy <= 1'b0;
+      dither_b_copy <= 1'b0;
     end else begin
-      dac_copy <= dac_toggle;
-      rst_copy <= rst_toggle;
+      dac_copy      <= dac_toggle;
+      rst_copy      <= rst_toggle;
+      dither_a_copy <= dither_a_toggle;
+      dither_b_copy <= dither_b_toggle;
     end
 
   assign dac_on    = dac_toggle ^ dac_copy;
   assign rst_pulse = rst_toggle ^ rst_copy;
+  assign dith_on_a = dither_a_toggle ^ dither_a_copy;
+  assign dith_on_b = dither_b_toggle ^ dither_b_copy;
 
   // The preamplifier is held in reset from PD release until the frame is
   // aligned, and its CMFB is refreshed on every clock of the first frame up
@@ -175,10 +191,8 @@ module sequencer (
 
   logic [15:0] lfsr;
   logic [2:0]  level;
-  logic        dither_slot;
 
-  assign level       = {lfsr[10], lfsr[5], lfsr[0]};
-  assign dither_slot = phase_two && !irst;
+  assign level = {lfsr[10], lfsr[5], lfsr[0]};
 
   always_ff @(negedge clk or posedge pd)
     if (pd)               lfsr <= DITHER_SEED;
@@ -205,30 +219,6 @@ module sequencer (
         default: ;
       endcase
     end
-
-  // Leg pulses, made like dac_on
-  logic dither_a_toggle, dither_a_copy, dither_b_toggle, dither_b_copy;
-
-  always_ff @(negedge clk or posedge pd)
-    if (pd) begin
-      dither_a_toggle <= 1'b0;
-      dither_b_toggle <= 1'b0;
-    end else begin
-      if (dither_slot) dither_a_toggle <= !dither_a_toggle;
-      if (dither_slot && count[1] != count[0]) dither_b_toggle <= !dither_b_toggle;
-    end
-
-  always_ff @(posedge clk or posedge pd)
-    if (pd) begin
-      dither_a_copy <= 1'b0;
-      dither_b_copy <= 1'b0;
-    end else begin
-      dither_a_copy <= dither_a_toggle;
-      dither_b_copy <= dither_b_toggle;
-    end
-
-  assign dith_on_a = dither_a_toggle ^ dither_a_copy;
-  assign dith_on_b = dither_b_toggle ^ dither_b_copy;
 
   // Comparator clock
   // Only the rising edges 4 to 7 of a frame clock the comparator. The
