@@ -321,13 +321,13 @@ revision's circuits on 2026-12-21.
      - met
    * - flow_setup_slow, flow_hold_slow
      - ≥ 0 ns
-     - 8.96 ns, 0.318 ns
+     - 8.85 ns, 0.317 ns
      - slow Liberty, 5 % derate
      - OpenROAD
      - met
    * - flow_setup_fast, flow_hold_fast
      - ≥ 0 ns
-     - 9.45 ns, 0.106 ns
+     - 9.41 ns, 0.104 ns
      - fast Liberty, 5 % derate
      - OpenROAD
      - met

@@ -37,8 +37,8 @@ are xschem schematics with estimated wire loads.
 ## 2 Results
 
 The table gives each row of the specification and each of the project's own rows
-with the figure of the clean-clone `.ci/run` of this revision's circuits, made
-on 2026-12-21 on an 8-core machine.
+with the figure of the clean-clone `.ci/run` of 13b47ca, made on 2026-12-21 on
+an 8-core machine.
 "Extracted" means the whole circuit or bench ran with the preamplifier's
 extracted layout and the other blocks' schematics, "schematic" that the bench
 holds no preamplifier, and "model" that the Python model ran with parameters
@@ -68,8 +68,8 @@ corner and the range. The datasheet gives the same rows.
 | sequencer_bench | 0 | 0 failures | RTL | Icarus | met |
 | sequencer_reset | 0 | 0 unknown outputs | RTL | Icarus | met |
 | flow_route | 0 | 0 violations | | OpenROAD | met |
-| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 8.96 ns, 0.318 ns | slow Liberty, 5 % derate | OpenROAD | met |
-| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 9.45 ns, 0.106 ns | fast Liberty, 5 % derate | OpenROAD | met |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 8.85 ns, 0.317 ns | slow Liberty, 5 % derate | OpenROAD | met |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 9.41 ns, 0.104 ns | fast Liberty, 5 % derate | OpenROAD | met |
 
 The project's own rows are listed below. Each one guards a finding of the design
 review (Design review, sections 1 to 6).
@@ -210,7 +210,7 @@ unknown output. It also checks the LFSR at every fall of irst, the first 32
 dither levels after PD release against tests/cases/dither_levels.txt, the
 inverted bits of every removing slot, and that a cut frame leaves no dither
 pulse. flow/sequencer_flow.sh takes it through the kit's stock OpenROAD flow
-with sg13g2_stdcell (248 cells after synthesis on a 132.0 µm square die) and
+with sg13g2_stdcell (251 cells after synthesis on a 132.6 µm square die) and
 times it with OpenSTA at the slow and fast Liberty with a 5 % derate. The comparator
 clock gate is the kit's latch-based gating cell in synthesis.
 
@@ -220,33 +220,32 @@ Every ngspice run uses one thread, and signoff runs them in parallel on all
 cores. CI's cost is kept in units of the run convert at tt, +250 fF, of the
 same run folder, as `../shared/tools/bench-cpu build/signoff/arete_ramp`
 prints them, because machines of this kind differ by up to seven times in
-speed. The table lists each bench of the clean-clone `.ci/run` of eed534c
-(2026-12-21) on an 8-core machine, where one unit was 222 s. A run's time is
+speed. The table lists each bench of the clean-clone `.ci/run` of 13b47ca
+(2026-12-21) on an 8-core machine, where one unit was 231 s. A run's time is
 its wall time under the load of the whole run, with no more runs than cores.
 
 | Bench | Runs | Longest (units) | Sum (units) | Sum (min) |
 |---|---|---|---|---|
-| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 3.75 | 22.0 | 81.5 |
-| wakeup (two single-circuit runs of 168 clocks) | 3 | 4.33 | 12.8 | 47.5 |
-| convert | 6 | 1.00 | 5.7 | 21.1 |
-| resolution (characterisation and the model) | 3 | 0.91 | 2.7 | 10.1 |
-| dac_dither | 3 | 0.44 | 1.3 | 4.7 |
-| sequencer_flow (two threads) | 1 | 0.99 | 1.0 | 3.7 |
-| preamp_offset | 10 | 0.10 | 0.9 | 3.5 |
-| bias_wakeup | 3 | 0.30 | 0.9 | 3.3 |
-| power | 1 | 0.75 | 0.7 | 2.8 |
-| model_sqnr | 1 | 0.61 | 0.6 | 2.2 |
-| other block benches and sequencer_tb | 26 | 0.24 | 1.7 | 5.9 |
-| total | 63 | | 50.3 | 186.3 |
+| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 3.97 | 23.1 | 88.9 |
+| wakeup (two single-circuit runs of 168 clocks) | 3 | 4.78 | 14.2 | 54.4 |
+| convert | 6 | 1.07 | 6.2 | 24.0 |
+| resolution (characterisation and the model) | 3 | 1.03 | 3.0 | 11.5 |
+| dac_dither | 3 | 0.43 | 1.2 | 4.8 |
+| preamp_offset | 10 | 0.10 | 0.9 | 3.6 |
+| bias_wakeup | 3 | 0.30 | 0.9 | 3.4 |
+| power | 1 | 0.78 | 0.8 | 3.0 |
+| sequencer_flow (two threads) | 1 | 0.74 | 0.7 | 2.8 |
+| model_sqnr | 1 | 0.45 | 0.4 | 1.7 |
+| other block benches and sequencer_tb | 26 | 0.15 | 1.4 | 4.6 |
+| total | 63 | | 52.8 | 202.7 |
 
-The run took 50.3 units in all, with 4.33 units for its longest bench, against
+The run took 52.8 units in all, with 4.78 units for its longest bench, against
 a budget of 55 and 6. The whole `.ci/run`, with the preamplifier's DRC, LVS
-and extraction and both configurations' planted faults, took 36 minutes of
-wall time on 8 cores, with two of the project's own runs still finishing
-beside it in its first minutes. On a 2-core machine as slow as the slowest
-seen (464 s a unit), 50 units are about 390 minutes of CPU and 195 minutes of
-wall time, beyond CI's 120 minutes, which about 31 units would fit. That goal
-is listed in signoff/pending (simulation-time).
+and extraction and both configurations' planted faults, took 37 minutes of
+wall time on 8 cores. On a 2-core machine as slow as the slowest seen (464 s a
+unit), 53 units are about 410 minutes of CPU and 205 minutes of wall time,
+beyond CI's 120 minutes, which about 31 units would fit. That goal is listed
+in signoff/pending (simulation-time).
 
 The DAC's dither legs grew the whole circuit from about 286 to 482 MOS
 devices, and the tt convert run at +250 fF from 104 to 171 s on one machine.
