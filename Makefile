@@ -22,7 +22,7 @@ all: deps build demo
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
-	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
 build: netlists sequencer layout
 

@@ -97,6 +97,10 @@ def nearest_edges(edges, instants, window=CLOCK_PERIOD / 4):
 # before the DAC pulse that starts at the falling edge.
 SETTLED = 0.45
 
+# What the comparator sees is read 2 ns before its strobe crosses mid-supply,
+# because its kickback moves the integrator from the strobe's rise on.
+BEFORE_STROBE = 2e-9
+
 
 # Lines that set each phase II slot's charge: the decision and both dither sets
 CONTROL_LINES = ("dac_dir", "dith_on_a", "dith_a0", "dith_a1", "dith_a2",
@@ -234,7 +238,8 @@ def settle_errors(time, columns, logic_high, begin, end, count_volts, prefix="xd
     if np.any(strobes - launched > SETTLED * CLOCK_PERIOD):
         raise WaveformError("a comparator strobe comes after the settled reading")
     difference = differential(columns, prefix)
-    moved = sample(time, difference, launched + SETTLED * CLOCK_PERIOD) - sample(time, difference, strobes)
+    moved = (sample(time, difference, launched + SETTLED * CLOCK_PERIOD)
+             - sample(time, difference, strobes - BEFORE_STROBE))
     return np.abs(moved) / count_volts
 
 

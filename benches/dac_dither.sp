@@ -15,6 +15,11 @@ DAC dither legs: levels, residual and strobe settling
 .param f3    = {t0 + 3*frame}
 .param f4    = {t0 + 4*frame}
 
+* The model's characterisation reads the legs and one count alone, which
+* frames 0 and 1 hold, so with legs_only = 1 the run stops after them.
+.param legs_only = 0
+.csparam legs_only_run = {legs_only}
+
 * ---------------------------------------------------------------------------
 * Supply, reference and bias as in the top level
 * ---------------------------------------------------------------------------
@@ -213,9 +218,6 @@ rclk   clkd   clk 100
 
 .control
 set num_threads=1
-* A 5 ns ceiling misread the ringing at the strobe by up to 0.03 count at
-* ff_hot, and 2 ns agrees with 0.5 ns within 0.001 count.
-tran 1n 31.9u 0 2n
 
 * Frame times, as in the parameters above
 let tc   = 781.25n
@@ -224,6 +226,16 @@ let f1   = f0 + 8*tc
 let f2   = f1 + 8*tc
 let f3   = f2 + 8*tc
 let f4   = f3 + 8*tc
+let legs_only = legs_only_run
+
+* A 5 ns ceiling misread the ringing at the strobe by up to 0.03 count at
+* ff_hot, and 2 ns agrees with 0.5 ns within 0.001 count.
+if legs_only > 0
+  let t_end = f2 + 0.5*tc
+  tran 1n $&t_end 0 2n
+else
+  tran 1n 31.9u 0 2n
+end
 let vd   = v(intp) - v(intn)
 let half = 0.5*vecmax(v(clk))
 
@@ -254,19 +266,6 @@ let t = f1 + 7.45*tc
 meas tran out_r3 find vd at=$&t
 let t = f2 + 0.45*tc
 meas tran out_r4 find vd at=$&t
-let t = f2 + 4.45*tc
-meas tran out_sa0 find vd at=$&t
-let t = f2 + 6.45*tc
-meas tran out_sa1 find vd at=$&t
-let t = f3 + 0.45*tc
-meas tran out_sa2 find vd at=$&t
-let t = f3 + 4.45*tc
-meas tran out_sb0 find vd at=$&t
-let t = f3 + 6.45*tc
-meas tran out_sb1 find vd at=$&t
-let t = f4 + 0.45*tc
-meas tran out_sb2 find vd at=$&t
-
 * Main pulse and set levels
 let count_v    = ((out_r2 - out_r1) + (out_r3 - out_r2) - (out_r1 - out_r0) - (out_r4 - out_r3))/4
 let level_a111 = out_a1 - out_a0
@@ -288,33 +287,6 @@ let dither_b1_v = (level_b010 - level_b000)/2
 let dither_b2_v = (level_b100 - level_b000)/2
 let dither_span = 2*(abs(dither_a0_v) + abs(dither_a1_v) + abs(dither_a2_v))/count_v
 
-* Charge left by an injected and removed level, against the same pulses
-* without dither
-let residual_a_pos = ((out_sa1 - out_sa0) - (out_r2 - out_r0))/count_v
-let residual_a_neg = ((out_sa2 - out_sa1) - (out_r4 - out_r2))/count_v
-let residual_b_pos = ((out_sb1 - out_sb0) - (out_r2 - out_r0))/count_v
-let residual_b_neg = ((out_sb2 - out_sb1) - (out_r4 - out_r2))/count_v
-let residual = max(max(abs(residual_a_pos), abs(residual_a_neg)), max(abs(residual_b_pos), abs(residual_b_neg)))
-
-* Strobe settling after the two slots of 1 + 14/6 counts
-let t = f4 + 5.75*tc
-meas tran clk_down when v(clk)=$&half rise=1 from=$&t
-meas tran strobe_down when v(xcmp.strobe)=$&half rise=1 from=$&clk_down
-let t = f4 + 6.75*tc
-meas tran clk_up when v(clk)=$&half rise=1 from=$&t
-meas tran strobe_up when v(xcmp.strobe)=$&half rise=1 from=$&clk_up
-let t_down = clk_down + 0.45*tc
-let t_up   = clk_up + 0.45*tc
-meas tran out_strobe_down find vd at=$&strobe_down
-meas tran out_settled_down find vd at=$&t_down
-meas tran out_strobe_up find vd at=$&strobe_up
-meas tran out_settled_up find vd at=$&t_up
-let settle_down  = abs(out_settled_down - out_strobe_down)/count_v
-let settle_up    = abs(out_settled_up - out_strobe_up)/count_v
-let settle_worst = max(settle_down, settle_up)
-let strobe_ns    = max(strobe_down - clk_down, strobe_up - clk_up)*1e9
-let late         = (strobe_down gt t_down) + (strobe_up gt t_up)
-
 * Figures
 echo "count_v = $&count_v"
 echo "dither_a0_v = $&dither_a0_v"
@@ -324,20 +296,69 @@ echo "dither_b0_v = $&dither_b0_v"
 echo "dither_b1_v = $&dither_b1_v"
 echo "dither_b2_v = $&dither_b2_v"
 echo "dither_span = $&dither_span"
-echo "residual_a_pos = $&residual_a_pos"
-echo "residual_a_neg = $&residual_a_neg"
-echo "residual_b_pos = $&residual_b_pos"
-echo "residual_b_neg = $&residual_b_neg"
-echo "residual = $&residual"
-echo "strobe_ns = $&strobe_ns"
-* A strobe after the settled reading would measure nothing, so the figure
-* is left out and its row fails.
-if late gt 0
-  echo "settle_worst not measured: a strobe comes after its settled reading"
-else
-  echo "settle_down = $&settle_down"
-  echo "settle_up = $&settle_up"
-  echo "settle_worst = $&settle_worst"
+
+if legs_only = 0
+  let t = f2 + 4.45*tc
+  meas tran out_sa0 find vd at=$&t
+  let t = f2 + 6.45*tc
+  meas tran out_sa1 find vd at=$&t
+  let t = f3 + 0.45*tc
+  meas tran out_sa2 find vd at=$&t
+  let t = f3 + 4.45*tc
+  meas tran out_sb0 find vd at=$&t
+  let t = f3 + 6.45*tc
+  meas tran out_sb1 find vd at=$&t
+  let t = f4 + 0.45*tc
+  meas tran out_sb2 find vd at=$&t
+
+  * Charge left by an injected and removed level, against the same pulses
+  * without dither
+  let residual_a_pos = ((out_sa1 - out_sa0) - (out_r2 - out_r0))/count_v
+  let residual_a_neg = ((out_sa2 - out_sa1) - (out_r4 - out_r2))/count_v
+  let residual_b_pos = ((out_sb1 - out_sb0) - (out_r2 - out_r0))/count_v
+  let residual_b_neg = ((out_sb2 - out_sb1) - (out_r4 - out_r2))/count_v
+  let residual = max(max(abs(residual_a_pos), abs(residual_a_neg)), max(abs(residual_b_pos), abs(residual_b_neg)))
+
+  * Strobe settling after the two slots of 1 + 14/6 counts
+  let t = f4 + 5.75*tc
+  meas tran clk_down when v(clk)=$&half rise=1 from=$&t
+  meas tran strobe_down when v(xcmp.strobe)=$&half rise=1 from=$&clk_down
+  let t = f4 + 6.75*tc
+  meas tran clk_up when v(clk)=$&half rise=1 from=$&t
+  meas tran strobe_up when v(xcmp.strobe)=$&half rise=1 from=$&clk_up
+  let t_down = clk_down + 0.45*tc
+  let t_up   = clk_up + 0.45*tc
+
+  * Read 2 ns before the strobe's midpoint, because the comparator's
+  * kickback moves the output from the strobe's rise on, and a time given
+  * through $& keeps only six digits.
+  let seen_down = strobe_down - 2n
+  let seen_up   = strobe_up - 2n
+  meas tran out_strobe_down find vd at=$&seen_down
+  meas tran out_settled_down find vd at=$&t_down
+  meas tran out_strobe_up find vd at=$&seen_up
+  meas tran out_settled_up find vd at=$&t_up
+  let settle_down  = abs(out_settled_down - out_strobe_down)/count_v
+  let settle_up    = abs(out_settled_up - out_strobe_up)/count_v
+  let settle_worst = max(settle_down, settle_up)
+  let strobe_ns    = max(strobe_down - clk_down, strobe_up - clk_up)*1e9
+  let late         = (strobe_down gt t_down) + (strobe_up gt t_up)
+
+  echo "residual_a_pos = $&residual_a_pos"
+  echo "residual_a_neg = $&residual_a_neg"
+  echo "residual_b_pos = $&residual_b_pos"
+  echo "residual_b_neg = $&residual_b_neg"
+  echo "residual = $&residual"
+  echo "strobe_ns = $&strobe_ns"
+  * A strobe after the settled reading would measure nothing, so the figure
+  * is left out and its row fails.
+  if late gt 0
+    echo "settle_worst not measured: a strobe comes after its settled reading"
+  else
+    echo "settle_down = $&settle_down"
+    echo "settle_up = $&settle_up"
+    echo "settle_worst = $&settle_worst"
+  end
 end
 .endc
 

@@ -18,6 +18,13 @@ COLUMNS = ("clk", "pd_b", "strobe", "valid", *codes.CODE_BITS,
 
 def report(path, logic_high):
     time, columns = codes.read_wrdata(path, COLUMNS)
+    return report_columns(time, columns, logic_high)
+
+
+def report_columns(time, columns, logic_high):
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise codes.WaveformError(f"no column {', '.join(missing)}")
     half = logic_high / 2
 
     release = codes.crossings(time, columns["pd_b"], half, rising=False)

@@ -49,11 +49,12 @@ def simulate(folder, header, netlist):
     return paths
 
 
-def merge(reference_path, woken_path, merged_path):
-    """One file in the columns of wakeup_post, on the union of both time grids.
+def merge(reference_path, woken_path):
+    """Time and columns of wakeup_post, on the union of both time grids.
 
     The reference keeps the plain names and the circuit under test takes the
-    suffix _b, as two circuits in one simulation would write them.
+    suffix _b, as two circuits in one simulation would write them. The merged
+    waveforms stay in memory, because a file of them takes about 35 MB.
     """
     time_a, reference = codes.read_wrdata(reference_path, RUN_COLUMNS)
     time_b, woken = codes.read_wrdata(woken_path, RUN_COLUMNS)
@@ -68,11 +69,7 @@ def merge(reference_path, woken_path, merged_path):
     for side in ("prep", "pren"):
         columns["xdut.xfirst." + side] = np.interp(time, time_a, reference["xdut.xcore." + side])
         columns["xdut.xsecond." + side] = np.interp(time, time_b, woken["xdut.xcore." + side])
-    names = list(columns)
-    with open(merged_path, "w") as handle:
-        handle.write(" ".join(["time", *(f"v({name})" for name in names)]) + "\n")
-        np.savetxt(handle, np.column_stack([time, *(columns[name] for name in names)]), fmt="%.9e")
-    return merged_path
+    return time, columns
 
 
 def main():
@@ -85,8 +82,8 @@ def main():
     (logic_high,) = codes.settings("wakeup_run", "VDDD")
     try:
         runs = simulate(folder, header, netlist)
-        merged = merge(runs["reference"][0], runs["under_test"][0], os.path.join(folder, "wakeup.txt"))
-        figures = wakeup_post.report(merged, logic_high)
+        time, columns = merge(runs["reference"][0], runs["under_test"][0])
+        figures = wakeup_post.report_columns(time, columns, logic_high)
     except (characterise.CharacterisationError, codes.WaveformError) as error:
         sys.exit(f"wakeup_run: {error}")
     figures["op_fallbacks"] = sum(fallback for _, fallback in runs.values())

@@ -331,6 +331,12 @@ revision's circuits on 2026-12-21.
      - fast Liberty, 5 % derate
      - OpenROAD
      - met
+   * - flow_rules_slow, flow_rules_fast (project rows)
+     - 0, 0
+     - 0 and 0 violators of max slew, capacitance and fanout and min pulse width
+     - slow and fast Liberty
+     - OpenROAD
+     - met
 
 5 Gain and transfer
 -------------------

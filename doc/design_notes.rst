@@ -441,6 +441,22 @@ and fix, so that it is not repeated. Figures name the run that showed them.
        a port.
      - Synthesis uses the kit's latch-based clock gate, whose Liberty view
        times the enable. The RTL view for Icarus keeps the AND.
+   * - With the dither outputs the clock root drove 16 loads against the
+       slow Liberty's limit of 8, while every slack of the flow bench was
+       met.
+     - The flow bench printed slacks and routing violations only, and
+       OpenSTA lists design rule violators in a separate report.
+     - CTS_BUF_DISTANCE is 50 µm. flow/sta.tcl brackets the violator list,
+       flow/reports.py counts the violators of max slew, capacitance and
+       fanout and min pulse width at each Liberty, and the rows
+       flow_rules_slow and flow_rules_fast hold both at 0.
+   * - The cmp_clk output was an unconstrained endpoint, and an output delay
+       on the port left it untimed.
+     - OpenSTA times no path into a pin that defines a clock, and cmp_clk was
+       created on the port.
+     - cmp_clk is created on the clock gate's output, and the port has the
+       10 ns settle budget of the other outputs against both edges of clk.
+       Its setup slack is 9.78 ns (slow) and 9.80 ns (fast).
    * - options trtol had no effect on whole-circuit runs, while xtrtol did.
      - With XSPICE devices in a deck, ngspice takes a truncation tolerance of
        1 for the whole circuit. A typical conversion took 280 s at 1 and
@@ -722,3 +738,69 @@ second to fourth decisions are dithered.
      - pd is driven through 100 Ω instead of 1 kΩ, and the bench runs at
        reltol 3e-5, with which both signs complete at tt, ss_cold and
        ff_hot.
+
+13 Simulation cost and CI machines
+----------------------------------
+
+Three whole-circuit benches hold most of CI's cost, and the specification
+fixes their length: convert (six runs of 72 clocks, which are the unit),
+agreement (24 codes after the integrator reset at two ΔC and three corners)
+and wakeup (16 valid codes of two circuits at three corners). Their clocks
+alone come to about 37 units, above the goal of 31, and a cheaper clock
+shortens the unit by the same factor. The goal can therefore be met only by
+shorter runs than the specification asks for, and it stays listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The characterisation of each resolution and agreement run took about
+       250 s at tt, of which the DAC dither bench took 144 s.
+     - The characterisation reads only the legs and one count, from the
+       first two of the bench's five frames, and the rest of the run serves
+       its own rows.
+     - The bench stops after frame 1 when the characterisation sets
+       legs_only, and reads the same legs to the printed digit in 62 s at
+       tt. Nine runs in CI save about 12 minutes of CPU.
+   * - The agreement run went 7.7 clocks past its last counted code.
+     - irst falls on clock 14 and the 24th code is read on clock 206.3 at
+       every corner, because the sequencer's timing follows CLK and EXC
+       alone.
+     - The run ends at 208 clocks instead of 214.
+   * - In an 8-core sign-off run the wakeup runs, the longest, started after
+       about 20 minutes and ended last.
+     - signoff starts runs in the order of the configuration's benches.
+     - The whole-circuit and model benches come first, longest first.
+   * - The CI run on the previous design failed its spec check after
+       111 minutes on 2 cores, where the same commit had passed in 37
+       minutes on 8 cores here. Only the last lines of its output were kept,
+       and the failing row is not among them.
+     - Not found. The resolution figures it printed (9.106 to 9.886 aF) are
+       those of the runs here to the last digit, so its simulations agree
+       with these. A run of convert, wakeup, agreement and resolution at the
+       three corners with glibc's mathematics forced off its FMA code
+       (GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA), which moved every figure
+       in its last digits, met every row, so the whole-circuit runs do not
+       hang on the host's arithmetic. A 2-core run of the same commit here
+       is recorded in the README.
+     - .ci/run prints the core count and the free disk before it starts,
+       the Python packages are pinned, and the wakeup bench merges its two
+       runs in memory instead of writing 35 MB a corner.
+   * - The model's settle fraction came from one-count pulses, while the DAC
+       dither bench read 0.0044 count (tt) and 0.0107 count (ff_hot) after
+       its largest slot of 1 + 14/6 counts.
+     - Mostly a misreading. The bench read the integrator at the strobe's
+       midpoint, through a time that $& rounds to six digits, so 20 to 50 ps
+       into the comparator's kickback. Read 0.5 to 5 ns before the strobe,
+       the slot is within 0.0003 count (tt) and 0.0022 count (ff_hot) of its
+       settled value. convert read its strobes at the midpoint too.
+     - Both benches, and the model's frames bench, read 2 ns before the
+       strobe's midpoint. The frames bench also drives two dithered slots in
+       frame 2 (1 + 14/6 and 1 + 7/6 counts), and the model takes a settle
+       fraction of settle_fraction + settle_growth (n − 1) for a slot of n
+       counts. settle_growth is 1.5e-5 per count at tt and −1.9e-4 (an
+       overshoot) at ff_hot, and moved the tt resolution by less than
+       0.05 aF.

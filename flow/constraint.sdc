@@ -18,7 +18,13 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # gating check only where the gated clock reaches a register, and cmp_clk
 # reaches none, so the enable of a plain AND gate is left untimed. A kit
 # clock-gating cell carries its own setup and hold checks.
-create_generated_clock -name cmp_clk -combinational -source [get_ports clk] [get_ports cmp_clk]
+#
+# The clock is created on the gate's output and not on the port, because
+# OpenSTA times no path into a pin that defines a clock. The port is then
+# timed as clock-as-data against its own budget below. The comparator's
+# latency stops at the gate, short of the output buffer (about 0.15 ns at
+# the slow Liberty), which the decision budget's margin on cmp covers.
+create_generated_clock -name cmp_clk -combinational -source [get_ports clk] [get_pins compare_gate/GCLK]
 
 set_clock_uncertainty -setup 0.2  [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
@@ -64,6 +70,16 @@ set_output_delay {*}$outside -clock_fall -add_delay -min 0.0            [get_por
 # time row), and it may move right after its clock edge.
 set_input_delay -clock cmp_clk -max 350.0 [get_ports cmp]
 set_input_delay -clock cmp_clk -min 0.0   [get_ports cmp]
+
+# Each cmp_clk edge must follow its clk edge within the same 10 ns settle,
+# so cmp still arrives about 30 ns before the falling edge that samples it.
+# The pin may also lead the registers' clock by as much, because the
+# comparator's SR latch holds cmp through the falling edge and nothing in
+# the sequencer needs a hold margin from it.
+set_output_delay {*}$outside -max $output_budget [get_ports cmp_clk]
+set_output_delay {*}$outside -min $settle        [get_ports cmp_clk]
+set_output_delay {*}$outside -clock_fall -add_delay -max $output_budget [get_ports cmp_clk]
+set_output_delay {*}$outside -clock_fall -add_delay -min $settle        [get_ports cmp_clk]
 
 # ---------------------------------------------------------------------------
 # Asynchronous inputs

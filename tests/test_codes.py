@@ -226,6 +226,24 @@ def test_missing_dither_line_fails(tmp_path):
         convert_post.report(path, 250, waveforms.LOGIC)
 
 
+def test_settle_error_leaves_out_the_kickback(tmp_path):
+    # A settled loop with a 0.03-count kick from 1 ns before each strobe's
+    # midpoint, gone 50 ns later
+    grid, signals, _, _ = waveforms.loop_signals(2.08, 10, tau=1e-9)
+    strobes = codes.crossings(grid, signals["xdut.xcore.xcmp.strobe"], waveforms.LOGIC / 2)
+    time = np.union1d(grid, np.concatenate([strobes - 1e-9, strobes - 0.9e-9, strobes + 50e-9]))
+    columns = {name: np.interp(time, grid, values) for name, values in signals.items()}
+    kicked = np.zeros_like(time)
+    for instant in strobes:
+        kicked[(time >= instant - 0.9e-9) & (time < instant + 50e-9)] = 1
+    for side, sign in (("intp", 1), ("intn", -1)):
+        columns["xdut.xcore." + side] = columns["xdut.xcore." + side] + sign * kicked * 0.03 * 0.14 / 2
+    path = tmp_path / "convert.txt"
+    waveforms.write(path, time, columns)
+    figures, _ = convert_post.report(path, 250, waveforms.LOGIC)
+    assert figures["settle_error"] < 0.003
+
+
 def test_settle_error_reads_the_discarded_frames_too(tmp_path):
     # A step of 0.05 count between the second frame's first strobe and its
     # settled reading, two frames before the first valid code

@@ -105,8 +105,8 @@ def test_merged_runs_give_the_sum_error(tmp_path, woken_first):
     woken, reference = (low, high) if woken_first else (high, low)
     reference_path = single_run(tmp_path / "reference.txt", reference, 0, 2.5)
     woken_path = single_run(tmp_path / "woken.txt", woken, 4, 20.5, cm=-0.02, step=3)
-    merged = wakeup_run.merge(reference_path, woken_path, tmp_path / "wakeup.txt")
-    figures = wakeup_post.report(merged, waveforms.LOGIC)
+    time, columns = wakeup_run.merge(reference_path, woken_path)
+    figures = wakeup_post.report_columns(time, columns, waveforms.LOGIC)
     assert figures["sum16_error"] == 8
     assert figures["cm_error"] == pytest.approx(20.0, abs=0.1)
     assert figures["valid_delay"] == pytest.approx((46 - 20.5) * waveforms.PERIOD * 1e6, abs=0.05)
@@ -115,7 +115,7 @@ def test_merged_runs_give_the_sum_error(tmp_path, woken_first):
 def test_merge_needs_both_runs(tmp_path):
     reference_path = single_run(tmp_path / "reference.txt", [2] * FRAMES, 0, 2.5)
     with pytest.raises(codes.WaveformError):
-        wakeup_run.merge(reference_path, tmp_path / "absent.txt", tmp_path / "wakeup.txt")
+        wakeup_run.merge(reference_path, tmp_path / "absent.txt")
 
 
 def test_merge_needs_the_preamplifier_outputs(tmp_path):
@@ -123,7 +123,7 @@ def test_merge_needs_the_preamplifier_outputs(tmp_path):
     time, columns, _ = waveforms.frame_signals([2] * FRAMES, 4, [0] * FRAMES, release_clock=20.5)
     waveforms.write(tmp_path / "woken.txt", time, columns)
     with pytest.raises(codes.WaveformError, match="no column"):
-        wakeup_run.merge(reference_path, tmp_path / "woken.txt", tmp_path / "wakeup.txt")
+        wakeup_run.merge(reference_path, tmp_path / "woken.txt")
 
 
 @pytest.mark.parametrize("log, expected", [
@@ -133,3 +133,12 @@ def test_merge_needs_the_preamplifier_outputs(tmp_path):
 ])
 def test_operating_point_fallback(log, expected):
     assert wakeup_run.fell_back(log) is expected
+
+
+def test_merged_columns_need_every_line(tmp_path):
+    reference_path = single_run(tmp_path / "reference.txt", [2] * FRAMES, 0, 2.5)
+    woken_path = single_run(tmp_path / "woken.txt", [2] * FRAMES, 4, 20.5)
+    time, columns = wakeup_run.merge(reference_path, woken_path)
+    del columns["pd_b"]
+    with pytest.raises(codes.WaveformError, match="no column pd_b"):
+        wakeup_post.report_columns(time, columns, waveforms.LOGIC)

@@ -8,7 +8,10 @@ Arete-Ramp whole circuit for the model agreement
 
 .param tclk  = 781.25n
 .param tpd   = 1u
-.param tstop = {214 * tclk}
+* irst falls on clock 14 and the 24th code after it is read on clock 206.3
+* at every corner, since the sequencer's timing follows CLK and EXC alone;
+* the run ends 1.7 clocks later.
+.param tstop = {208 * tclk}
 
 * Supplies, clock, reference
 vdda   vdda   0  {vdd}

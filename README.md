@@ -93,6 +93,7 @@ review (Design review, sections 1 to 6).
 | dither_span | ≥ 2 counts | 2.324 counts (2.324 to 2.326) | ss_cold | schematic |
 | dither_residual | ≤ 0.001 count | 0.00010 count (0.00007 to 0.00010) | tt | schematic |
 | dither_strobe_settling | ≤ 0.02 count | 0.0107 count after a slot of 1 + 14/6 counts (0.0044 to 0.0107) | ff_hot | schematic |
+| flow_rules_slow, flow_rules_fast | 0 | 0 and 0 violators of max slew, capacitance and fanout and min pulse width | slow and fast Liberty | OpenROAD |
 
 The wakeup bench also prints the preamplifier output common mode two clocks
 after the third frame's excitation edge against the reference circuit (DR-4),
