@@ -17,7 +17,6 @@ import wakeup_post  # noqa: E402
 from model import characterise  # noqa: E402
 
 DECK = os.path.join(BENCHES, "wakeup.sp")
-TOP = os.path.join(ROOT, "spice", "arete_ramp.spice")
 RUN_COLUMNS = ("clk", "pd", "strobe", "valid", *codes.CODE_BITS, "xdut.xcore.prep", "xdut.xcore.pren")
 
 # The two circuits run as separate single-circuit simulations, one after the
@@ -32,17 +31,9 @@ def fell_back(log):
 
 def simulate(folder, header, netlist):
     """Both runs of the deck; returns each run's waveforms and whether its op fell back."""
-    with open(TOP) as handle:
-        top = handle.read().replace("$ROOT", ROOT)
-    local_top = os.path.join(folder, "arete_ramp.spice")
-    with open(local_top, "w") as handle:
-        handle.write(top)
     paths = {}
     for name, release in RUNS.items():
-        text = characterise.compose(DECK, header, netlist, {"release": release})
-        if text.count(".include spice/arete_ramp.spice") != 1:
-            raise characterise.CharacterisationError(f"{DECK}: the top level is not included once")
-        text = text.replace(".include spice/arete_ramp.spice", f".include {local_top}")
+        text = characterise.whole_circuit_deck(DECK, header, netlist, folder, {"release": release})
         text = text.replace("wrdata wakeup_run.txt", f"wrdata wakeup_{name}.txt")
         log = characterise.run(text, f"wakeup_{name}", folder)
         paths[name] = (os.path.join(folder, f"wakeup_{name}.txt"), fell_back(log))

@@ -162,7 +162,9 @@ after the rising edge at ss_cold and must be latched by the falling edge. CLK
 must therefore be high for 47 % to 55 % of its period, and it must run whenever
 PD is low (section 7). The table gives the whole circuit at both limits at
 +250 fF (`make duty`, 2026-12-21, extracted preamplifier, dithered design),
-against 6.87 and 9.76 counts/pF at 50 %.
+against 6.87 and 9.76 counts/pF at 50 %. Those runs read the settling at the
+strobe's midpoint, which takes in part of the comparator's kickback, before
+the reading moved to 2 ns ahead of it (Design notes, section 13).
 
 .. list-table::
    :header-rows: 1

@@ -682,7 +682,9 @@ second to fourth decisions are dithered.
      - The second stage runs at 8 µA per side (M8 to M11, M10C and M11C twice
        as wide, at the same current density, so the cascode margins are
        unchanged). The worst slot settles to 0.011 count at the strobe at
-       every corner, and the phase margin rose to 75° at ff_hot.
+       every corner as read then, at the strobe's midpoint (0.0020 count
+       read 2 ns ahead of it, section 13), and the phase margin rose to 75°
+       at ff_hot.
    * - Miller capacitors of 1.95 pF instead of 1.5 pF gave 0.009 count at
        ff_hot, −250 fF in the whole circuit, but 1.7 and 2.2 pF gave 0.029
        and 0.021 count. A longer zero resistor (60 µm) gave a phase margin
@@ -770,10 +772,6 @@ shorter runs than the specification asks for, and it stays listed.
        every corner, because the sequencer's timing follows CLK and EXC
        alone.
      - The run ends at 208 clocks instead of 214.
-   * - In an 8-core sign-off run the wakeup runs, the longest, started after
-       about 20 minutes and ended last.
-     - signoff starts runs in the order of the configuration's benches.
-     - The whole-circuit and model benches come first, longest first.
    * - The CI run on the previous design failed its spec check after
        111 minutes on 2 cores, where the same commit had passed in 37
        minutes on 8 cores here. Only the last lines of its output were kept,
@@ -783,7 +781,9 @@ shorter runs than the specification asks for, and it stays listed.
        with these. A run of convert, wakeup, agreement and resolution at the
        three corners with glibc's mathematics forced off its FMA code
        (GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA), which moved every figure
-       in its last digits, met every row, so the whole-circuit runs do not
+       in its last digits, met every row: agreement 0 counts at all six
+       points, wakeup_sum 0 to 2 counts, resolution 9.20 to 9.83 aF and
+       residue_peak 2.159 counts. The whole-circuit runs therefore do not
        hang on the host's arithmetic. A 2-core run of the same commit here
        is recorded in the README.
      - .ci/run prints the core count and the free disk before it starts,
@@ -794,8 +794,8 @@ shorter runs than the specification asks for, and it stays listed.
        its largest slot of 1 + 14/6 counts.
      - Mostly a misreading. The bench read the integrator at the strobe's
        midpoint, through a time that $& rounds to six digits, so 20 to 50 ps
-       into the comparator's kickback. Read 0.5 to 5 ns before the strobe,
-       the slot is within 0.0003 count (tt) and 0.0022 count (ff_hot) of its
+       into the comparator's kickback. Read 2 ns before the strobe, the
+       slot is within 0.0005 count (tt) and 0.0020 count (ff_hot) of its
        settled value. convert read its strobes at the midpoint too.
      - Both benches, and the model's frames bench, read 2 ns before the
        strobe's midpoint. The frames bench also drives two dithered slots in

@@ -11,7 +11,6 @@ from . import characterise, converter, dither
 
 CODES = 24
 DECK = os.path.join(characterise.ROOT, "benches", "model", "agreement.sp")
-TOP = os.path.join(characterise.ROOT, "spice", "arete_ramp.spice")
 COLUMNS = ("clk", "strobe", "valid", *characterise.codes.CODE_BITS, "xdut.irst")
 
 
@@ -41,15 +40,7 @@ def model_codes(params, dcap_ff, count=CODES):
 
 def whole_circuit(folder, header, netlist):
     """Runs the agreement deck with the sequencer view of this checkout."""
-    with open(TOP) as handle:
-        top = handle.read().replace("$ROOT", characterise.ROOT)
-    local_top = os.path.join(folder, "arete_ramp.spice")
-    with open(local_top, "w") as handle:
-        handle.write(top)
-    text = characterise.compose(DECK, header, netlist)
-    if text.count(".include spice/arete_ramp.spice") != 1:
-        raise characterise.CharacterisationError(f"{DECK}: the top level is not included once")
-    text = text.replace(".include spice/arete_ramp.spice", f".include {local_top}")
+    text = characterise.whole_circuit_deck(DECK, header, netlist, folder)
     characterise.run(text, "agreement", folder)
     return os.path.join(folder, "agreement.txt")
 

@@ -23,6 +23,14 @@ FRAMES_T0 = 1e-6
 FRAMES_DCAP = 250.0
 V_EXC = 1.2
 
+# Whole-circuit decks include the top level, whose sequencer view is a d_cosim
+# model of the Icarus build
+TOP = os.path.join(ROOT, "spice", "arete_ramp.spice")
+TOP_INCLUDE = ".include spice/arete_ramp.spice"
+TOP_VIEW = "$ROOT/build/sequencer/sequencer.vvp"
+SEQUENCER_VIEW = os.path.join(ROOT, "build", "sequencer", "sequencer.vvp")
+LOCAL_VIEW = "sequencer.vvp"
+
 # The StrongARM's input-referred noise is taken as the kT/C of its two
 # integration nodes, each about 10 fF with junctions, referred 1:1.
 COMPARATOR_NODE_CAP = 10e-15
@@ -77,6 +85,36 @@ def run(text, name, folder):
         detail = trouble[0] if trouble else f"exit status {result.returncode}"
         raise CharacterisationError(f"{name}: {detail}")
     return log
+
+
+def whole_circuit_deck(deck, header, netlist, folder, params=None):
+    """A whole-circuit deck that includes the top level written into folder.
+
+    ngspice lowers the case of the path in d_cosim's sim_args, and Icarus then
+    finds no file and the run hangs, so the sequencer view is linked into the
+    run folder under a lower-case name and the top level points there.
+    """
+    if not os.path.isfile(SEQUENCER_VIEW):
+        raise CharacterisationError(f"{SEQUENCER_VIEW} is missing, so build the sequencer view first")
+    try:
+        with open(TOP) as handle:
+            top = handle.read()
+    except OSError as error:
+        raise CharacterisationError(f"{TOP}: {error.strerror}") from None
+    if top.count(TOP_VIEW) != 1:
+        raise CharacterisationError(f"{TOP}: the sequencer view {TOP_VIEW} is not named once")
+    link = os.path.join(folder, LOCAL_VIEW)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(SEQUENCER_VIEW, link)
+    local_top = os.path.join(folder, "arete_ramp.spice")
+    with open(local_top, "w") as handle:
+        handle.write(top.replace(TOP_VIEW, f"./{LOCAL_VIEW}"))
+
+    text = compose(deck, header, netlist, params)
+    if text.count(TOP_INCLUDE) != 1:
+        raise CharacterisationError(f"{deck}: the top level is not included once")
+    return text.replace(TOP_INCLUDE, f".include {local_top}")
 
 
 def printed(log, wanted):

@@ -347,3 +347,61 @@ def test_model_codes_run_the_dither_from_the_seed():
                                  dither=dither.advance(dither.SEED, 1))
     assert list(codes) == list(expected)
     assert list(codes) != list(late)
+
+
+# ---------------------------------------------------------------------------
+# Whole-circuit decks
+# ---------------------------------------------------------------------------
+
+def whole_circuit_files(tmp_path, top_text):
+    view = tmp_path / "Build" / "Sequencer.vvp"
+    view.parent.mkdir()
+    view.write_text("vvp\n")
+    top = tmp_path / "arete_ramp.spice"
+    top.write_text(top_text)
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Bench title\n.include spice/arete_ramp.spice\n.param release = 4u\n.end\n")
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    return view, top, deck, folder
+
+
+def test_whole_circuit_deck_links_the_sequencer_view(tmp_path, monkeypatch):
+    view, top, deck, folder = whole_circuit_files(
+        tmp_path, '.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer.vvp"]\n')
+    monkeypatch.setattr(characterise, "SEQUENCER_VIEW", str(view))
+    monkeypatch.setattr(characterise, "TOP", str(top))
+    text = characterise.whole_circuit_deck(str(deck), "header.spice", "cells.spice", str(folder), {"release": "1u"})
+
+    assert f".include {folder / 'arete_ramp.spice'}" in text
+    assert ".param release = 1u" in text
+    written = (folder / "arete_ramp.spice").read_text()
+    assert 'sim_args=["./sequencer.vvp"]' in written
+    assert "$ROOT" not in written
+    assert os.path.realpath(folder / "sequencer.vvp") == os.path.realpath(view)
+
+    # A second run in the same folder replaces the link
+    characterise.whole_circuit_deck(str(deck), "header.spice", "cells.spice", str(folder))
+    assert os.path.realpath(folder / "sequencer.vvp") == os.path.realpath(view)
+
+
+@pytest.mark.parametrize("top_text, message", [
+    ('.model seq d_cosim sim_args=["/elsewhere/sequencer.vvp"]\n', "not named once"),
+    ('.model a d_cosim sim_args=["$ROOT/build/sequencer/sequencer.vvp"]\n'
+     '.model b d_cosim sim_args=["$ROOT/build/sequencer/sequencer.vvp"]\n', "not named once"),
+])
+def test_whole_circuit_deck_needs_one_view(tmp_path, monkeypatch, top_text, message):
+    view, top, deck, folder = whole_circuit_files(tmp_path, top_text)
+    monkeypatch.setattr(characterise, "SEQUENCER_VIEW", str(view))
+    monkeypatch.setattr(characterise, "TOP", str(top))
+    with pytest.raises(characterise.CharacterisationError, match=message):
+        characterise.whole_circuit_deck(str(deck), "header.spice", "cells.spice", str(folder))
+
+
+def test_whole_circuit_deck_needs_the_built_view(tmp_path, monkeypatch):
+    view, top, deck, folder = whole_circuit_files(
+        tmp_path, '.model seq d_cosim sim_args=["$ROOT/build/sequencer/sequencer.vvp"]\n')
+    monkeypatch.setattr(characterise, "SEQUENCER_VIEW", str(tmp_path / "absent.vvp"))
+    monkeypatch.setattr(characterise, "TOP", str(top))
+    with pytest.raises(characterise.CharacterisationError, match="missing"):
+        characterise.whole_circuit_deck(str(deck), "header.spice", "cells.spice", str(folder))
