@@ -772,23 +772,36 @@ shorter runs than the specification asks for, and it stays listed.
        every corner, because the sequencer's timing follows CLK and EXC
        alone.
      - The run ends at 208 clocks instead of 214.
-   * - The CI run on the previous design failed its spec check after
+   * - The CI run of the dithered design failed its spec check after
        111 minutes on 2 cores, where the same commit had passed in 37
-       minutes on 8 cores here. Only the last lines of its output were kept,
-       and the failing row is not among them.
-     - Not found. The resolution figures it printed (9.106 to 9.886 aF) are
-       those of the runs here to the last digit, so its simulations agree
-       with these. A run of convert, wakeup, agreement and resolution at the
-       three corners with glibc's mathematics forced off its FMA code
+       minutes on 8 cores here and passed again in a 2-core run here. The
+       note that lists the project's commands whose figures were read named
+       resolution, model_sqnr and the sequencer's two, but neither wakeup
+       nor agreement.
+     - ngspice lowers the case of the path in d_cosim's sim_args when the
+       model sits inside a subcircuit, as the sequencer's does in the top
+       level, and Icarus then finds no file and the run hangs (a 2 µs case
+       with the view under /tmp/UpperCase hung until it was stopped). The
+       wakeup and agreement commands wrote the checkout's own path there, so
+       a clone whose path holds capitals hangs both until their time-outs,
+       which fits the failed run. signoff links the view into the run folder
+       for the decks (convert), so only the commands were hit.
+     - The commands link the view into their run folder as sequencer.vvp
+       and give ngspice that relative path (whole_circuit_deck in the
+       characterisation). The same 2 µs case runs through the link. The
+       final clean-clone run was made from a path with capitals.
+   * - Before the cause was found, the host's arithmetic was suspected.
+     - A run of convert, wakeup, agreement and resolution at the three
+       corners with glibc's mathematics forced off its FMA code
        (GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA), which moved every figure
        in its last digits, met every row: agreement 0 counts at all six
        points, wakeup_sum 0 to 2 counts, resolution 9.20 to 9.83 aF and
-       residue_peak 2.159 counts. The whole-circuit runs therefore do not
-       hang on the host's arithmetic. A 2-core run of the same commit here
-       is recorded in the README.
-     - .ci/run prints the core count and the free disk before it starts,
-       the Python packages are pinned, and the wakeup bench merges its two
-       runs in memory instead of writing 35 MB a corner.
+       residue_peak 2.159 counts. The failed CI run's resolution figures
+       (9.106 to 9.886 aF) were those of the runs here to the last digit.
+     - None needed. .ci/run now prints the core count and the free disk
+       before it starts, the Python packages are pinned, and the wakeup
+       bench merges its two runs in memory instead of writing 35 MB a
+       corner.
    * - The model's settle fraction came from one-count pulses, while the DAC
        dither bench read 0.0044 count (tt) and 0.0107 count (ff_hot) after
        its largest slot of 1 + 14/6 counts.

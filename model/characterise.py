@@ -35,9 +35,6 @@ LOCAL_VIEW = "sequencer.vvp"
 # integration nodes, each about 10 fF with junctions, referred 1:1.
 COMPARATOR_NODE_CAP = 10e-15
 
-# Share of a dithered slot by which its move may differ from its pulse and legs
-DITHERED_TOLERANCE = 0.01
-
 DITHER_NAMES = tuple(f"dither_{set_name}{leg}" for set_name in DITHER_SETS for leg in range(DITHER_LEGS))
 
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -90,9 +87,10 @@ def run(text, name, folder):
 def whole_circuit_deck(deck, header, netlist, folder, params=None):
     """A whole-circuit deck that includes the top level written into folder.
 
-    ngspice lowers the case of the path in d_cosim's sim_args, and Icarus then
-    finds no file and the run hangs, so the sequencer view is linked into the
-    run folder under a lower-case name and the top level points there.
+    Inside a subcircuit ngspice lowers the case of the path in d_cosim's
+    sim_args, and Icarus then finds no file and the run hangs, so the
+    sequencer view is linked into the run folder under a lower-case name and
+    the top level points there.
     """
     if not os.path.isfile(SEQUENCER_VIEW):
         raise CharacterisationError(f"{SEQUENCER_VIEW} is missing, so build the sequencer view first")
@@ -173,18 +171,15 @@ def frame_steps(time, difference, strobe, logic_high, t0=FRAMES_T0, period=CLOCK
 
     Frame 0 holds the integrator in reset. Frame 1 takes the pulses remove,
     add, remove, remove, where remove takes the residue towards zero from the
-    side of the phase I step. The first strobe of frame 2 reads its phase I.
-    Its next two slots are dithered, a remove with both sets at full level
-    and an add with set A taking its level out, and the run ends after the
-    strobe that follows them. Returned steps are in volts of the
-    differential output.
+    side of the phase I step, and the run ends after the first strobe of
+    frame 2. Returned steps are in volts of the differential output.
     """
     frame = 8 * period
     instants = codes.crossings(time, strobe, logic_high / 2)
-    if len(instants) != 11:
-        raise CharacterisationError(f"{len(instants)} comparator strobes, expected 11")
+    if len(instants) != 9:
+        raise CharacterisationError(f"{len(instants)} comparator strobes, expected 9")
     edges = t0 + np.concatenate([index * frame + period * (4 + np.arange(4)) for index in (0, 1)]
-                                + [2 * frame + period * np.arange(4, 7)])
+                                + [[2 * frame + 4 * period]])
     late = instants - edges
     if np.any(late <= 0) or np.any(late >= period / 2):
         raise CharacterisationError("a strobe lies outside the half clock after its edge")
@@ -192,7 +187,7 @@ def frame_steps(time, difference, strobe, logic_high, t0=FRAMES_T0, period=CLOCK
     settled = codes.sample(time, difference, edges + period / 2 - 5e-9)
 
     start = codes.sample(time, difference, t0 + frame - 10e-9)
-    frame1, next_frame, dithered = seen[4:8], seen[8], seen[9:11]
+    frame1, next_frame = seen[4:8], seen[8]
     pulses = np.diff(frame1)
     remove = pulses[[0, 2]]
     add = pulses[[1]]
@@ -203,18 +198,11 @@ def frame_steps(time, difference, strobe, logic_high, t0=FRAMES_T0, period=CLOCK
     if np.sign(first) != np.sign(second) or np.sign(first) == np.sign(np.mean(remove)):
         raise CharacterisationError("the phase I steps do not oppose the remove pulses")
     after_pulse = (settled[5:8] - seen[5:8]) / pulses
-
-    # Dithered slots of frame 2
-    moves = np.diff(np.concatenate([[next_frame], dithered]))
-    if np.sign(moves[0]) != np.sign(np.mean(remove)) or np.sign(moves[1]) != np.sign(np.mean(add)):
-        raise CharacterisationError("the dithered slots did not remove and then add")
     return {
         "phase1": np.array([first, second]),
         "remove": remove,
         "add": add,
         "settle": after_pulse,
-        "dithered_move": moves,
-        "dithered_settle": settled[9:11] - dithered,
     }
 
 
@@ -235,50 +223,6 @@ def dither_legs(log, dac_step):
     if count == 0:
         raise CharacterisationError("dac_dither printed a count of 0 V")
     return {name: values[f"{name}_v"] / count * dac_step for name in DITHER_NAMES}
-
-
-# ---------------------------------------------------------------------------
-# Settling of the dithered slots
-# ---------------------------------------------------------------------------
-
-def dithered_changes(sign, dac_step, dac_asymmetry, legs):
-    """Changes of the held voltage in the frames bench's two dithered slots, in volts.
-
-    sign is that of fdcap. The first slot takes the remove decision with
-    both sets' sign bits set alike, the second the add decision with set A
-    inverted, and every bit of a set follows its slot's decision.
-    """
-    set_a = sum(legs[f"dither_a{leg}"] for leg in range(DITHER_LEGS))
-    set_b = sum(legs[f"dither_b{leg}"] for leg in range(DITHER_LEGS))
-    remove, add = np.sign(sign), -np.sign(sign)
-    return np.array([-dac_step * (remove + dac_asymmetry / 2) + remove * (set_a + set_b),
-                     -dac_step * (add + dac_asymmetry / 2) + add * set_a])
-
-
-def settle_growth(steps, settle_fraction, dac_step, dac_asymmetry, legs):
-    """Growth of the settle fraction per count of change beyond one, from the dithered slots.
-
-    steps holds frame_steps() for each sign of fdcap. The growth is the least
-    squares fit, through one count, of each dithered slot's fraction less
-    settle_fraction against its change in counts less one.
-    """
-    excess, fraction = [], []
-    for sign, measured in steps.items():
-        changes = dithered_changes(sign, dac_step, dac_asymmetry, legs)
-        moved = measured["dithered_move"]
-        settled = measured["dithered_settle"]
-        if not (np.all(np.isfinite(moved)) and np.all(np.isfinite(settled))):
-            raise CharacterisationError(f"a dithered slot at {sign:+d} holds a value that is not finite")
-        if np.any(np.abs(moved - changes) > DITHERED_TOLERANCE * np.abs(changes)):
-            raise CharacterisationError(
-                f"the dithered slots moved {moved[0]:.4g} and {moved[1]:.4g} V at {sign:+d}, "
-                f"where the pulses and legs give {changes[0]:.4g} and {changes[1]:.4g} V")
-        fraction.extend(settled / changes)
-        excess.extend(np.abs(changes) / dac_step - 1)
-    excess, fraction = np.array(excess), np.array(fraction)
-    if len(excess) == 0 or np.min(excess) <= 0:
-        raise CharacterisationError("no dithered slot larger than one count")
-    return float(np.sum((fraction - settle_fraction) * excess) / np.sum(excess ** 2))
 
 
 # ---------------------------------------------------------------------------
@@ -329,10 +273,6 @@ def characterise(folder, header, netlist, temperature_c):
     for name in DITHER_NAMES:
         sources[name] = "dac_dither bench (frames 0 and 1), share of its count times dac_step"
 
-    # Settling of slots with dither levels
-    growth = settle_growth(steps, settle_fraction, dac_step, dac_asymmetry, legs)
-    sources["settle_growth"] = "frames bench, dithered slots of 1 + 7/6 and 1 + 14/6 counts at +-250 fF"
-
     # Integrator loss over held frames
     log = run(compose(os.path.join(bench, "integrator_step.sp"), header, netlist), "integrator_step", folder)
     loss = printed(log, ["loss_per_frame"])["loss_per_frame"]
@@ -374,7 +314,7 @@ def characterise(folder, header, netlist, temperature_c):
         t_clk=CLOCK_PERIOD, v_exc=V_EXC, temperature=temperature,
         step_per_farad=step_per_farad, input_offset=input_offset,
         dac_step=dac_step, dac_current=passive["dac_current"], dac_asymmetry=dac_asymmetry,
-        loss_per_frame=max(0.0, loss), settle_fraction=settle_fraction, settle_growth=growth,
+        loss_per_frame=max(0.0, loss), settle_fraction=settle_fraction,
         comparator_offset=0.0, comparator_noise=comparator_noise, comparator_kick=0.0,
         c_in=c_in, c_f=passive["c_f"], preamp_noise=noise["en_80k"] * 1e-9,
         r_int=passive["r_int"], c_int=passive["c_int"],

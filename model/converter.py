@@ -217,14 +217,6 @@ def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0, dith
     settle = params.settle_fraction
     kick = params.comparator_kick
 
-    # The settle fraction rises with the slot's size because the error grows
-    # faster than the slot. At ff_hot the frames bench finds slots of 1, 2.2
-    # and 3.3 counts overshooting by 0.00017, 0.00054 and 0.0014 count at
-    # their strobe, which a fixed slope beyond one count does not follow.
-    growth = params.settle_growth
-    settle_at_zero = settle - growth
-    growth_per_volt = growth / params.dac_step
-
     # Frames run in sequence and records side by side, with in-place updates,
     # because the loop's cost is numpy's call overhead rather than arithmetic.
     codes = np.empty((conversions, records), dtype=np.int64)
@@ -276,13 +268,7 @@ def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0, dith
             if kick:
                 np.multiply(decision, kick, out=seen)
                 held += seen
-            if growth:
-                np.abs(change, out=seen)
-                seen *= -growth_per_volt
-                seen -= settle_at_zero
-                seen *= change
-            else:
-                np.multiply(change, -settle, out=seen)
+            np.multiply(change, -settle, out=seen)
             code += decision
 
         codes[frame] = code

@@ -24,7 +24,6 @@ UNITS = {
     "dac_asymmetry":      "",
     "loss_per_frame":     "",
     "settle_fraction":    "",
-    "settle_growth":      "per count",
     "comparator_offset":  "V",
     "comparator_noise":   "V rms",
     "comparator_kick":    "V",
@@ -60,11 +59,6 @@ class Parameters:
     the held residue in the sense of the decision taken, and dac_asymmetry
     makes a positive pulse dac_step (1 + a/2) and a negative one dac_step (1 - a/2).
 
-    At a phase II strobe the comparator sees the held voltage short of its
-    settled value by the fraction settle_fraction + settle_growth (n - 1) of
-    the slot's change, n being the change in counts of dac_step. A negative
-    fraction is an overshoot. The phase I step takes settle_fraction alone.
-
     dither_a0 to dither_b2 are the signed changes of the held voltage that leg
     i of set A or B makes in one slot with its sign bit at 1, the polarity of
     a main pulse with dir = 1, which takes dac_step off the held voltage. A
@@ -83,7 +77,6 @@ class Parameters:
     dac_asymmetry: float
     loss_per_frame: float
     settle_fraction: float
-    settle_growth: float
     comparator_offset: float
     comparator_noise: float
     comparator_kick: float
@@ -120,8 +113,8 @@ class Parameters:
         for name in not_negative:
             if getattr(self, name) < 0:
                 raise ParameterError(f"{name} must not be negative, not {getattr(self, name)}")
-        if self.loss_per_frame >= 1 or abs(self.dac_asymmetry) >= 1 or abs(self.settle_growth) >= 1:
-            raise ParameterError("loss_per_frame, dac_asymmetry and settle_growth must stay below 1")
+        if self.loss_per_frame >= 1 or abs(self.dac_asymmetry) >= 1:
+            raise ParameterError("loss_per_frame and dac_asymmetry must stay below 1")
         unknown = set(self.sources) - set(self.names())
         if unknown:
             raise ParameterError(f"sources for unknown parameters: {', '.join(sorted(unknown))}")
@@ -148,7 +141,6 @@ class Parameters:
             dac_asymmetry      = 0.0,
             loss_per_frame     = 50e-6,
             settle_fraction    = 0.01,
-            settle_growth      = 0.0,
             comparator_offset  = 0.0,
             comparator_noise   = 100e-6,
             comparator_kick    = 14e-6,

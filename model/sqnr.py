@@ -65,7 +65,7 @@ def ideal_parameters(dither_counts=DITHER_COUNTS):
     nominal = Parameters.nominal()
     return nominal.with_values(
         "ideal front end",
-        input_offset=0.0, dac_asymmetry=0.0, loss_per_frame=0.0, settle_fraction=0.0, settle_growth=0.0,
+        input_offset=0.0, dac_asymmetry=0.0, loss_per_frame=0.0, settle_fraction=0.0,
         comparator_offset=0.0, comparator_kick=0.0, temperature=0.0, preamp_noise=0.0,
         dac_noise_white=0.0, dac_noise_flicker=0.0, dither_noise_white=0.0,
         comparator_noise=dither_counts * nominal.dac_step,

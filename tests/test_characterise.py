@@ -21,35 +21,33 @@ HIGH = 1.2
 # Synthetic frames bench
 # ---------------------------------------------------------------------------
 
-def frames_waveform(phase1=0.28, remove=0.138, add=0.139, settle=0.0, sign=1, late=0.3,
-                    dithered=(-0.46, 0.30), dithered_settle=(0.0, 0.0)):
-    """Integrator difference and comparator strobe of the frames bench.
-
-    dithered holds the two dithered slots of frame 2 at a positive sign, and
-    dithered_settle the part of each still to come at its strobe, in volts.
-    """
+def frames_waveform(phase1=0.28, remove=0.138, add=0.139, settle=0.0, sign=1, late=0.3):
+    """Integrator difference and comparator strobe of the frames bench."""
     frame = 8 * PERIOD
-    time = np.arange(0, T0 + 2 * frame + 6.5 * PERIOD, 1e-9)
+    time = np.arange(0, T0 + 2 * frame + 4.45 * PERIOD, 1e-9)
     difference = np.zeros_like(time)
     strobe = np.zeros_like(time)
     value = 0.0
     events = []
     for index in (1, 2):
         start = T0 + index * frame
+        if index == 2:
+            value += sign * phase1
+            events.append((start + 4 * PERIOD - 1e-9, value))
+            break
         value += sign * phase1
         events.append((start + 4 * PERIOD - 1e-9, value))
-        sizes = (-remove, add, -remove, -remove) if index == 1 else dithered
-        for clock, size in zip((4.5, 5.5, 6.5, 7.5), sizes):
+        for clock, size in zip((4.5, 5.5, 6.5, 7.5), (-remove, add, -remove, -remove)):
             value += sign * size
             events.append((start + (clock + 0.5) * PERIOD, value))
     for instant, level in events:
         difference[time >= instant] = level
     # A share of each DAC step still to come at the strobe
-    shortfalls = [settle * sign * 0.138] * 5 + [sign * share for share in dithered_settle]
-    for (instant, _), shortfall in zip(events[1:], shortfalls):
-        window = (time >= instant) & (time < instant + late * PERIOD + 5e-9)
-        difference[window] -= shortfall
-    for index, clocks in ((0, range(4, 8)), (1, range(4, 8)), (2, range(4, 7))):
+    if settle:
+        for instant, _ in events[1:]:
+            window = (time >= instant) & (time < instant + late * PERIOD + 5e-9)
+            difference[window] -= settle * sign * 0.138
+    for index, clocks in ((0, range(4, 8)), (1, range(4, 8)), (2, [4])):
         for clock in clocks:
             edge = T0 + index * frame + clock * PERIOD
             strobe[(time >= edge + late * PERIOD) & (time < edge + 0.45 * PERIOD)] = HIGH
@@ -78,41 +76,9 @@ def test_frame_steps_reads_settling_at_the_strobe():
     assert np.mean(np.abs(steps["settle"])) == pytest.approx(0.01, rel=0.05)
 
 
-def test_frame_steps_reads_the_dithered_slots():
-    time, difference, strobe = frames_waveform(dithered_settle=(-4e-4, 1.5e-4))
-    steps = characterise.frame_steps(time, difference, strobe, HIGH)
-    # Moves run from strobe to strobe, so each carries the shortfalls at both ends.
-    assert steps["dithered_move"] == pytest.approx([-0.46 + 4e-4, 0.30 - 1.5e-4 - 4e-4], abs=1e-6)
-    assert steps["dithered_settle"] == pytest.approx([-4e-4, 1.5e-4], abs=1e-7)
-    assert steps["settle"] == pytest.approx([0, 0, 0], abs=1e-9)
-
-
-def test_frame_steps_dithered_slots_mirror():
-    time, difference, strobe = frames_waveform(sign=-1, dithered_settle=(-4e-4, 1.5e-4))
-    steps = characterise.frame_steps(time, difference, strobe, HIGH)
-    assert steps["dithered_move"] == pytest.approx([0.46 - 4e-4, -0.30 + 1.5e-4 + 4e-4], abs=1e-6)
-    assert steps["dithered_settle"] == pytest.approx([4e-4, -1.5e-4], abs=1e-7)
-
-
 def test_frame_steps_missing_strobe_fails():
     time, difference, strobe = frames_waveform()
     strobe[time > T0 + 20 * PERIOD] = 0
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.frame_steps(time, difference, strobe, HIGH)
-
-
-def test_frame_steps_without_the_dithered_slots_fail():
-    # A run that ends after the first strobe of frame 2, as before the
-    # dithered slots, gives 9 strobes.
-    time, difference, strobe = frames_waveform()
-    keep = time < T0 + 16 * PERIOD + 4.45 * PERIOD
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.frame_steps(time[keep], difference[keep], strobe[keep], HIGH)
-
-
-@pytest.mark.parametrize("dithered", [(0.46, 0.30), (-0.46, -0.30)])
-def test_frame_steps_dithered_slots_the_wrong_way_fail(dithered):
-    time, difference, strobe = frames_waveform(dithered=dithered)
     with pytest.raises(characterise.CharacterisationError):
         characterise.frame_steps(time, difference, strobe, HIGH)
 
@@ -121,59 +87,6 @@ def test_frame_steps_pulses_the_wrong_way_fail():
     time, difference, strobe = frames_waveform(add=-0.139)
     with pytest.raises(characterise.CharacterisationError):
         characterise.frame_steps(time, difference, strobe, HIGH)
-
-
-# ---------------------------------------------------------------------------
-# Settling of the dithered slots
-# ---------------------------------------------------------------------------
-
-LEGS = {"dither_a0": -0.017, "dither_a1": -0.033, "dither_a2": -0.066,
-        "dither_b0": -0.016, "dither_b1": -0.034, "dither_b2": -0.067}
-
-
-def test_dithered_changes_hand_values():
-    # Set A sums to -0.116 V and set B to -0.117 V. At +250 fF the first slot
-    # is -0.1 (1 + 0.005) - 0.233 and the second 0.1 (1 - 0.005) + 0.116.
-    plus = characterise.dithered_changes(1, 0.1, 0.01, LEGS)
-    minus = characterise.dithered_changes(-1, 0.1, 0.01, LEGS)
-    assert plus == pytest.approx([-0.3335, 0.2155], abs=1e-12)
-    assert minus == pytest.approx([0.3325, -0.2165], abs=1e-12)
-
-
-def grown_steps(fraction, growth, legs=LEGS):
-    """frame_steps() output of both signs whose dithered slots follow the law exactly."""
-    steps = {}
-    for sign in (1, -1):
-        changes = characterise.dithered_changes(sign, 0.1, 0.01, legs)
-        share = fraction + growth * (np.abs(changes) / 0.1 - 1)
-        steps[sign] = {"dithered_move": changes, "dithered_settle": share * changes}
-    return steps
-
-
-@pytest.mark.parametrize("growth", [2e-4, -1.9e-4])
-def test_settle_growth_known_answer(growth):
-    steps = grown_steps(5e-5, growth)
-    assert characterise.settle_growth(steps, 5e-5, 0.1, 0.01, LEGS) == pytest.approx(growth, rel=1e-9)
-
-
-def test_settle_growth_missing_leg_fails():
-    steps = grown_steps(5e-5, 2e-4)
-    short = dict(LEGS, dither_b2=0.0)
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.settle_growth(steps, 5e-5, 0.1, 0.01, short)
-
-
-@pytest.mark.parametrize("name", ["dithered_move", "dithered_settle"])
-def test_settle_growth_garbled_slot_fails(name):
-    steps = grown_steps(5e-5, 2e-4)
-    steps[-1][name] = np.array([float("nan"), steps[-1][name][1]])
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.settle_growth(steps, 5e-5, 0.1, 0.01, LEGS)
-
-
-def test_settle_growth_of_nothing_fails():
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.settle_growth({}, 5e-5, 0.1, 0.01, LEGS)
 
 
 # ---------------------------------------------------------------------------

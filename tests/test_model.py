@@ -32,7 +32,7 @@ LEVELS = {-4, -2, 0, 2, 4}
 
 def test_nominal_listing_names_every_value_and_source():
     lines = DESIGN.lines()
-    assert len(lines) == len(Parameters.names()) == 28
+    assert len(lines) == len(Parameters.names()) == 27
     assert lines[0] == "t_clk = 7.8125e-07 s  (design value)"
     assert "step_per_farad = 7.533e+11 V/F  (design value)" in lines
     assert "c_int = 8.4e-12 F  (design value)" in lines
@@ -48,8 +48,7 @@ def test_changed_value_carries_its_source():
 
 @pytest.mark.parametrize("change", [{"c_f": -1e-12}, {"dac_step": 0.0}, {"r_int": float("nan")},
                                     {"loss_per_frame": 1.5}, {"temperature": -1.0},
-                                    {"r_int": "940k"}, {"c_f": True}, {"settle_growth": 1.0},
-                                    {"settle_growth": -1.5}, {"settle_growth": float("nan")}])
+                                    {"r_int": "940k"}, {"c_f": True}])
 def test_bad_parameter_fails(change):
     with pytest.raises(ParameterError):
         NOMINAL.with_values("test", **change)
@@ -263,30 +262,6 @@ def test_dithered_residue_keeps_the_charge_balance():
     expected = before + params.step_per_farad * dcap - codes * params.dac_step
     assert residues == pytest.approx(expected, abs=1e-12)
     assert np.max(np.abs(residues)) <= (1 + 7 / 6) * params.dac_step * 1.02
-
-
-@pytest.mark.parametrize("fraction, growth, expected", [(0.0, 0.01, [2, -2]), (0.002, 0.008, [2, -2]),
-                                                         (0.0, 0.005, [2, 0]), (0.0, -0.01, [2, 0]),
-                                                         (0.0, 0.0, [2, 0])])
-def test_settle_fraction_grows_with_the_slot(fraction, growth, expected):
-    # From 0.12 V frame 1 (levels 7, 5, -3) decides + - + + and ends at
-    # -0.16 V. Frame 2 (levels -7, 7, -1) decides -, +, - and reaches
-    # 0.00333 V after its third slot of +0.32667 V (2.333 counts). The
-    # comparator sees 0.00333 - (f + 1.333 g) 0.32667 V, which turns negative
-    # for f + 1.333 g above 0.0102, so D3 flips and the code drops to -2.
-    params = plain(NOMINAL).with_values("test", settle_fraction=fraction, settle_growth=growth)
-    codes, residues = converter.simulate(params, 0.0, 2, noise=False, residue=0.12, dither=dither.SEED)
-    assert list(codes) == expected
-    assert residues[1] == pytest.approx(-0.16 if expected[1] == 0 else 0.12, abs=1e-12)
-
-
-def test_settle_growth_leaves_one_count_slots_alone():
-    params = NOMINAL.with_values("test", dac_asymmetry=0.0)
-    grown = params.with_values("test", settle_growth=0.5)
-    dcaps = np.array([[-180e-15], [3e-15], [77e-15]])
-    first = converter.simulate(params, dcaps, 400, noise=False)
-    second = converter.simulate(grown, dcaps, 400, noise=False)
-    assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
 
 
 def test_dither_set_noise_enters_six_set_slots_a_frame():

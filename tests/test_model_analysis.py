@@ -164,9 +164,9 @@ def test_worst_case_of_nothing_fails(errors):
 
 def test_ideal_front_end_is_ideal():
     params = sqnr.ideal_parameters()
-    for name in ("input_offset", "dac_asymmetry", "loss_per_frame", "settle_fraction", "settle_growth",
-                 "comparator_offset", "comparator_kick", "temperature", "preamp_noise", "dac_noise_white",
-                 "dac_noise_flicker", "dither_noise_white"):
+    for name in ("input_offset", "dac_asymmetry", "loss_per_frame", "settle_fraction", "comparator_offset",
+                 "comparator_kick", "temperature", "preamp_noise", "dac_noise_white", "dac_noise_flicker",
+                 "dither_noise_white"):
         assert getattr(params, name) == 0.0
     assert params.comparator_noise == pytest.approx(sqnr.DITHER_COUNTS * params.dac_step)
     assert params.gain == Parameters.nominal().gain

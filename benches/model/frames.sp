@@ -12,14 +12,13 @@ Arete-Ramp analog core over three frames
 .param t0    = 1u
 .param f1    = {t0 + frame}
 .param f2    = {t0 + 2*frame}
-* The run ends after the third strobe of frame 2. The first reads its
-* phase I, and the slots before the next two carry dither levels.
-.param tstop = {f2 + 6.5*tc}
+* The run ends after the first strobe of frame 2, which reads its phase I.
+.param tstop = {f2 + 4.45*tc}
 .param fdcap = 250
 
 * Decision levels
 * dir high removes positive residue, as the comparator's output does. The
-* pattern of frame 1 is remove, add, remove, remove for a positive fdcap and
+* pattern per frame is remove, add, remove, remove for a positive fdcap and
 * the mirror for a negative one, so the residue stays within two counts.
 .param rem   = {fdcap >= 0 ? vdd : 0}
 .param add   = {vdd - rem}
@@ -85,39 +84,24 @@ von    ond    0  pwl(0 0
 +                    {f1 + 6.5*tc} 0 {f1 + 6.5*tc + edge} {vdd} {f1 + 7*tc} {vdd} {f1 + 7*tc + edge} 0
 +                    {f1 + 7.5*tc} 0 {f1 + 7.5*tc + edge} {vdd} {f2} {vdd} {f2 + edge} 0
 +                    {f2 + 4.5*tc} 0 {f2 + 4.5*tc + edge} {vdd} {f2 + 5*tc} {vdd} {f2 + 5*tc + edge} 0
-+                    {f2 + 5.5*tc} 0 {f2 + 5.5*tc + edge} {vdd} {f2 + 6*tc} {vdd} {f2 + 6*tc + edge} 0)
++                    {f2 + 5.5*tc} 0 {f2 + 5.5*tc + edge} {vdd} {f2 + 6*tc} {vdd} {f2 + 6*tc + edge} 0
++                    {f2 + 6.5*tc} 0 {f2 + 6.5*tc + edge} {vdd} {f2 + 7*tc} {vdd} {f2 + 7*tc + edge} 0
++                    {f2 + 7.5*tc} 0 {f2 + 7.5*tc + edge} {vdd} {tstop} {vdd})
 ron    ond    dac_on 100
 vdir   dird   0  pwl(0 0
 +                    {f1 + 4.5*tc} 0     {f1 + 4.5*tc + edge} {rem}
 +                    {f1 + 5.5*tc} {rem} {f1 + 5.5*tc + edge} {add}
 +                    {f1 + 6.5*tc} {add} {f1 + 6.5*tc + edge} {rem}
-+                    {f2 + 5.5*tc} {rem} {f2 + 5.5*tc + edge} {add})
++                    {f2 + 5.5*tc} {rem} {f2 + 5.5*tc + edge} {add}
++                    {f2 + 6.5*tc} {add} {f2 + 6.5*tc + edge} {rem})
 rdir   dird   dac_dir 100
-
-* Dither sets in frame 2, each with its three sign bits tied together. Slot
-* 4.5 removes with both sets at full level in the same sense, which makes
-* the loop's largest slot of 1 + 14/6 counts. Slot 5.5 adds while set A takes
-* its level out again (1 + 7/6 counts). A leg with its sign bit high moves
-* the output down, as dir high does.
-vona   onad   0  pwl(0 0
-+                    {f2 + 4.5*tc} 0 {f2 + 4.5*tc + edge} {vdd} {f2 + 5*tc} {vdd} {f2 + 5*tc + edge} 0
-+                    {f2 + 5.5*tc} 0 {f2 + 5.5*tc + edge} {vdd} {f2 + 6*tc} {vdd} {f2 + 6*tc + edge} 0)
-rona   onad   dith_on_a 100
-vsa    sad    0  pwl(0 0
-+                    {f2 + 4.5*tc} 0     {f2 + 4.5*tc + edge} {rem}
-+                    {f2 + 5.5*tc} {rem} {f2 + 5.5*tc + edge} {add})
-rsa    sad    dith_a 100
-vonb   onbd   0  pwl(0 0
-+                    {f2 + 4.5*tc} 0 {f2 + 4.5*tc + edge} {vdd} {f2 + 5*tc} {vdd} {f2 + 5*tc + edge} 0)
-ronb   onbd   dith_on_b 100
-vsb    sbd    0  pwl(0 0 {f2 + 4.5*tc} 0 {f2 + 4.5*tc + edge} {rem})
-rsb    sbd    dith_b 100
 
 * ---------------------------------------------------------------------------
 * Analog core of the macro
 * ---------------------------------------------------------------------------
+* The dither legs stay off, since the legs are measured on their own.
 xdut   vdda 0 ibias pd exc inp inn cmp cmp_clk irst dac_dir dac_on ph1 chop swap rst
-+      dith_on_a dith_a dith_a dith_a dith_on_b dith_b dith_b dith_b
++      0 0 0 0 0 0 0 0
 +      arete_ramp_core
 ccmp   cmp    0  20f
 
