@@ -682,8 +682,8 @@ second to fourth decisions are dithered.
      - The second stage runs at 8 µA per side (M8 to M11, M10C and M11C twice
        as wide, at the same current density, so the cascode margins are
        unchanged). The worst slot settles to 0.011 count at the strobe at
-       every corner as read then, at the strobe's midpoint (0.0020 count
-       read 2 ns ahead of it, section 13), and the phase margin rose to 75°
+       every corner as read then, at the strobe's midpoint (0.0005 to
+       0.0102 count read 2 ns ahead of it, section 13), and the phase margin rose to 75°
        at ff_hot.
    * - Miller capacitors of 1.95 pF instead of 1.5 pF gave 0.009 count at
        ff_hot, −250 fF in the whole circuit, but 1.7 and 2.2 pF gave 0.029
@@ -808,12 +808,19 @@ shorter runs than the specification asks for, and it stays listed.
      - Mostly a misreading. The bench read the integrator at the strobe's
        midpoint, through a time that $& rounds to six digits, so 20 to 50 ps
        into the comparator's kickback. Read 2 ns before the strobe, the
-       slot is within 0.0005 count (tt) and 0.0020 count (ff_hot) of its
+       slot is within 0.0005 count (tt), 0.0020 count (ff_hot) and
+       0.0102 count (ss_cold, where the integrator is slowest) of its
        settled value. convert read its strobes at the midpoint too.
-     - Both benches, and the model's frames bench, read 2 ns before the
-       strobe's midpoint. The frames bench also drives two dithered slots in
-       frame 2 (1 + 14/6 and 1 + 7/6 counts), and the model takes a settle
-       fraction of settle_fraction + settle_growth (n − 1) for a slot of n
-       counts. settle_growth is 1.5e-5 per count at tt and −1.9e-4 (an
-       overshoot) at ff_hot, and moved the tt resolution by less than
-       0.05 aF.
+     - Both benches read 2 ns before the strobe's midpoint, as the model's
+       frames bench already did.
+   * - A frames bench that also drove two dithered slots in frame 2
+       (1 + 14/6 and 1 + 7/6 counts), for a settle fraction that grows with
+       the slot (settle_fraction + settle_growth (n − 1) for n counts),
+       stopped at ss_cold at −250 fF on a time step too small with trouble
+       at node pd, 11.48 µs into the run, in the agreement and resolution
+       runs of a sign-off run. It had completed at tt and ff_hot, where
+       settle_growth was 1.5e-5 per count and −1.9e-4 (an overshoot).
+     - The stop of section 5, moved into frame 1 by the driven dither lines.
+     - Not kept. The frames bench and the model are back to one settle
+       fraction, and model-dither-settling stays listed with the 0.0102
+       count of the DAC dither bench at ss_cold.

@@ -79,7 +79,7 @@ review (Design review, sections 1 to 6).
 | integrator_loss | ≤ 100 ppm per frame | 31.3 ppm (8.6 to 31.3) | ff_hot | schematic |
 | integrator_cascode_margin | ≥ 10 mV | 77 mV (77 to 230) | ss_cold | schematic |
 | integrator_cascode_margin_swing | ≥ 0 mV | 12.0 mV (12.0 to 18.8), outputs at V_cm ± 0.36 V, input common mode ±50 mV | tt | schematic |
-| strobe_settling | ≤ 0.02 count | 0.0095 count, every strobe after PD release at ±250 fF | ss_cold | extracted |
+| strobe_settling | ≤ 0.02 count | 0.0095 count (0.0010 to 0.0095), every strobe after PD release at ±250 fF, read 2 ns before each strobe | ss_cold | extracted |
 | residue_peak | ≤ 2.22 count | 2.16 count at −250 fF | ff_hot | extracted |
 | strobe_swing | ≤ 360 mV | 249 mV at −250 fF (108 to 249) | ff_hot | extracted |
 | decision_time | ≤ 350 ns | 329.6 ns (175.7 to 329.6) | ss_cold | schematic |
@@ -92,7 +92,7 @@ review (Design review, sections 1 to 6).
 | dac_settle | ≤ 20 µs | 8.1 µs (6.8 to 8.1) | ss_cold | schematic |
 | dither_span | ≥ 2 counts | 2.324 counts (2.324 to 2.326) | ss_cold | schematic |
 | dither_residual | ≤ 0.001 count | 0.00010 count (0.00007 to 0.00010) | tt | schematic |
-| dither_strobe_settling | ≤ 0.02 count | 0.0107 count after a slot of 1 + 14/6 counts (0.0044 to 0.0107) | ff_hot | schematic |
+| dither_strobe_settling | ≤ 0.02 count | 0.0102 count after a slot of 1 + 14/6 counts (0.0005 to 0.0102), read 2 ns before the strobe | ss_cold | schematic |
 | flow_rules_slow, flow_rules_fast | 0 | 0 and 0 violators of max slew, capacitance and fanout and min pulse width | slow and fast Liberty | OpenROAD |
 
 The wakeup bench also prints the preamplifier output common mode two clocks
@@ -155,7 +155,8 @@ Further targets, outside CI:
 The mismatch run (`make mismatch`) repeated convert at tt, ±250 fF, with five
 mismatch draws, on 2026-12-21 with the extracted preamplifier and the dithered
 design. The table gives the range and standard deviation over the five draws
-at each sign.
+at each sign. That run read the settling at the strobe's midpoint, before the
+reading moved 2 ns ahead of it (Design notes, section 13).
 
 | Figure | −250 fF | +250 fF | Without mismatch |
 |---|---|---|---|
