@@ -201,7 +201,7 @@ circuit or bench ran with the preamplifier's extracted layout and the other
 blocks' schematics, "schematic" that the bench holds no preamplifier, and
 "model" that the Python model ran with parameters measured on the blocks at
 the same corner. Every figure comes from the clean-clone CI run of this
-revision's circuits on 2026-12-21.
+revision's circuits on 2026-12-22.
 
 .. list-table::
    :header-rows: 1

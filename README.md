@@ -37,7 +37,7 @@ are xschem schematics with estimated wire loads.
 ## 2 Results
 
 The table gives each row of the specification and each of the project's own rows
-with the figure of the clean-clone `.ci/run` of 13b47ca, made on 2026-12-21 on
+with the figure of the clean-clone `.ci/run` of 1a2bf4a, made on 2026-12-22 on
 an 8-core machine.
 "Extracted" means the whole circuit or bench ran with the preamplifier's
 extracted layout and the other blocks' schematics, "schematic" that the bench
@@ -222,32 +222,37 @@ Every ngspice run uses one thread, and signoff runs them in parallel on all
 cores. CI's cost is kept in units of the run convert at tt, +250 fF, of the
 same run folder, as `../shared/tools/bench-cpu build/signoff/arete_ramp`
 prints them, because machines of this kind differ by up to seven times in
-speed. The table lists each bench of the clean-clone `.ci/run` of 13b47ca
-(2026-12-21) on an 8-core machine, where one unit was 231 s. A run's time is
-its wall time under the load of the whole run, with no more runs than cores.
+speed. The table lists each bench of the clean-clone `.ci/run` of 1a2bf4a
+(2026-12-22) on an 8-core machine that was heavily loaded, where one unit was
+504 s (231 s in the run of 2026-12-21). A run's time is its wall time under the
+load of the whole run, with no more runs than cores.
 
 | Bench | Runs | Longest (units) | Sum (units) | Sum (min) |
 |---|---|---|---|---|
-| agreement (characterisation and 214 clocks of the whole circuit) | 6 | 3.97 | 23.1 | 88.9 |
-| wakeup (two single-circuit runs of 168 clocks) | 3 | 4.78 | 14.2 | 54.4 |
-| convert | 6 | 1.07 | 6.2 | 24.0 |
-| resolution (characterisation and the model) | 3 | 1.03 | 3.0 | 11.5 |
-| dac_dither | 3 | 0.43 | 1.2 | 4.8 |
-| preamp_offset | 10 | 0.10 | 0.9 | 3.6 |
-| bias_wakeup | 3 | 0.30 | 0.9 | 3.4 |
-| power | 1 | 0.78 | 0.8 | 3.0 |
-| sequencer_flow (two threads) | 1 | 0.74 | 0.7 | 2.8 |
-| model_sqnr | 1 | 0.45 | 0.4 | 1.7 |
-| other block benches and sequencer_tb | 26 | 0.15 | 1.4 | 4.6 |
-| total | 63 | | 52.8 | 202.7 |
+| agreement (characterisation and 208 clocks of the whole circuit) | 6 | 3.94 | 22.0 | 184.8 |
+| wakeup (two single-circuit runs of 168 clocks) | 3 | 4.82 | 14.3 | 119.9 |
+| convert | 6 | 1.00 | 6.0 | 50.0 |
+| dac_dither | 3 | 0.55 | 1.6 | 13.7 |
+| resolution (characterisation and the model) | 3 | 0.56 | 1.6 | 13.7 |
+| bias_wakeup | 3 | 0.28 | 0.8 | 6.9 |
+| power | 1 | 0.73 | 0.7 | 6.1 |
+| preamp_offset | 10 | 0.08 | 0.7 | 6.0 |
+| sequencer_flow (two threads) | 1 | 0.25 | 0.2 | 2.1 |
+| model_sqnr | 1 | 0.15 | 0.2 | 1.3 |
+| other block benches and sequencer_tb | 26 | 0.15 | 1.0 | 9.3 |
+| total | 63 | | 49.3 | 413.9 |
 
-The run took 52.8 units in all, with 4.78 units for its longest bench, against
-a budget of 55 and 6. The whole `.ci/run`, with the preamplifier's DRC, LVS
-and extraction and both configurations' planted faults, took 37 minutes of
-wall time on 8 cores. On a 2-core machine as slow as the slowest seen (464 s a
-unit), 53 units are about 410 minutes of CPU and 205 minutes of wall time,
-beyond CI's 120 minutes, which about 31 units would fit. That goal is listed
-in signoff/pending (simulation-time).
+The run took 49.3 units in all (52.8 on 2026-12-21), with 4.82 units for its
+longest bench, against a budget of 55 and 6. The whole `.ci/run`, with the
+preamplifier's DRC, LVS and extraction and both configurations' planted faults,
+took 75 minutes of wall time on that loaded machine. The characterisation now
+reads the dither legs from the first two frames of their bench, and the
+agreement run ends two clocks after its last code (Design notes, section 13).
+On a 2-core machine as slow as the slowest seen (464 s a unit), 49 units are
+about 190 minutes of wall time, beyond CI's 120 minutes, which about 31 units
+would fit. The three whole-circuit benches that the specification fixes take
+about 37 units on their own, so that goal stays listed in signoff/pending
+(simulation-time).
 
 The DAC's dither legs grew the whole circuit from about 286 to 482 MOS
 devices, and the tt convert run at +250 fF from 104 to 171 s on one machine.
