@@ -29,7 +29,7 @@ PLOTS = ("resolution", "transfer", "wakeup")
 LENGTHS            = 400 * 2 ** np.arange(6)
 RESOLUTION_DCAPS   = (0.0, 250e-15, -250e-15)
 RECORDS            = resolution.RECORDS
-RECORDS_PER_STREAM = resolution.RECORDS_PER_STREAM
+STREAMS            = resolution.STREAMS
 SEED               = resolution.SEED
 TICKS_AF           = (0.5, 1, 2, 3, 5, 10, 15, 20, 30, 50, 100, 200)
 
@@ -185,40 +185,26 @@ def sinc2(stream, length):
 # Model figures
 # ---------------------------------------------------------------------------
 
-def resolution_by_length(params, dcaps, lengths, records=RECORDS, seed=SEED):
+def resolution_by_length(params, dcaps, lengths, records=RECORDS, seed=SEED, streams=STREAMS):
     """rms of the sinc-squared result (aF), one row per dC and one column per length.
 
-    Every length starts from the same warmed-up residues, then runs its
-    records in streams with the residue carried over, as the 20 ms figure does.
+    Every length decimates the same streams of records x 20 ms of codes, as
+    the 20 ms figure runs them, into consecutive outputs. The rms is the
+    root of the mean over the streams of each stream's sample variance.
     """
     if records < 2:
         raise PlotError("an rms needs at least two records")
     dcaps = np.atleast_1d(np.asarray(dcaps, dtype=float))
-    streams = -(-records // RECORDS_PER_STREAM)
-    column = np.repeat(dcaps, streams)[:, np.newaxis]
-    rng = np.random.default_rng(seed)
-
-    lfsr = np.tile(resolution.stream_states(streams), len(dcaps))
-
-    held = np.zeros(len(column))
-    for _ in range(resolution.warmup_records(params)):
-        _, residues = converter.simulate(params, column, decimate.RECORD, seed=rng, residue=held,
-                                         dither=lfsr)
-        held = residues[:, -1]
-        lfsr = dither.advance(lfsr, decimate.RECORD)
+    codes = np.concatenate([record.astype(np.int8) for record in
+                            resolution.stream_codes(params, dcaps, records, streams, seed)], axis=1)
 
     table = np.empty((len(dcaps), len(lengths)))
     for index, length in enumerate(lengths):
-        state, sequence = held.copy(), lfsr.copy()
-        outputs = []
-        for _ in range(RECORDS_PER_STREAM):
-            stream, residues = converter.simulate(params, column, int(length), seed=rng, residue=state,
-                                                  dither=sequence)
-            state = residues[:, -1]
-            sequence = dither.advance(sequence, int(length))
-            outputs.append(sinc2(stream, int(length))[:, 0])
-        farads = np.stack(outputs, axis=1).reshape(len(dcaps), -1)[:, :records] / params.gain
-        table[:, index] = np.std(farads, axis=1, ddof=1) * 1e18
+        outputs = sinc2(codes, int(length)).reshape(len(dcaps), streams, -1)
+        if outputs.shape[-1] < 2:
+            raise PlotError(f"{records} records hold fewer than two outputs of {length} conversions")
+        variance = np.var(outputs / params.gain, axis=2, ddof=1)
+        table[:, index] = np.sqrt(np.mean(variance, axis=1)) * 1e18
     return table
 
 
@@ -287,8 +273,10 @@ def plot_resolution(params, limits, corner, path):
     axes.plot([record_ms], [limit], marker="v", linestyle="none", color="red", markersize=9,
               label=f"specification's limit, {limit:g} {unit} at {record_ms:g} ms")
     axes.axvline(record_ms, color="red", linewidth=0.6, linestyle=":")
-    axes.text(0.02, 0.03, f"The model draws the DAC's 1/f noise afresh every {converter.FLICKER_SPAN} "
-              "conversions.", transform=axes.transAxes, fontsize=7)
+    stream_s = RECORDS * decimate.RECORD * params.frame_period
+    axes.text(0.98, 0.97, f"Consecutive outputs of {STREAMS} streams of {stream_s:.3g} s,\n"
+              "the DAC's 1/f noise carried through each stream.", transform=axes.transAxes, fontsize=7,
+              horizontalalignment="right", verticalalignment="top")
     axes.set_xticks(times, [f"{value:g}" for value in times])
     low, high = min(table.min(), limit) / 1.5, max(table.max(), limit) * 1.5
     ticks = [value for value in TICKS_AF if low <= value <= high]

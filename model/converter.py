@@ -11,7 +11,6 @@ from . import dither as lfsr
 from .parameters import BOLTZMANN, CLOCKS_PER_FRAME, DECISIONS, PHASE1_CLOCKS
 
 NOISE_BLOCK = 256
-FLICKER_SPAN = 3200
 
 # Sets of dither legs on in each slot: A in all four, B in the middle two
 SETS_ON = np.array([1, 2, 2, 1])
@@ -79,33 +78,67 @@ def dither_set_noise(params):
 def dac_flicker(params, rng, records, frames):
     """Relative DAC current error per frame from the 1/f part, one row per record.
 
-    The drift is drawn afresh for every 20 ms record (3200 frames), so drift
-    slower than a record, which is a fixed gain error over it, is left out.
+    Each row is drawn whole over its frames, so the drift runs on through
+    every frame of it. frames must cover the whole stream, because the
+    spectrum's lowest bin is one over its length. The rows are float32.
     """
-    if params.dac_noise_flicker == 0:
-        return np.zeros((records, frames))
-    span = min(frames, FLICKER_SPAN)
-    segments = -(-frames // span)
-    drift = _one_over_f(params, rng, records * segments, span)
-    return drift.reshape(records, segments * span)[:, :frames]
+    _count("records", records)
+    _count("frames", frames)
+    drift = np.zeros((records, frames), dtype=np.float32)
+    if params.dac_noise_flicker > 0:
+        for row in drift:
+            row[:] = _one_over_f(params, rng, frames)
+    return drift
 
 
-def _one_over_f(params, rng, rows, frames):
+def _count(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
+        raise InputError(f"{name} must be a positive integer, not {value!r}")
+
+
+def _one_over_f(params, rng, frames):
     # Random Fourier coefficients with E|X_k|^2 = S(f_k) fs N / 2 give a
     # sequence whose variance is the sum of S(f_k) df over the bins.
     if frames < 2:
-        return np.zeros((rows, frames))
+        return np.zeros(frames)
     rate = 1 / params.frame_period
     bins = np.arange(1, frames // 2 + 1)
     density = params.dac_noise_flicker / (bins * rate / frames)
     scale = np.sqrt(density * rate * frames / 2)
-    real, imaginary = rng.standard_normal((2, rows, len(bins)))
-    spectrum = np.zeros((rows, frames // 2 + 1), dtype=complex)
-    spectrum[:, 1:] = scale * (real + 1j * imaginary) / math.sqrt(2)
+    real, imaginary = rng.standard_normal((2, len(bins)))
+    spectrum = np.zeros(frames // 2 + 1, dtype=complex)
+    spectrum[1:] = scale * (real + 1j * imaginary) / math.sqrt(2)
     if frames % 2 == 0:
-        spectrum[:, -1] = scale[-1] * real[:, -1]
-    current = np.fft.irfft(spectrum, n=frames, axis=1)
-    return current / params.dac_current
+        spectrum[-1] = scale[-1] * real[-1]
+    return np.fft.irfft(spectrum, n=frames) / params.dac_current
+
+
+class FlickerStream:
+    """The DAC's 1/f drift over a whole stream, handed out frame by frame.
+
+    Calls of simulate that pass the same stream take its frames in turn, so
+    the drift runs on from one call to the next as in a running converter.
+    """
+
+    def __init__(self, params, rng, records, frames):
+        _count("records", records)
+        _count("frames", frames)
+        self.records = records
+        self.frames = frames
+        self.taken = 0
+        self.drift = dac_flicker(params, rng, records, frames) if params.dac_noise_flicker > 0 else None
+
+    def take(self, records, frames):
+        """Drift of the next frames, records x frames, or None without 1/f noise."""
+        if records != self.records:
+            raise InputError(f"a flicker stream of {self.records} records for {records} records")
+        if self.taken + frames > self.frames:
+            raise InputError(f"the flicker stream has {self.frames - self.taken} frames left, not {frames}")
+        first = self.taken
+        self.taken += frames
+        if self.drift is None:
+            return None
+        return self.drift[:, first:self.taken]
 
 
 # ---------------------------------------------------------------------------
@@ -173,7 +206,7 @@ def _inputs(dcap, conversions):
                      f"of {conversions} frames")
 
 
-def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0, dither=None):
+def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0, dither=None, flicker=None):
     """Codes and held residues (volts) after every frame.
 
     dcap is in farads: one value, one value per frame, or one row per record
@@ -181,7 +214,9 @@ def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0, dith
     integer or a numpy Generator. The residue is the integrator's held
     differential voltage before the first frame. dither is None for a loop
     without threshold dither, or the LFSR state at the start of the first
-    frame, one for all records or one per record.
+    frame, one for all records or one per record. flicker is None to draw the
+    DAC's 1/f drift over this call's frames alone, or a FlickerStream with one
+    row per record, from which the call takes its next frames.
     """
     dcap_frames, single = _inputs(dcap, conversions)
     records = dcap_frames.shape[0]
@@ -194,85 +229,82 @@ def simulate(params, dcap, conversions, seed=None, noise=True, residue=0.0, dith
     if not np.all(np.isfinite(held)):
         raise InputError("the starting residue is not finite")
     start = None if dither is None else _dither_positions(dither, records)
+    if flicker is not None and not isinstance(flicker, FlickerStream):
+        raise InputError(f"flicker must be a FlickerStream, not {type(flicker).__name__}")
 
-    # Phase I steps, frame by frame
-    steps_by_frame = np.empty((conversions, records))
-    np.multiply(dcap_frames.T, params.step_per_farad, out=steps_by_frame)
-    steps_by_frame += params.input_offset
+    # DAC drift, drawn before any other noise
+    drift = None if flicker is None else flicker.take(records, conversions)
+    if flicker is None and noise and params.dac_noise_flicker > 0:
+        drift = dac_flicker(params, rng, records, conversions)
+
     if noise:
         input_sigma = params.step_per_farad * input_noise(params)["total"]
         pulse_sigma = dac_pulse_noise(params)
         compare_sigma = params.comparator_noise
         dither_sigma = dither_set_noise(params)
-        drift = None
-        if params.dac_noise_flicker > 0:
-            drift = np.ascontiguousarray(dac_flicker(params, rng, records, conversions).T)
-    else:
-        compare = np.full(DECISIONS, params.comparator_offset)
-        size = np.full(DECISIONS, params.dac_step)
-    shift = np.zeros((DECISIONS, records))
-
-    keep = 1 - params.loss_per_frame
     half_asymmetry = params.dac_asymmetry / 2
-    settle = params.settle_fraction
-    kick = params.comparator_kick
 
-    # Frames run in sequence and records side by side, with in-place updates,
-    # because the loop's cost is numpy's call overhead rather than arithmetic.
+    # Scalars as rows, because numpy takes a Python float more slowly than an array
+    keep = np.full(records, 1 - params.loss_per_frame)
+    lag = np.full(records, -params.settle_fraction)
+    kick = np.full(records, params.comparator_kick) if params.comparator_kick else None
+
+    multiply, copysign, subtract = np.multiply, np.copysign, np.subtract
     codes = np.empty((conversions, records), dtype=np.int64)
     residues = np.empty((conversions, records))
-    code = np.empty(records)
+    previous = held
     seen = np.empty(records)
-    decision = np.empty(records)
-    pulse = np.empty(records)
     change = np.empty(records)
-    for frame in range(conversions):
-        step = steps_by_frame[frame]
-        within = frame % NOISE_BLOCK
-        if within == 0:
-            frames = min(NOISE_BLOCK, conversions - frame)
-            if noise:
-                input_block = input_sigma * rng.standard_normal((frames, records))
-                compare_block = params.comparator_offset + compare_sigma * rng.standard_normal(
-                    (frames, DECISIONS, records))
-                size_block = 1 + pulse_sigma * rng.standard_normal((frames, DECISIONS, records))
-                if drift is not None:
-                    size_block += drift[frame:frame + frames, np.newaxis, :]
-                size_block *= params.dac_step
-            if start is not None:
-                shift_block = dither_shifts(params, start, frame, frames)
-                if noise and dither_sigma > 0:
-                    spread = dither_sigma * np.sqrt(SETS_ON)[:, np.newaxis]
-                    shift_block += spread * rng.standard_normal((frames, DECISIONS, records))
+    decision = np.empty(records)
+    for first in range(0, conversions, NOISE_BLOCK):
+        frames = min(NOISE_BLOCK, conversions - first)
+        shape = (frames, DECISIONS, records)
+
+        # Phase I steps, thresholds, pulse sizes and dither of the block
+        steps = dcap_frames[:, first:first + frames].T * params.step_per_farad
+        steps += params.input_offset
         if noise:
-            step += input_block[within]
-            compare = compare_block[within]
-            size = size_block[within]
-        if start is not None:
-            shift = shift_block[within]
+            steps += input_sigma * rng.standard_normal((frames, records))
+            thresholds = params.comparator_offset + compare_sigma * rng.standard_normal(shape)
+            sizes = 1 + pulse_sigma * rng.standard_normal(shape)
+            if drift is not None:
+                sizes += drift[:, first:first + frames].T[:, np.newaxis, :]
+            sizes *= params.dac_step
+        else:
+            thresholds = np.full(shape, params.comparator_offset)
+            sizes = np.full(shape, params.dac_step)
+        shifts = np.zeros(shape) if start is None else dither_shifts(params, start, first, frames)
+        if start is not None and noise and dither_sigma > 0:
+            spread = dither_sigma * np.sqrt(SETS_ON)[:, np.newaxis]
+            shifts += spread * rng.standard_normal(shape)
 
-        held *= keep
-        held += step
-        np.multiply(step, -settle, out=seen)
-        code[:] = 0
+        # A pulse is copysign(size, seen), so the asymmetric part goes with the dither.
+        shifts -= half_asymmetry * sizes
+        pulses = np.empty(shape)
 
-        # Phase II decisions and return-to-zero slots
-        for index in range(DECISIONS):
-            seen += held
-            seen += compare[index]
-            np.copysign(1.0, seen, out=decision)
-            np.add(decision, half_asymmetry, out=pulse)
-            pulse *= size[index]
-            np.subtract(shift[index], pulse, out=change)
-            held += change
-            if kick:
-                np.multiply(decision, kick, out=seen)
-                held += seen
-            np.multiply(change, -settle, out=seen)
-            code += decision
+        # Frames run in sequence and records side by side, with in-place
+        # updates, because the cost is numpy's call overhead, not arithmetic.
+        frame_rows = zip(steps, thresholds, sizes, shifts, pulses, residues[first:first + frames])
+        for step, threshold, size, shift, pulse, held in frame_rows:
+            multiply(previous, keep, held)
+            held += step
+            last = step
+            for limit, width, move, out in zip(threshold, size, shift, pulse):
+                multiply(last, lag, seen)
+                seen += held
+                seen += limit
+                copysign(width, seen, out)
+                subtract(move, out, change)
+                held += change
+                if kick is not None:
+                    copysign(1.0, seen, decision)
+                    decision *= kick
+                    held += decision
+                last = change
+            previous = held
 
-        codes[frame] = code
-        residues[frame] = held
+        # Phase II count of each frame
+        codes[first:first + frames] = (pulses / sizes).sum(axis=1)
 
     # Transposed views, so that a long run is not copied
     codes = codes.T

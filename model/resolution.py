@@ -24,7 +24,7 @@ CASES = {
     "res_p10a": 10e-18,
 }
 RECORDS = 512
-RECORDS_PER_STREAM = 4
+STREAMS = 8
 WARMUP_LIMIT = 8
 DITHERED_WARMUP = 1
 SEED = 20261221
@@ -68,41 +68,62 @@ def stream_states(streams):
     return dither.spaced_states(streams)
 
 
-def decimated(params, dcaps, records=RECORDS, seed=SEED, warmup=None, dithered=True):
-    """Decimated results in farads, one row of records per dC.
+def _count(name, value, least):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise ResolutionError(f"{name} must be an integer of at least {least}, not {value!r}")
 
-    Each stream starts from a reset integrator and runs warm-up records first.
-    The streams of every dC run side by side, one 20 ms record at a time with
-    the residue and the LFSR state carried over, which also draws the DAC's
-    slow drift afresh per record.
+
+def stream_codes(params, dcaps, records, streams=STREAMS, seed=SEED, warmup=None, dithered=True):
+    """Codes of each measured 20 ms record in turn, dCs x streams rows.
+
+    Every stream starts from a reset integrator, runs its warm-up records and
+    then its measured records back to back. The residue, the LFSR state and
+    the DAC's 1/f drift run on from record to record, and the drift is drawn
+    once over the whole stream, warm-up included. The streams of every dC run
+    side by side, and row j x streams + i is stream i of dC j.
     """
     dcaps = np.atleast_1d(np.asarray(dcaps, dtype=float))
-    if records < 2:
-        raise ResolutionError("an rms needs at least two records")
-    streams = -(-records // RECORDS_PER_STREAM)
+    _count("records", records, 1)
+    _count("streams", streams, 1)
     warmup = warmup_records(params, dithered) if warmup is None else warmup
+    _count("warm-up records", warmup, 0)
     column = np.repeat(dcaps, streams)[:, np.newaxis]
     rng = np.random.default_rng(seed)
+    flicker = converter.FlickerStream(params, rng, len(column), (warmup + records) * decimate.RECORD)
     state = np.tile(stream_states(streams), len(dcaps)) if dithered else None
 
     held = np.zeros(len(column))
-    outputs = []
-    for index in range(warmup + RECORDS_PER_STREAM):
+    for index in range(warmup + records):
         codes, residues = converter.simulate(params, column, decimate.RECORD, seed=rng, residue=held,
-                                             dither=state)
+                                             dither=state, flicker=flicker)
         held = residues[:, -1]
         if dithered:
             state = dither.advance(state, decimate.RECORD)
         if index >= warmup:
-            outputs.append(decimate.decimate(codes)[:, 0])
-    results = decimate.to_farads(np.stack(outputs, axis=1), params).reshape(len(dcaps), -1)
-    return results[:, :records]
+            yield codes
 
 
-def resolution(params, dcap, records=RECORDS, seed=SEED, warmup=None, dithered=True):
-    """rms of the decimated result in aF, for one dC or for each of several."""
-    results = decimated(params, dcap, records, seed, warmup, dithered)
-    rms = np.std(results, axis=1, ddof=1) * 1e18
+def decimated(params, dcaps, records=RECORDS, seed=SEED, warmup=None, dithered=True, streams=STREAMS):
+    """Consecutive 20 ms results in farads, dCs x streams x records."""
+    dcaps = np.atleast_1d(np.asarray(dcaps, dtype=float))
+    if records < 2:
+        raise ResolutionError("an rms needs at least two records")
+    outputs = [decimate.decimate(codes)[:, 0]
+               for codes in stream_codes(params, dcaps, records, streams, seed, warmup, dithered)]
+    results = decimate.to_farads(np.stack(outputs, axis=1), params)
+    return results.reshape(len(dcaps), streams, records)
+
+
+def resolution(params, dcap, records=RECORDS, seed=SEED, warmup=None, dithered=True, streams=STREAMS):
+    """rms of consecutive 20 ms results in aF, for one dC or for each of several.
+
+    The figure is the root of the mean over the streams of each stream's
+    sample variance (ddof 1) of its consecutive outputs. A stream is what a
+    user sees over that many consecutive outputs, and several streams only
+    steady the estimate.
+    """
+    results = decimated(params, dcap, records, seed, warmup, dithered, streams)
+    rms = np.sqrt(np.mean(np.var(results, axis=2, ddof=1), axis=1)) * 1e18
     if not np.all(np.isfinite(rms)):
         raise ResolutionError("the rms is not finite")
     return float(rms[0]) if np.ndim(dcap) == 0 else rms

@@ -150,21 +150,22 @@ def run(params=None, record=RECORD, realisations=REALISATIONS, seed=SEED, dither
 
     # Each case runs as several records that start from a random residue and
     # a random sine phase, so that their noise spectra can be averaged. The
-    # records run in pieces, with the residue carried from one to the next,
-    # to keep the memory small.
+    # records run in pieces, with the residue and any DAC drift carried from
+    # one to the next, to keep the memory small.
     rows = len(chosen) * realisations
     amplitude = np.repeat([FULL_SCALE_COUNTS * 10 ** (level / 20) for level, _ in chosen], realisations)
     tone_bins = np.repeat([tone_bin for _, tone_bin in chosen], realisations)
     phase = rng.uniform(0, 2 * math.pi, rows)
     held = rng.uniform(-1, 1, rows) * params.dac_step
     state = dither.spaced_states(rows) if dithered else None
+    flicker = converter.FlickerStream(params, rng, rows, record)
     codes = np.empty((rows, record), dtype=np.int8)
     for first in range(0, record, PIECE):
         frames = np.arange(first, min(first + PIECE, record))
         angle = 2 * math.pi * np.outer(tone_bins, frames) / record + phase[:, np.newaxis]
         dcap = (DC_COUNTS + amplitude[:, np.newaxis] * np.sin(angle)) / params.gain
         piece, residues = converter.simulate(params, dcap, len(frames), seed=rng, noise=True, residue=held,
-                                             dither=state)
+                                             dither=state, flicker=flicker)
         if np.any(np.abs(piece) > DECISIONS):
             raise SqnrError("a code outside the four-decision range")
         codes[:, frames] = piece

@@ -115,11 +115,109 @@ def test_flicker_variance_follows_its_spectrum():
     assert np.var(drift) == pytest.approx(expected, rel=0.05)
 
 
-def test_flicker_is_drawn_afresh_every_record():
-    drift = converter.dac_flicker(NOMINAL, np.random.default_rng(2), 400, 6400)
-    first, second = drift[:, :3200].mean(axis=1), drift[:, 3200:].mean(axis=1)
-    assert np.allclose(first, 0, atol=1e-15) and np.allclose(second, 0, atol=1e-15)
-    assert abs(np.corrcoef(drift[:, 3199], drift[:, 3200])[0, 1]) < 0.2
+def window_variance(params, frames, record, windows):
+    """Expected variance of record means about the mean of each window, per window length.
+
+    A bin k of the N-point draw holds S(f_k) fs / N / I^2. A record of L
+    frames passes |sin(pi k L / N) / (L sin(pi k / N))|^2 of it into the record
+    mean, and the spread about the mean of n records keeps 1 - |D_n|^2, where
+    D_n is the mean of the n phases exp(2 pi i k L r / N).
+    """
+    rate = 1 / params.frame_period
+    bins = np.arange(1, frames // 2 + 1)
+    power = params.dac_noise_flicker / (bins * rate / frames) * rate / frames / params.dac_current ** 2
+    power[-1] /= 2
+    record_gain = (np.sin(np.pi * bins * record / frames) / (record * np.sin(np.pi * bins / frames))) ** 2
+    turn = np.pi * bins * record / frames
+    expected = []
+    for count in windows:
+        with np.errstate(invalid="ignore", divide="ignore"):
+            window_gain = (np.sin(count * turn) / (count * np.sin(turn))) ** 2
+        window_gain = np.where(np.isclose(np.sin(turn), 0), 1.0, window_gain)
+        expected.append(np.sum(power * record_gain * (1 - window_gain)))
+    return np.array(expected)
+
+
+def test_record_means_of_a_continuous_stream_spread_as_one_over_f():
+    # Drift drawn afresh per record has record means of zero, so the spread
+    # would vanish here.
+    params = NOMINAL.with_values("test", dac_noise_flicker=1e-22)
+    record, count = 3200, 64
+    drift = converter.dac_flicker(params, np.random.default_rng(7), 64, record * count)
+    means = drift.reshape(64, count, record).mean(axis=2, dtype=float)
+    windows = (2, 8, 32)
+    expected = window_variance(params, record * count, record, windows)
+    assert expected[2] > 3 * expected[0]
+    for window, value in zip(windows, expected):
+        groups = means.reshape(64, -1, window)
+        spread = np.mean((groups - groups.mean(axis=2, keepdims=True)) ** 2)
+        assert spread == pytest.approx(value, rel=0.2)
+
+
+def test_flicker_runs_on_across_a_record_boundary():
+    params = NOMINAL.with_values("test", dac_noise_flicker=1e-22)
+    stream = converter.FlickerStream(params, np.random.default_rng(2), 400, 6400)
+    first, second = stream.take(400, 3200), stream.take(400, 3200)
+    across = np.corrcoef(first[:, -1], second[:, 0])[0, 1]
+    within = np.corrcoef(first[:, -2], first[:, -1])[0, 1]
+    assert within > 0.5 and across == pytest.approx(within, abs=0.1)
+    assert stream.taken == 6400
+
+
+def quiet_but_flicker(params):
+    return params.with_values("test", temperature=0.0, preamp_noise=0.0, comparator_noise=0.0,
+                              dac_noise_white=0.0, dither_noise_white=0.0, dac_noise_flicker=1e-17)
+
+
+def test_record_by_record_run_matches_one_call():
+    params = quiet_but_flicker(NOMINAL)
+    whole, whole_residues = converter.simulate(params, np.full((3, 1), 180e-15), 6400, seed=4,
+                                               dither=dither.spaced_states(3))
+    rng = np.random.default_rng(4)
+    stream = converter.FlickerStream(params, rng, 3, 6400)
+    first, residues = converter.simulate(params, np.full((3, 1), 180e-15), 3200, seed=rng,
+                                         dither=dither.spaced_states(3), flicker=stream)
+    second, _ = converter.simulate(params, np.full((3, 1), 180e-15), 3200, seed=rng, residue=residues[:, -1],
+                                   dither=dither.advance(dither.spaced_states(3), 3200), flicker=stream)
+    assert np.array_equal(whole, np.concatenate([first, second], axis=1))
+    assert np.std(whole_residues) > 0
+
+
+def test_warmup_records_share_the_stream():
+    # With the flicker as the only noise, warm-up and measured records run
+    # record by record must give exactly the outputs of one unbroken run.
+    params = quiet_but_flicker(NOMINAL)
+    dcaps, streams, warmup, records = [-250e-15, 250e-15], 2, 2, 3
+    outputs = resolution.decimated(params, dcaps, records=records, seed=11, warmup=warmup, streams=streams)
+    column = np.repeat(dcaps, streams)[:, np.newaxis]
+    states = np.tile(resolution.stream_states(streams), len(dcaps))
+    codes, _ = converter.simulate(params, column, (warmup + records) * 3200, seed=11, dither=states)
+    expected = decimate.to_farads(decimate.decimate(codes)[:, warmup:], params)
+    assert np.array_equal(outputs, expected.reshape(len(dcaps), streams, records))
+    assert np.ptp(outputs) > 1e-18
+
+
+@pytest.mark.parametrize("records, frames", [(0, 3200), (4, 0), (4, 2.5), (True, 3200), (4, float("nan"))])
+def test_bad_flicker_stream_fails(records, frames):
+    with pytest.raises(converter.InputError):
+        converter.FlickerStream(NOMINAL, np.random.default_rng(1), records, frames)
+
+
+def test_flicker_stream_of_the_wrong_shape_fails():
+    stream = converter.FlickerStream(NOMINAL, np.random.default_rng(1), 2, 3200)
+    with pytest.raises(converter.InputError):
+        converter.simulate(NOMINAL, np.zeros((3, 1)), 100, flicker=stream)
+    converter.simulate(NOMINAL, np.zeros((2, 1)), 3000, flicker=stream)
+    with pytest.raises(converter.InputError):
+        converter.simulate(NOMINAL, np.zeros((2, 1)), 201, flicker=stream)
+    with pytest.raises(converter.InputError):
+        converter.simulate(NOMINAL, 0.0, 100, flicker=np.zeros((1, 100)))
+
+
+@pytest.mark.parametrize("density", [-1e-22, float("nan"), float("inf")])
+def test_bad_flicker_density_fails(density):
+    with pytest.raises(ParameterError):
+        NOMINAL.with_values("test", dac_noise_flicker=density)
 
 
 # ---------------------------------------------------------------------------
@@ -356,30 +454,38 @@ def test_resolution_known_answer_from_reset_noise():
     # 16 x C_in makes kT/C 657.9 aF per frame, 13.43 aF through the decimator,
     # well above the quantization error.
     params = quiet(NOMINAL).with_values("test", temperature=300.15, c_in=16 * 4.7e-12)
-    value = resolution.resolution(params, 250e-15, records=128, seed=1, warmup=1)
+    value = resolution.resolution(params, 250e-15, records=16, seed=1, warmup=1)
     assert value == pytest.approx(4 * 164.47 * TRIANGLE_RMS, rel=0.15)
 
 
-# Each factor doubles the source's rms, except the flicker's, which is
-# quadrupled because its share at +250 fF (about 1.2 aF) is within the scatter
-# of 32 records. The loop runs without its dither, whose share at +250 fF
-# would hide the preamplifier's.
+# Each factor doubles the source's rms. The loop runs without its dither,
+# whose share at +250 fF would hide the preamplifier's.
 @pytest.mark.parametrize("name, factor", [("c_in", 4.0), ("preamp_noise", 2.0), ("dac_noise_white", 4.0),
-                                          ("dac_noise_flicker", 16.0)])
+                                          ("dac_noise_flicker", 4.0)])
 def test_resolution_grows_with_a_noise_source(name, factor):
-    base = resolution.resolution(NOMINAL, 250e-15, records=32, seed=3, warmup=1, dithered=False)
+    base = resolution.resolution(NOMINAL, 250e-15, records=8, seed=3, warmup=1, dithered=False)
     louder = NOMINAL.with_values("test", **{name: factor * getattr(NOMINAL, name)})
-    assert resolution.resolution(louder, 250e-15, records=32, seed=3, warmup=1, dithered=False) > 1.02 * base
+    assert resolution.resolution(louder, 250e-15, records=8, seed=3, warmup=1, dithered=False) > 1.02 * base
 
 
 def test_resolution_of_several_dcaps():
-    values = resolution.resolution(NOMINAL, [250e-15, -250e-15], records=16, seed=5, warmup=1)
+    values = resolution.resolution(NOMINAL, [250e-15, -250e-15], records=8, seed=5, warmup=1, streams=2)
     assert values.shape == (2,) and np.all((values > 1) & (values < 15))
 
 
-def test_resolution_needs_two_records():
+@pytest.mark.parametrize("change", [{"records": 1}, {"streams": 0}, {"streams": 2.5}, {"warmup": -1}])
+def test_resolution_needs_two_records_and_a_stream(change):
     with pytest.raises(resolution.ResolutionError):
-        resolution.resolution(NOMINAL, 0.0, records=1)
+        resolution.resolution(NOMINAL, 0.0, **{"records": 4, "streams": 2, **change})
+
+
+def test_resolution_is_the_rms_within_each_stream(monkeypatch):
+    # Sample variances of 1 and 4 aF^2 give sqrt(2.5) aF, where the spread of
+    # all six outputs together would be far larger.
+    outputs = np.array([[[0.0, 1.0, 2.0], [10.0, 12.0, 14.0]]]) * 1e-18
+    monkeypatch.setattr(resolution, "decimated", lambda *arguments: outputs)
+    value = resolution.resolution(NOMINAL, 0.0, records=3, streams=2)
+    assert value == pytest.approx(math.sqrt(2.5), rel=1e-12)
 
 
 @pytest.mark.parametrize("values, expected", [({"res_0": 1.0, "res_p250": 4.0}, ("res_p250", 4.0)),
@@ -440,8 +546,8 @@ def test_streams_start_at_different_phases():
 def test_dither_brings_small_inputs_within_the_limit():
     # Without the dither the loop changes its code once in thousands of
     # frames at +10 aF, and a record's output jumps with where that falls.
-    plain_rms = resolution.resolution(NOMINAL, 10e-18, records=64, seed=6, warmup=1, dithered=False)
-    dithered_rms = resolution.resolution(NOMINAL, 10e-18, records=64, seed=6, warmup=1)
+    plain_rms = resolution.resolution(NOMINAL, 10e-18, records=8, seed=6, warmup=1, dithered=False)
+    dithered_rms = resolution.resolution(NOMINAL, 10e-18, records=8, seed=6, warmup=1)
     assert plain_rms > 20 and dithered_rms < 12
 
 

@@ -241,7 +241,7 @@ def test_white_input_noise_through_the_filter():
                                  dither_noise_white=0.0, **legs)
     sigma = converter.input_noise(params)["total"] * 1e18
     assert 800 < sigma < 1200
-    table = plots.resolution_by_length(params, (200e-15, -100e-15), (400, 1600), records=128)
+    table = plots.resolution_by_length(params, (200e-15, -100e-15), (400, 1600), records=16)
     for column, length in enumerate((400, 1600)):
         weights = plots.sinc2_taps(length).astype(float)
         expected = sigma * math.sqrt(np.sum(weights ** 2)) / np.sum(weights)
@@ -251,6 +251,8 @@ def test_white_input_noise_through_the_filter():
 def test_too_few_records_fail():
     with pytest.raises(plots.PlotError):
         plots.resolution_by_length(NOMINAL, (250e-15,), (400,), records=1)
+    with pytest.raises(plots.PlotError, match="fewer than two outputs"):
+        plots.resolution_by_length(NOMINAL, (250e-15,), (12800,), records=4, streams=1)
 
 
 def test_transfer_follows_the_gain():
