@@ -287,13 +287,13 @@ revision's circuits on 2026-12-22.
      - met
    * - resolution
      - ≤ 15 aF
-     - 9.89 aF at −250 fF, 6.3 to 7.3 aF near zero
+     - 48.61 aF at −250 fF, 6.3 to 7.3 aF near zero
      - ss_cold
      - model
-     - met
+     - missed
    * - resolution_stretch
      - ≤ 6 aF
-     - 9.89 aF
+     - 48.61 aF
      - ss_cold
      - model
      - stretch, missed
@@ -423,12 +423,15 @@ but for one pair of neighbouring codes exchanged at ss_cold and −200 fF.
 6.1 Resolution over 20 ms
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The resolution is the rms of the sinc² output of 20 ms records of 3200
-conversions, over 512 records, from the model with the reset kT/C, the
+The resolution is the rms of 512 consecutive sinc² outputs of 20 ms records
+of 3200 conversions at a fixed input, from the model with the reset kT/C, the
 preamplifier's and the resistors' thermal noise, the DAC's white and 1/f
 noise, the dither legs' white noise and the circuit's own dither sequence.
-Every parameter is measured on the blocks at the same corner. The table gives
-the resolution runs of the clean-clone CI (model).
+The DAC's 1/f noise runs on through the whole stream, as in a running
+converter, and the figure is the root of the mean over eight such streams of
+each stream's variance. Every parameter is measured on the blocks at the same
+corner. The table gives the resolution runs of `signoff sim` of b3e2a21
+(model, 2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -443,36 +446,36 @@ the resolution runs of the clean-clone CI (model).
      - −250 fF
      - Worst
    * - tt
-     - 7.02
-     - 6.83
-     - 6.77
-     - 6.70
-     - 9.08
-     - 9.49
-     - 9.49
+     - 6.99
+     - 7.09
+     - 7.06
+     - 6.72
+     - 43.16
+     - 46.42
+     - 46.42
    * - ss_cold
-     - 7.28
-     - 7.28
+     - 7.16
+     - 7.15
      - 7.25
-     - 6.66
-     - 9.62
-     - 9.89
-     - 9.89
+     - 6.74
+     - 45.19
+     - 48.61
+     - 48.61
    * - ff_hot
-     - 6.67
-     - 6.29
-     - 6.33
-     - 6.26
-     - 8.77
-     - 9.11
-     - 9.11
+     - 6.75
+     - 6.68
+     - 6.63
+     - 6.28
+     - 41.27
+     - 44.47
+     - 44.47
 
-All figures are in aF rms, against the specification's 15 aF. Near ΔC = 0 the
-dither keeps the loop moving, so the small inputs resolve to 6.3 to 7.3 aF,
-against 41.5 to 59.9 aF without dither, and no input near zero is held still
-(no dead zone). The model draws the DAC's 1/f noise afresh for every 20 ms
-record, so drift slower than a record is left out. Drawn over a whole stream
-it would add about 6 aF at ±250 fF. The stretch limit of 6 aF is missed.
+All figures are in aF rms, against the specification's 15 aF, which is missed
+at ±250 fF. The DAC current is the converter's reference, so its slow
+relative error δ reads as δ × ΔC, and neither the choppers nor the loop's
+noise shaping act on it. Near ΔC = 0 the DAC's net charge is small and the
+dither keeps the loop moving, so the small inputs resolve to 6.3 to 7.3 aF
+with no dead zone. The stretch limit of 6 aF is missed.
 
 .. image:: resolution_time.png
 

@@ -824,3 +824,28 @@ shorter runs than the specification asks for, and it stays listed.
      - Not kept. The frames bench and the model are back to one settle
        fraction, and model-dither-settling stays listed with the 0.0102
        count of the DAC dither bench at ss_cold.
+
+14 DAC current 1/f noise
+------------------------
+
+The DAC current is the converter's reference. A slow relative error δ of it
+reads as δ × ΔC, which the choppers and the loop's noise shaping leave alone,
+so at ±250 fF it is a gain noise and near ΔC = 0 it nearly vanishes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The resolution runs gave 9.1 to 9.9 aF at ±250 fF, while a model run
+       with the DAC's 1/f noise carried over the whole stream gave 44.0 aF
+       over 512 consecutive outputs at tt.
+     - The model drew the DAC's 1/f noise afresh for every 20 ms record, so a
+       record held nothing below 50 Hz, and the resolution run kept only four
+       records a stream.
+     - The model carries the drift through each stream, warm-up included,
+       and the figure comes from eight streams of 512 consecutive outputs.
+       With the DAC as it was, `signoff sim` of b3e2a21 gave 46.42 (tt),
+       48.61 (ss_cold) and 44.47 aF (ff_hot) at −250 fF, missed.

@@ -61,8 +61,8 @@ corner and the range. The datasheet gives the same rows.
 | convert | 6 to 12 counts/pF | 6.86 (ss_cold) to 9.76 (ff_hot), both signs | ss_cold | extracted | met |
 | wakeup_valid | ≤ 40 µs | 31.9 µs at every corner | all | extracted | met |
 | wakeup_sum | ≤ 5 counts | 2 counts (sums 24 against 22; 0 at tt and ff_hot) | ss_cold | extracted | met |
-| resolution | ≤ 15 aF | 9.89 aF at −250 fF (9.11 to 9.89); 6.3 to 7.3 aF at 0, +2, −3 and +10 aF | ss_cold | model | met |
-| resolution_stretch | ≤ 6 aF | 9.89 aF | ss_cold | model | stretch, missed |
+| resolution | ≤ 15 aF | 48.61 aF at −250 fF (44.47 to 48.61), over 512 consecutive outputs; 6.3 to 7.3 aF at 0, +2, −3 and +10 aF; `signoff sim` runs of b3e2a21 | ss_cold | model | missed, listed in signoff/pending |
+| resolution_stretch | ≤ 6 aF | 48.61 aF | ss_cold | model | stretch, missed |
 | model_agreement | ≤ 3 counts | 0 counts at every corner (sums −32 to −46 and 34 to 48) | all | model and extracted | met |
 | model_sqnr | ≤ 3 dB | 1.86 dB (formula 113.8 dB, simulated 111.9 dB) | ideal model | model | met |
 | sequencer_bench | 0 | 0 failures | RTL | Icarus | met |
