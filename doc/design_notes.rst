@@ -849,3 +849,45 @@ so at ±250 fF it is a gain noise and near ΔC = 0 it nearly vanishes.
        and the figure comes from eight streams of 512 consecutive outputs.
        With the DAC as it was, `signoff sim` of b3e2a21 gave 46.42 (tt),
        48.61 (ss_cold) and 44.47 aF (ff_hot) at −250 fF, missed.
+   * - .noise of the DAC's half-difference current with its bias (tt,
+       static switches, an estimate) gave 4.57e-9 per Hz relative at 1 Hz,
+       36 % from the bias's 1u/10u DAC sink, 34 % from the 1 µA reference
+       diode and the rest from the output mirrors and the bias diode.
+     - Mirror gates of 10 to 60 µm². The reference diode and the input
+       current act at full weight, the source and sink mirrors at a quarter
+       each, since the output is the half-sum of source and sink. A lower
+       gm/I raised the PSP model's noise per µm² (0.25u/10u against
+       0.5u/10u), and source degeneration needs headroom that 1.08 V does
+       not leave.
+     - Gate area, see the attempts below.
+   * - First attempt: 1 µA reference, output mirrors scaled up, gate filters
+       kept, single-unit dither legs.
+     - 1.98e-10 per Hz at ss_cold, but I_DAC 2.0 % low at ff_hot, the legs
+       1.1 to 1.5 % below I_DAC / 6 and dac_settle 19.9 µs at ss_cold. The
+       0.5u/0.5u clamps on the filtered gates leak about 4 nA each at
+       ff_hot, through the 200 kΩ filter resistors, and the legs' short
+       units no longer matched the longer mirrors.
+     - Not kept.
+   * - Second attempt: the 1 µA reference with 25 times the gate area.
+     - 1.64e-10 to 1.84e-10 per Hz, but dac_settle 20.1 µs (tt) and 23.1 µs
+       (ff_hot). The diode node carried 27 pF at about 9 µS. A start-up
+       kick that pulled the diode node down until the sink's cascode node
+       rose cut ss_cold from 18.1 to 14.1 µs, but the source overshot to
+       2.1 µA and recovered slowly.
+     - Not kept. Weak-inversion units (worse noise per µm²), thick-oxide
+       PMOS (0.92 V of V_SG at 1 µA) and two-deep legs (0.992 of I_DAC / 6)
+       were dropped as well.
+   * - dac_settle had been 6.8 to 8.1 µs where C/gm of the diode node
+       suggests under 1 µs.
+     - The stages woke one after another on about 1 µA each: the PMOS
+       diode charged its 1.9 pF filter, then the NMOS diode its 1.7 pF, then
+       vcp fell, and each filter settled with (200 kΩ + 1/gm) C.
+     - Built: every matched mirror is a series-parallel stack of its old
+       unit (PMOS five deep, NMOS three deep, bias four and six deep), so
+       ratios stay exact while the gate area grows 9 to 25 times. The legs
+       are three-deep stacks of the same units. The reference diode takes
+       2 µA, which halves its C/gm and its noise. The gate filters and their
+       clamps are removed, since the gates now put the diode poles at about
+       100 to 300 kHz. The DAC's noise is 1.50e-10 (tt), 1.65e-10 (ss_cold)
+       and 1.35e-10 per Hz (ff_hot), dac_settle 13.9 to 14.6 µs and the DAC
+       draws 6.8 µA (block benches with `signoff sim`, schematic).

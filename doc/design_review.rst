@@ -534,3 +534,24 @@ FB-1 to FB-11.
        the removal within a frame.
      - resolution at ±250 fF at every corner, with the noise printed as a
        parameter.
+
+7 Later findings
+----------------
+
+One finding was raised against the built design after the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LF-1
+     - DAC 1/f carried over 512 consecutive outputs gave 44 to 49 aF at
+       ±250 fF.
+     - Serious
+     - Stacked mirror units, 2 µA reference diode.
+     - resolution over eight continuous streams at every corner.

@@ -185,6 +185,12 @@ integrator's held residue (integrator_step), the preamplifier's .noise and
 noise gain (preamp_noise), and the DAC's current noise and the passive values
 (benches/model/passives.sp). Each run prints every parameter with its source.
 
+The DAC current is the converter's reference, so its slow relative error δ
+reads as δ × ΔC and the loop does not shape it. The model therefore draws the
+DAC's 1/f noise once over a whole stream, warm-up included, and the resolution
+run gives the rms of 512 consecutive 20 ms outputs, as the root of the mean
+over eight independent streams of each stream's variance.
+
 | Command | What it gives |
 |---|---|
 | `python3 -m model.resolution --nominal` | Resolution and dead zone with the design values |
