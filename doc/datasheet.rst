@@ -52,7 +52,8 @@ which are equal at every corner.
      - 5 µA reference current sourced into the pin, off in power-down
    * - PD
      - input
-     - Power-down, high is off; also the sequencer's asynchronous reset
+     - Power-down, high is off. PD is also the sequencer's asynchronous
+       reset and must be high while VDDA and VDDD come up.
    * - CLK
      - input
      - 1.28 MHz clock, high for 47 % to 55 % of its period, running whenever
@@ -149,7 +150,9 @@ circuit with the extracted preamplifier) VALID fell with PD and rose again
 33.4 µs after PD fell at tt, ss_cold and ff_hot, and every run completed.
 
 The plot shows the codes of a circuit released from power-down at 4 µs against
-those of a circuit never powered down, at +200 fF (wakeup bench, tt).
+those of a circuit never powered down, at +200 fF (wakeup bench at tt,
+2026-12-21, extracted preamplifier, with the DAC before its mirrors were
+stacked).
 
 .. image:: wakeup_codes.png
 
@@ -162,9 +165,10 @@ after the rising edge at ss_cold and must be latched by the falling edge. CLK
 must therefore be high for 47 % to 55 % of its period, and it must run whenever
 PD is low (section 7). The table gives the whole circuit at both limits at
 +250 fF (`make duty`, 2026-12-21, extracted preamplifier, dithered design),
-against 6.87 and 9.76 counts/pF at 50 %. Those runs read the settling at the
-strobe's midpoint, which takes in part of the comparator's kickback, before
-the reading moved to 2 ns ahead of it (Design notes, section 13).
+against 6.87 and 9.76 counts/pF at 50 % in the runs of the same circuit.
+Those runs read the settling at the strobe's midpoint, which takes in part of
+the comparator's kickback, before the reading moved to 2 ns ahead of it
+(Design notes, section 13).
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +204,10 @@ figure over the corners tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C) and ff_h
 circuit or bench ran with the preamplifier's extracted layout and the other
 blocks' schematics, "schematic" that the bench holds no preamplifier, and
 "model" that the Python model ran with parameters measured on the blocks at
-the same corner. Every figure comes from the clean-clone CI run of this
-revision's circuits on 2026-12-22.
+the same corner. Every figure comes from the clean-clone CI run of f8b0413 on
+2026-12-23, whose circuits are those of this revision. The recorded runs of
+sections 3.2, 3.3, 5.1 (mismatch), 6.4 and 7, of 2026-12-21, were made with
+the DAC as it was before its mirrors were stacked, and have not been repeated.
 
 .. list-table::
    :header-rows: 1
@@ -245,31 +251,31 @@ revision's circuits on 2026-12-22.
      - met
    * - bias_wakeup
      - ≤ 20 µs
-     - 1.06 µs
-     - ss_cold
+     - 4.31 µs
+     - ff_hot
      - extracted
      - met
    * - pd_current
      - ≤ 0.5 µA
-     - 0.268 µA
+     - 0.266 µA
      - ff_hot
      - extracted
      - met
    * - active_power
      - ≤ 180 µW
-     - 117.3 µW
+     - 118.3 µW
      - tt
      - extracted
      - met
    * - convert_tt
      - 6 to 12 counts/pF
-     - 8.11 and 8.12 at ±250 fF
+     - 8.12 and 8.13 at ±250 fF
      - tt
      - extracted
      - met
    * - convert
      - 6 to 12 counts/pF
-     - 6.86 to 9.76
+     - 6.82 to 9.81
      - ss_cold, ff_hot
      - extracted
      - met
@@ -287,13 +293,13 @@ revision's circuits on 2026-12-22.
      - met
    * - resolution
      - ≤ 15 aF
-     - 48.61 aF at −250 fF, 6.3 to 7.3 aF near zero
+     - 10.67 aF at −250 fF, 6.1 to 7.1 aF near zero
      - ss_cold
      - model
-     - missed
+     - met
    * - resolution_stretch
      - ≤ 6 aF
-     - 48.61 aF
+     - 10.67 aF
      - ss_cold
      - model
      - stretch, missed
@@ -362,20 +368,20 @@ corner.
      - One count (mV, differential)
      - Model gain (counts/pF)
    * - ss_cold, 1.08 V, −40 °C
-     - 6.861
-     - 6.872
-     - 84.1
-     - 6.868
+     - 6.819
+     - 6.831
+     - 84.7
+     - 6.827
    * - tt, 1.2 V, 27 °C
-     - 8.115
      - 8.125
-     - 92.6
-     - 8.120
+     - 8.133
+     - 92.5
+     - 8.128
    * - ff_hot, 1.32 V, 85 °C
-     - 9.747
-     - 9.758
-     - 102.1
-     - 9.750
+     - 9.799
+     - 9.809
+     - 101.5
+     - 9.801
 
 The gain follows R × C_int and the DAC current of each corner, and the CLK duty
 cycle (section 3.3). Over five mismatch draws at tt it spread by 1.6 % rms
@@ -384,7 +390,8 @@ cycle (section 3.3). Over five mismatch draws at tt it spread by 1.6 % rms
 .. image:: transfer.png
 
 The transfer above is the model's mean code per conversion over 16 noiseless
-records at each ΔC, with the whole circuit's ±250 fF points.
+records at each ΔC, with the whole circuit's ±250 fF points, both at tt from
+the CI run of f8b0413.
 
 5.2 Agreement of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -414,8 +421,11 @@ the LFSR's seed, are given below.
      - 48, −46
      - 48, −46
 
-The model's 24 codes equal the circuit's one by one at every corner and sign,
-but for one pair of neighbouring codes exchanged at ss_cold and −200 fF.
+The model's 24 codes equal the circuit's one by one at tt, at ss_cold and
++200 fF and at ff_hot and −200 fF. At ff_hot and +200 fF the circuit's fifth
+and sixth codes are 4 and 0 against the model's 2 and 2, and at ss_cold and
+−200 fF its 16th and 17th are 2 and −2 against 0 and 0, so each pair has the
+same sum.
 
 6 Resolution
 ------------
@@ -430,8 +440,8 @@ noise, the dither legs' white noise and the circuit's own dither sequence.
 The DAC's 1/f noise runs on through the whole stream, as in a running
 converter, and the figure is the root of the mean over eight such streams of
 each stream's variance. Every parameter is measured on the blocks at the same
-corner. The table gives the resolution runs of `signoff sim` of b3e2a21
-(model, 2026-12-22).
+corner. The table gives the resolution runs of the clean-clone CI run of
+f8b0413 (model, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -446,36 +456,40 @@ corner. The table gives the resolution runs of `signoff sim` of b3e2a21
      - −250 fF
      - Worst
    * - tt
-     - 6.99
-     - 7.09
-     - 7.06
-     - 6.72
-     - 43.16
-     - 46.42
-     - 46.42
+     - 6.97
+     - 6.97
+     - 6.83
+     - 6.66
+     - 9.81
+     - 10.26
+     - 10.26
    * - ss_cold
-     - 7.16
-     - 7.15
-     - 7.25
-     - 6.74
-     - 45.19
-     - 48.61
-     - 48.61
+     - 7.10
+     - 7.05
+     - 7.07
+     - 6.64
+     - 10.29
+     - 10.67
+     - 10.67
    * - ff_hot
-     - 6.75
-     - 6.68
-     - 6.63
-     - 6.28
-     - 41.27
-     - 44.47
-     - 44.47
+     - 6.36
+     - 6.44
+     - 6.52
+     - 6.12
+     - 9.22
+     - 9.60
+     - 9.60
 
-All figures are in aF rms, against the specification's 15 aF, which is missed
-at ±250 fF. The DAC current is the converter's reference, so its slow
+All figures are in aF rms, against the specification's 15 aF, which is met at
+every input and corner. The DAC current is the converter's reference, so its slow
 relative error δ reads as δ × ΔC, and neither the choppers nor the loop's
 noise shaping act on it. Near ΔC = 0 the DAC's net charge is small and the
-dither keeps the loop moving, so the small inputs resolve to 6.3 to 7.3 aF
+dither keeps the loop moving, so the small inputs resolve to 6.1 to 7.1 aF
 with no dead zone. The stretch limit of 6 aF is missed.
+
+The plot gives the model's resolution at tt against the measurement time, with
+the parameters of the same run and streams drawn by the plot script, so its
+20 ms points lie within 1 % of the table's.
 
 .. image:: resolution_time.png
 
@@ -483,7 +497,7 @@ with no dead zone. The stretch limit of 6 aF is missed.
 ~~~~~~~~~
 
 The model's noise sources and their parameters at tt, as the resolution run of
-the clean-clone CI measured them, are listed below. Every .noise figure is an
+the clean-clone CI run of f8b0413 measured them, are listed below. Every .noise figure is an
 estimate of a clocked circuit with its switches static. The dither legs'
 white current noise enters every slot in which a set is on, and their slow
 noise cancels between the injection and the removal of a level within the
@@ -506,10 +520,10 @@ same frame.
      - R = 929 kΩ, C_int = 8.40 pF
      - passives bench
    * - DAC current, white and 1/f
-     - 1.77e-25 A²/Hz, 5.15e-21 A²/Hz at 1 Hz
+     - 1.65e-25 A²/Hz, 1.65e-22 A²/Hz at 1 Hz
      - passives bench, .noise
    * - Dither legs, one set at full weight, white
-     - 2.21e-25 A²/Hz
+     - 2.02e-25 A²/Hz
      - passives bench, .noise
    * - Comparator
      - 0.91 mV rms
@@ -530,8 +544,8 @@ on the peaks of the lowest tone and the loss reaches 9.9 dB (101.5 dB), with
 ~~~~~~~~~~~~~~~
 
 Full scale is four counts a conversion, every phase II decision of one sign.
-In fF it is 4 divided by the gain, 493 fF at tt, 582 fF at ss_cold and 410 fF
-at ff_hot. A recorded run (`make input-range`, 2026-12-21, whole circuit with
+In fF it is 4 divided by the gain, 492 fF at tt, 586 fF at ss_cold and 408 fF
+at ff_hot (section 5.1). A recorded run (`make input-range`, 2026-12-21, whole circuit with
 the extracted preamplifier) gave the gains below from four valid frames.
 
 .. list-table::
@@ -560,11 +574,16 @@ scale every code is +4, and the integrator's residue grows by the excess in
 every conversion (6.7 counts after four frames at 600 fF and ff_hot), until
 the integrator's output leaves its range (0.61 V from vcm at the strobe in
 that run). The code stream then reads full scale and no longer measures the
-input. At ss_cold 600 fF is still inside full scale, but the gain is 11 % low,
-so inputs above about 400 fF should not be used at any corner.
+input. At ss_cold the codes at 600 fF were not all +4 in that run, but the
+gain was 11 % low, so inputs above about 400 fF should not be used at any
+corner.
 
 7 Limitations
 -------------
+
+PD must be high while the supplies come up, because after a power-up with PD
+low the sequencer can start aligned in a state that never sets VALID, and
+VALID then stays low until PD is pulsed.
 
 CLK must run whenever PD is low. In a recorded tt case at +250 fF
 (`make stopped-clock`, 2026-12-21, extracted preamplifier, dithered design)
@@ -577,7 +596,7 @@ after three invalid codes. A host must therefore discard codes around any
 clock interruption, or hold PD high while CLK is stopped.
 
 Inputs above about 400 fF leave the linear range, and inputs beyond full scale
-(410 fF at ff_hot) overload the loop (section 6.4).
+(408 fF at ff_hot) overload the loop (section 6.4).
 
 8 Layout
 --------

@@ -824,6 +824,15 @@ shorter runs than the specification asks for, and it stays listed.
      - Not kept. The frames bench and the model are back to one settle
        fraction, and model-dither-settling stays listed with the 0.0102
        count of the DAC dither bench at ss_cold.
+   * - The clean-clone CI run of c425b26 (8 cores, one bench-cpu unit
+       832 s) failed arete_ramp only by time-outs: wakeup stopped at its
+       60 minutes and agreement at its 45 minutes, while every row it judged
+       was met.
+     - The time-outs had been sized on runs here with one unit of 231 to
+       504 s, and the stacked DAC made convert about 9 % slower.
+     - The bench time-outs are sized for the slowest machine seen with every
+       core busy, a unit of 832 s: wakeup 150, agreement 120, convert 45
+       and resolution 40 minutes.
 
 14 DAC current 1/f noise
 ------------------------
@@ -890,4 +899,6 @@ so at ±250 fF it is a gain noise and near ΔC = 0 it nearly vanishes.
        clamps are removed, since the gates now put the diode poles at about
        100 to 300 kHz. The DAC's noise is 1.50e-10 (tt), 1.65e-10 (ss_cold)
        and 1.35e-10 per Hz (ff_hot), dac_settle 13.9 to 14.6 µs and the DAC
-       draws 6.8 µA (block benches with `signoff sim`, schematic).
+       draws 6.8 µA (block benches with `signoff sim`, schematic). The
+       resolution is then 10.26 (tt), 10.67 (ss_cold) and 9.60 aF (ff_hot)
+       at −250 fF, met (model, clean-clone CI run of f8b0413).

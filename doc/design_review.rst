@@ -75,7 +75,8 @@ that comes with a part still listed in signoff/pending.
      - Resistor noise over eight clocks and the DAC sources were left out of the
        noise table.
      - Minor
-     - Table corrected, DAC in strong inversion with filtered gates.
+     - Table corrected, DAC in strong inversion with filtered gates (the
+       filters were removed with LF-1).
      - Later: resolution takes DAC and resistor noise from block .noise runs.
    * - DR-9
      - Loaded preamplifier gain and switch losses were left out of the gain.
@@ -553,5 +554,5 @@ One finding was raised against the built design after the reviews above.
      - DAC 1/f carried over 512 consecutive outputs gave 44 to 49 aF at
        ±250 fF.
      - Serious
-     - Stacked mirror units, 2 µA reference diode.
+     - Stacked mirror units, 2 µA reference diode, gate filters removed.
      - resolution over eight continuous streams at every corner.

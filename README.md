@@ -37,7 +37,7 @@ are xschem schematics with estimated wire loads.
 ## 2 Results
 
 The table gives each row of the specification and each of the project's own rows
-with the figure of the clean-clone `.ci/run` of 1a2bf4a, made on 2026-12-22 on
+with the figure of the clean-clone `.ci/run` of f8b0413, made on 2026-12-23 on
 an 8-core machine.
 "Extracted" means the whole circuit or bench ran with the preamplifier's
 extracted layout and the other blocks' schematics, "schematic" that the bench
@@ -54,15 +54,15 @@ corner and the range. The datasheet gives the same rows.
 | preamp_cm_pm | ≥ 45° | 100.2° (100.2 to 102.5) | tt | extracted | met |
 | integrator_pm | ≥ 55° | 74.9° (74.9 to 84.6) | ff_hot | schematic | met |
 | integrator_cm_pm | ≥ 45° | 68.9° (68.9 to 76.1) | ff_hot | schematic | met |
-| bias_wakeup | ≤ 20 µs | 1.06 µs (0.67 to 1.06) | ss_cold | extracted | met |
-| pd_current | ≤ 0.5 µA | 0.268 µA | ff_hot | extracted | met |
-| active_power | ≤ 180 µW | 117.3 µW | tt | extracted | met |
-| convert_tt | 6 to 12 counts/pF | 8.11 at −250 fF, 8.12 at +250 fF | tt | extracted | met |
-| convert | 6 to 12 counts/pF | 6.86 (ss_cold) to 9.76 (ff_hot), both signs | ss_cold | extracted | met |
+| bias_wakeup | ≤ 20 µs | 4.31 µs (3.24 to 4.31) | ff_hot | extracted | met |
+| pd_current | ≤ 0.5 µA | 0.266 µA | ff_hot | extracted | met |
+| active_power | ≤ 180 µW | 118.3 µW | tt | extracted | met |
+| convert_tt | 6 to 12 counts/pF | 8.12 at −250 fF, 8.13 at +250 fF | tt | extracted | met |
+| convert | 6 to 12 counts/pF | 6.82 (ss_cold) to 9.81 (ff_hot), both signs | ss_cold | extracted | met |
 | wakeup_valid | ≤ 40 µs | 31.9 µs at every corner | all | extracted | met |
 | wakeup_sum | ≤ 5 counts | 2 counts (sums 24 against 22; 0 at tt and ff_hot) | ss_cold | extracted | met |
-| resolution | ≤ 15 aF | 48.61 aF at −250 fF (44.47 to 48.61), over 512 consecutive outputs; 6.3 to 7.3 aF at 0, +2, −3 and +10 aF; `signoff sim` runs of b3e2a21 | ss_cold | model | missed, listed in signoff/pending |
-| resolution_stretch | ≤ 6 aF | 48.61 aF | ss_cold | model | stretch, missed |
+| resolution | ≤ 15 aF | 10.67 aF at −250 fF (9.60 to 10.67), over 512 consecutive outputs; 6.1 to 7.1 aF at 0, +2, −3 and +10 aF | ss_cold | model | met |
+| resolution_stretch | ≤ 6 aF | 10.67 aF | ss_cold | model | stretch, missed |
 | model_agreement | ≤ 3 counts | 0 counts at every corner (sums −32 to −46 and 34 to 48) | all | model and extracted | met |
 | model_sqnr | ≤ 3 dB | 1.86 dB (formula 113.8 dB, simulated 111.9 dB) | ideal model | model | met |
 | sequencer_bench | 0 | 0 failures | RTL | Icarus | met |
@@ -79,33 +79,33 @@ review (Design review, sections 1 to 6).
 | integrator_loss | ≤ 100 ppm per frame | 31.3 ppm (8.6 to 31.3) | ff_hot | schematic |
 | integrator_cascode_margin | ≥ 10 mV | 77 mV (77 to 230) | ss_cold | schematic |
 | integrator_cascode_margin_swing | ≥ 0 mV | 12.0 mV (12.0 to 18.8), outputs at V_cm ± 0.36 V, input common mode ±50 mV | tt | schematic |
-| strobe_settling | ≤ 0.02 count | 0.0095 count (0.0010 to 0.0095), every strobe after PD release at ±250 fF, read 2 ns before each strobe | ss_cold | extracted |
-| residue_peak | ≤ 2.22 count | 2.16 count at −250 fF | ff_hot | extracted |
-| strobe_swing | ≤ 360 mV | 249 mV at −250 fF (108 to 249) | ff_hot | extracted |
-| decision_time | ≤ 350 ns | 329.6 ns (175.7 to 329.6) | ss_cold | schematic |
+| strobe_settling | ≤ 0.02 count | 0.0092 count (0.0010 to 0.0092), every strobe after PD release at ±250 fF, read 2 ns before each strobe | ss_cold | extracted |
+| residue_peak | ≤ 2.22 count | 2.14 count at −250 fF (0.68 to 2.14) | tt | extracted |
+| strobe_swing | ≤ 360 mV | 198 mV at −250 fF (112 to 198) | tt | extracted |
+| decision_time | ≤ 350 ns | 329.6 ns (175.8 to 329.6) | ss_cold | schematic |
 | preamp_input_low | ≥ −0.2 V | 0.123 V (0.123 to 0.300) | ss_cold | extracted |
 | preamp_input_headroom | ≥ 0.59 V | 0.626 V (0.626 to 0.841) | ss_cold | extracted |
 | preamp_top_plate | ≥ −0.2 V | 0.106 V (0.106 to 0.141) | ss_cold | extracted |
-| vcm_error | ≤ 10 mV | 3.6 mV (1.7 to 3.6) | ss_cold | extracted |
-| vcmi_error | ≤ 6 mV | 2.1 mV (0.9 to 2.1) | ss_cold | extracted |
-| dac_burst_symmetry | ≤ 0.2 % | 0.0012 % (0.0001 to 0.0012) | ss_cold | schematic |
-| dac_settle | ≤ 20 µs | 8.1 µs (6.8 to 8.1) | ss_cold | schematic |
-| dither_span | ≥ 2 counts | 2.324 counts (2.324 to 2.326) | ss_cold | schematic |
-| dither_residual | ≤ 0.001 count | 0.00010 count (0.00007 to 0.00010) | tt | schematic |
+| vcm_error | ≤ 10 mV | 3.6 mV (2.3 to 3.6) | ss_cold | extracted |
+| vcmi_error | ≤ 6 mV | 2.2 mV (1.3 to 2.2) | ss_cold | extracted |
+| dac_burst_symmetry | ≤ 0.2 % | 0.0011 % (0.0006 to 0.0011) | ff_hot | schematic |
+| dac_settle | ≤ 20 µs | 14.6 µs (13.9 to 14.6) | ss_cold | schematic |
+| dither_span | ≥ 2 counts | 2.321 counts (2.321 to 2.323) | ss_cold | schematic |
+| dither_residual | ≤ 0.001 count | 0.00010 count (0.00008 to 0.00010) | tt | schematic |
 | dither_strobe_settling | ≤ 0.02 count | 0.0102 count after a slot of 1 + 14/6 counts (0.0005 to 0.0102), read 2 ns before the strobe | ss_cold | schematic |
 | flow_rules_slow, flow_rules_fast | 0 | 0 and 0 violators of max slew, capacitance and fanout and min pulse width | slow and fast Liberty | OpenROAD |
 
 The wakeup bench also prints the preamplifier output common mode two clocks
 after the third frame's excitation edge against the reference circuit (DR-4),
 and the number of its two runs whose operating point needed ngspice's transient
-fallback: 0.041 mV and 0 at tt, 0.048 mV and 0 at ss_cold, and 0.025 mV and 0 at
+fallback: 1.11 mV and 0 at tt, 0.68 mV and 0 at ss_cold, and 1.06 mV and 0 at
 ff_hot.
 
 The powerdown bench also prints each block's share of the power-down current at
-ff_hot: DAC 89.7 nA, preamplifier 79.7 nA, integrator 51.0 nA, comparator
+ff_hot: DAC 87.8 nA, preamplifier 79.5 nA, integrator 50.8 nA, comparator
 38.9 nA and bias 9.1 nA. The convert runs print one count as the integrator's
-measured DAC step, 84.1 mV at ss_cold, 92.6 mV at tt and 102.1 mV at ff_hot
-(93.0 mV nominal), and the dither legs' unit, 0.1660 to 0.1663 count against
+measured DAC step, 84.7 mV at ss_cold, 92.5 mV at tt and 101.5 mV at ff_hot
+(93.0 mV nominal), and the dither legs' unit, 0.1658 to 0.1661 count against
 the 1/6 of the design.
 
 Two figures come from recorded runs that CI does not repeat. The preamplifier's
@@ -113,7 +113,10 @@ loaded gain is 4.7 % below 1.2 V × ΔC / C_f at tt, 4.1 % at ss_cold and 6.4 % 
 ff_hot (`signoff sim signoff/arete_ramp.toml preamp_gain --corner tt,ss_cold,ff_hot`
 on the schematic, 2026-12-21, before the dither). The block benches at the
 crossing corners are recorded in Crossing corners, and the mismatch run in
-section 4.
+section 4. The recorded runs of 2026-12-21 (mismatch, CLK duty cycle, stopped
+clock, PD pulse, input range and the crossings) were made with the DAC as it
+was before its mirrors were stacked (Design notes, section 14), and have not
+been repeated.
 
 ## 3 Use
 
@@ -148,15 +151,17 @@ Further targets, outside CI:
 | `make stopped-clock` | A typical whole-circuit case with CLK held low for 10.5 µs (corners/limits.toml) |
 | `make pd-pulse` | A whole-circuit case with PD pulsed high for two clocks after VALID, at tt, ss_cold and ff_hot (corners/limits.toml) |
 | `make input-range` | convert at 400 and 600 fF at tt, ss_cold and ff_hot, near and beyond full scale |
-| `make plots` | Redraws doc/preamp_layout.png from the built GDS and the datasheet plots from the runs in build/signoff/arete_ramp |
+| `make plots` | Redraws doc/preamp_layout.png from the built GDS and the datasheet plots from the runs in build/signoff/arete_ramp. The wake-up plot reads one waveform file of both circuits (wakeup.txt), which the wakeup bench no longer writes, so the target stops before the datasheet plots, and `python3 doc/plots.py --spec SPEC resolution transfer` redraws the other two |
 
 ## 4 Mismatch
 
 The mismatch run (`make mismatch`) repeated convert at tt, ±250 fF, with five
-mismatch draws, on 2026-12-21 with the extracted preamplifier and the dithered
-design. The table gives the range and standard deviation over the five draws
-at each sign. That run read the settling at the strobe's midpoint, before the
-reading moved 2 ns ahead of it (Design notes, section 13).
+mismatch draws, on 2026-12-21 with the extracted preamplifier, the dithered
+design and the DAC as it was before its mirrors were stacked. Its last column
+is the convert run of the same circuit without mismatch. The table gives the
+range and standard deviation over the five draws at each sign. That run read
+the settling at the strobe's midpoint, before the reading moved 2 ns ahead of
+it (Design notes, section 13).
 
 | Figure | −250 fF | +250 fF | Without mismatch |
 |---|---|---|---|
@@ -228,37 +233,38 @@ Every ngspice run uses one thread, and signoff runs them in parallel on all
 cores. CI's cost is kept in units of the run convert at tt, +250 fF, of the
 same run folder, as `../shared/tools/bench-cpu build/signoff/arete_ramp`
 prints them, because machines of this kind differ by up to seven times in
-speed. The table lists each bench of the clean-clone `.ci/run` of 1a2bf4a
-(2026-12-22) on an 8-core machine that was heavily loaded, where one unit was
-504 s (231 s in the run of 2026-12-21). A run's time is its wall time under the
-load of the whole run, with no more runs than cores.
+speed. The table lists each bench of the clean-clone `.ci/run` of f8b0413
+(2026-12-23) on an 8-core machine, where one unit was 345 s (504 s in the run
+of 1a2bf4a, 832 s in a run of c425b26). A run's time is its wall time under
+the load of the whole run, with no more runs than cores.
 
 | Bench | Runs | Longest (units) | Sum (units) | Sum (min) |
 |---|---|---|---|---|
-| agreement (characterisation and 208 clocks of the whole circuit) | 6 | 3.94 | 22.0 | 184.8 |
-| wakeup (two single-circuit runs of 168 clocks) | 3 | 4.82 | 14.3 | 119.9 |
-| convert | 6 | 1.00 | 6.0 | 50.0 |
-| dac_dither | 3 | 0.55 | 1.6 | 13.7 |
-| resolution (characterisation and the model) | 3 | 0.56 | 1.6 | 13.7 |
-| bias_wakeup | 3 | 0.28 | 0.8 | 6.9 |
-| power | 1 | 0.73 | 0.7 | 6.1 |
-| preamp_offset | 10 | 0.08 | 0.7 | 6.0 |
-| sequencer_flow (two threads) | 1 | 0.25 | 0.2 | 2.1 |
-| model_sqnr | 1 | 0.15 | 0.2 | 1.3 |
-| other block benches and sequencer_tb | 26 | 0.15 | 1.0 | 9.3 |
-| total | 63 | | 49.3 | 413.9 |
+| agreement (characterisation and 208 clocks of the whole circuit) | 6 | 4.11 | 23.8 | 137.1 |
+| wakeup (two single-circuit runs of 168 clocks) | 3 | 5.11 | 15.2 | 87.5 |
+| convert | 6 | 1.01 | 6.0 | 34.5 |
+| resolution (characterisation and the model) | 3 | 0.72 | 2.1 | 12.2 |
+| dac_dither | 3 | 0.55 | 1.6 | 9.2 |
+| bias_wakeup | 3 | 0.29 | 0.9 | 5.0 |
+| preamp_offset | 10 | 0.08 | 0.8 | 4.5 |
+| power | 1 | 0.76 | 0.8 | 4.4 |
+| sequencer_flow (two threads) | 1 | 0.26 | 0.3 | 1.5 |
+| model_sqnr | 1 | 0.11 | 0.1 | 0.7 |
+| other block benches and sequencer_tb | 26 | 0.14 | 1.1 | 6.5 |
+| total | 63 | | 52.7 | 303.0 |
 
-The run took 49.3 units in all (52.8 on 2026-12-21), with 4.82 units for its
-longest bench, against a budget of 55 and 6. The whole `.ci/run`, with the
-preamplifier's DRC, LVS and extraction and both configurations' planted faults,
-took 75 minutes of wall time on that loaded machine. The characterisation now
-reads the dither legs from the first two frames of their bench, and the
-agreement run ends two clocks after its last code (Design notes, section 13).
-On a 2-core machine as slow as the slowest seen (464 s a unit), 49 units are
-about 190 minutes of wall time, beyond CI's 120 minutes, which about 31 units
-would fit. The three whole-circuit benches that the specification fixes take
-about 37 units on their own, so that goal stays listed in signoff/pending
-(simulation-time).
+The run took 52.7 units in all (49.3 in the run of 1a2bf4a), with 5.11 units
+for its longest bench, against a budget of 55 and 6. The stacked DAC made the
+unit itself, the tt convert run, about 9 % longer on one machine (Design
+notes, section 13). The whole `.ci/run`, with the preamplifier's DRC, LVS
+and extraction and both configurations' planted faults, took 55 minutes of
+wall time, and the CI run that landed f8b0413 took 106 minutes. On a 2-core
+machine with a unit of 464 s, 52.7 units are about 204 minutes of wall time,
+beyond CI's 120 minutes, which about 31 units would fit (17 units at 832 s a
+unit). The three whole-circuit benches that the specification fixes take
+45.0 units, the agreement run's characterisation included, so that goal stays
+listed in signoff/pending (simulation-time). The bench time-outs in
+signoff/arete_ramp.toml are sized for a unit of 832 s.
 
 The DAC's dither legs grew the whole circuit from about 286 to 482 MOS
 devices, and the tt convert run at +250 fF from 104 to 171 s on one machine.
