@@ -481,8 +481,8 @@ f8b0413 (model, 2026-12-23).
      - 9.60
 
 All figures are in aF rms, against the specification's 15 aF, which is met at
-every input and corner. The DAC current is the converter's reference, so its slow
-relative error δ reads as δ × ΔC, and neither the choppers nor the loop's
+every input and corner. The DAC current is the converter's reference, so its
+slow relative error δ reads as δ × ΔC, and neither the choppers nor the loop's
 noise shaping act on it. Near ΔC = 0 the DAC's net charge is small and the
 dither keeps the loop moving, so the small inputs resolve to 6.1 to 7.1 aF
 with no dead zone. The stretch limit of 6 aF is missed.
@@ -497,11 +497,11 @@ the parameters of the same run and streams drawn by the plot script, so its
 ~~~~~~~~~
 
 The model's noise sources and their parameters at tt, as the resolution run of
-the clean-clone CI run of f8b0413 measured them, are listed below. Every .noise figure is an
-estimate of a clocked circuit with its switches static. The dither legs'
-white current noise enters every slot in which a set is on, and their slow
-noise cancels between the injection and the removal of a level within the
-same frame.
+the clean-clone CI run of f8b0413 measured them, are listed below. Every
+.noise figure is an estimate of a clocked circuit with its switches static.
+The dither legs' white current noise enters every slot in which a set is on,
+and their slow noise cancels between the injection and the removal of a level
+within the same frame.
 
 .. list-table::
    :header-rows: 1
@@ -545,8 +545,9 @@ on the peaks of the lowest tone and the loss reaches 9.9 dB (101.5 dB), with
 
 Full scale is four counts a conversion, every phase II decision of one sign.
 In fF it is 4 divided by the gain, 492 fF at tt, 586 fF at ss_cold and 408 fF
-at ff_hot (section 5.1). A recorded run (`make input-range`, 2026-12-21, whole circuit with
-the extracted preamplifier) gave the gains below from four valid frames.
+at ff_hot (section 5.1). A recorded run (`make input-range`, 2026-12-21,
+whole circuit with the extracted preamplifier) gave the gains below from four
+valid frames.
 
 .. list-table::
    :header-rows: 1
