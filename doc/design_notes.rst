@@ -373,6 +373,12 @@ and fix, so that it is not repeated. Figures name the run that showed them.
    * - LU.a at the input pair's centre units.
      - Well taps only at the row's ends left them more than 20 µm from a tie.
      - A tap unit at the centre of the common-centroid order.
+   * - LU.b at the inner ends of the NMOS loads MN3 and MN4 (every part of
+       an N+ active area within 20 µm of a substrate tie).
+     - The two 25.8 µm wide loads stood side by side between taps about 57 µm
+       apart. The kit's deck passed them, since it flags only an active area
+       that no widened tie touches at all.
+     - A substrate tap between MN3 and MN4.
    * - M3.d and M3.b errors on short tracks and near pads.
      - A one-pin net left a Metal3 piece under 0.144 µm², and 0.2 µm tracks
        with 0.29 µm pads left notches.

@@ -116,7 +116,9 @@ PORTS = ["vdda", "vss", "inp", "inn", "exc", "rst", "swap", "chop", "pd",
 # ---------------------------------------------------------------------------
 # A row holds one kind of element. "ptap" and "ntap" are substrate and well
 # taps, "pair" is the common-centroid input pair. Matched devices stand side
-# by side in the same orientation.
+# by side in the same orientation. Taps stand close enough that every part of
+# an NMOS active area is within 20 um of a substrate tie (LU.b); the 25.8 um
+# wide loads MN3 and MN4 therefore have one between them.
 
 ROWS = [
     ("nmos", ["ptap", "MN24", "MN25", "MN26", "MN27", "MN28", "MN29",
@@ -124,9 +126,9 @@ ROWS = [
               "ptap", "MN16", "MN17", "MN18", "MN19", "MN37", "MN38",
               "ptap", "MN33", "MN35", "MN36", "MN8", "MN9", "MN7",
               "ptap", "MN20", "MN21", "MN22", "MN23", "ptap"]),
-    ("nmos", ["ptap", "MN0", "MN1", "MN2", "ptap", "MN3", "MN4", "ptap",
-              "MN5", "MN6", "ptap", "MN10", "MN11", "ptap", "MN12", "MN13",
-              "MN14", "MN15", "ptap"]),
+    ("nmos", ["ptap", "MN0", "MN1", "MN2", "ptap", "MN3", "ptap", "MN4",
+              "ptap", "MN5", "MN6", "ptap", "MN10", "MN11", "ptap", "MN12",
+              "MN13", "MN14", "MN15", "ptap"]),
     ("pair", ["ntap:tail", "pair", "ntap:tail"]),
     ("pmos", ["ntap", "MB0", "MB1", "MB2", "MP0", "MT", "ntap", "MP3", "MP4",
               "MP5", "MP6", "ntap", "MP8", "MP9", "MP7", "ntap"]),
