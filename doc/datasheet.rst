@@ -204,8 +204,8 @@ figure over the corners tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C) and ff_h
 circuit or bench ran with the preamplifier's extracted layout and the other
 blocks' schematics, "schematic" that the bench holds no preamplifier, and
 "model" that the Python model ran with parameters measured on the blocks at
-the same corner. Every figure comes from the clean-clone CI run of f8b0413 on
-2026-12-23, whose circuits are those of this revision. The recorded runs of
+the same corner. Every figure comes from the clean-clone CI run of 803ef3c on
+2026-12-24, whose circuits are those of this revision. The recorded runs of
 sections 3.2, 3.3, 5.1 (mismatch), 6.4 and 7, of 2026-12-21, were made with
 the DAC as it was before its mirrors were stacked, and have not been repeated.
 
@@ -233,7 +233,7 @@ the DAC as it was before its mirrors were stacked, and have not been repeated.
      - stretch, missed
    * - preamp_offset
      - ≤ 50 µV
-     - 17.8 µV, worst of 10 seeds
+     - 17.9 µV, worst of 10 seeds
      - tt
      - extracted
      - met
@@ -293,13 +293,13 @@ the DAC as it was before its mirrors were stacked, and have not been repeated.
      - met
    * - resolution
      - ≤ 15 aF
-     - 10.67 aF at −250 fF, 6.1 to 7.1 aF near zero
+     - 10.69 aF at −250 fF, 6.1 to 7.0 aF near zero
      - ss_cold
      - model
      - met
    * - resolution_stretch
      - ≤ 6 aF
-     - 10.67 aF
+     - 10.69 aF
      - ss_cold
      - model
      - stretch, missed
@@ -368,12 +368,12 @@ corner.
      - One count (mV, differential)
      - Model gain (counts/pF)
    * - ss_cold, 1.08 V, −40 °C
-     - 6.819
-     - 6.831
+     - 6.820
+     - 6.829
      - 84.7
      - 6.827
    * - tt, 1.2 V, 27 °C
-     - 8.125
+     - 8.123
      - 8.133
      - 92.5
      - 8.128
@@ -391,7 +391,7 @@ cycle (section 3.3). Over five mismatch draws at tt it spread by 1.6 % rms
 
 The transfer above is the model's mean code per conversion over 16 noiseless
 records at each ΔC, with the whole circuit's ±250 fF points, both at tt from
-the CI run of f8b0413.
+the CI run of 803ef3c.
 
 5.2 Agreement of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -441,7 +441,7 @@ The DAC's 1/f noise runs on through the whole stream, as in a running
 converter, and the figure is the root of the mean over eight such streams of
 each stream's variance. Every parameter is measured on the blocks at the same
 corner. The table gives the resolution runs of the clean-clone CI run of
-f8b0413 (model, 2026-12-23).
+803ef3c (model, 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -456,40 +456,41 @@ f8b0413 (model, 2026-12-23).
      - −250 fF
      - Worst
    * - tt
-     - 6.97
-     - 6.97
-     - 6.83
-     - 6.66
-     - 9.81
-     - 10.26
-     - 10.26
+     - 6.871
+     - 6.970
+     - 6.898
+     - 6.629
+     - 9.778
+     - 10.22
+     - 10.22
    * - ss_cold
-     - 7.10
-     - 7.05
-     - 7.07
-     - 6.64
+     - 6.895
+     - 6.819
+     - 6.950
+     - 6.609
      - 10.29
-     - 10.67
-     - 10.67
+     - 10.69
+     - 10.69
    * - ff_hot
-     - 6.36
-     - 6.44
-     - 6.52
-     - 6.12
-     - 9.22
-     - 9.60
-     - 9.60
+     - 6.398
+     - 6.454
+     - 6.330
+     - 6.062
+     - 9.200
+     - 9.645
+     - 9.645
 
 All figures are in aF rms, against the specification's 15 aF, which is met at
 every input and corner. The DAC current is the converter's reference, so its
 slow relative error δ reads as δ × ΔC, and neither the choppers nor the loop's
 noise shaping act on it. Near ΔC = 0 the DAC's net charge is small and the
-dither keeps the loop moving, so the small inputs resolve to 6.1 to 7.1 aF
+dither keeps the loop moving, so the small inputs resolve to 6.1 to 7.0 aF
 with no dead zone. The stretch limit of 6 aF is missed.
 
 The plot gives the model's resolution at tt against the measurement time, with
 the parameters of the same run and streams drawn by the plot script, so its
-20 ms points lie within 1 % of the table's.
+20 ms points (6.69 aF at 0, 9.75 aF at +250 fF and 10.17 aF at −250 fF) lie
+within 3 % of the table's.
 
 .. image:: resolution_time.png
 
@@ -497,7 +498,7 @@ the parameters of the same run and streams drawn by the plot script, so its
 ~~~~~~~~~
 
 The model's noise sources and their parameters at tt, as the resolution run of
-the clean-clone CI run of f8b0413 measured them, are listed below. Every
+the clean-clone CI run of 803ef3c measured them, are listed below. Every
 .noise figure is an estimate of a clocked circuit with its switches static.
 The dither legs' white current noise enters every slot in which a set is on,
 and their slow noise cancels between the injection and the removal of a level

@@ -37,7 +37,7 @@ are xschem schematics with estimated wire loads.
 ## 2 Results
 
 The table gives each row of the specification and each of the project's own rows
-with the figure of the clean-clone `.ci/run` of f8b0413, made on 2026-12-23 on
+with the figure of the clean-clone `.ci/run` of 803ef3c, made on 2026-12-24 on
 an 8-core machine.
 "Extracted" means the whole circuit or bench ran with the preamplifier's
 extracted layout and the other blocks' schematics, "schematic" that the bench
@@ -49,7 +49,7 @@ corner and the range. The datasheet gives the same rows.
 |---|---|---|---|---|---|
 | preamp_noise | ≤ 30 nV/√Hz | 23.1 (15.3 to 23.1), .noise estimate with the choppers static | ff_hot | extracted | met |
 | preamp_noise_stretch | ≤ 20 nV/√Hz | 23.1 | ff_hot | extracted | stretch, missed |
-| preamp_offset | ≤ 50 µV | 17.8 µV, worst of 10 seeds | tt | extracted | met |
+| preamp_offset | ≤ 50 µV | 17.9 µV, worst of 10 seeds | tt | extracted | met |
 | preamp_pm | ≥ 55° | 86.7° (86.7 to 88.6) | ss_cold | extracted | met |
 | preamp_cm_pm | ≥ 45° | 100.2° (100.2 to 102.5) | tt | extracted | met |
 | integrator_pm | ≥ 55° | 74.9° (74.9 to 84.6) | ff_hot | schematic | met |
@@ -61,8 +61,8 @@ corner and the range. The datasheet gives the same rows.
 | convert | 6 to 12 counts/pF | 6.82 (ss_cold) to 9.81 (ff_hot), both signs | ss_cold | extracted | met |
 | wakeup_valid | ≤ 40 µs | 31.9 µs at every corner | all | extracted | met |
 | wakeup_sum | ≤ 5 counts | 2 counts (sums 24 against 22; 0 at tt and ff_hot) | ss_cold | extracted | met |
-| resolution | ≤ 15 aF | 10.67 aF at −250 fF (9.60 to 10.67), over 512 consecutive outputs; 6.1 to 7.1 aF at 0, +2, −3 and +10 aF | ss_cold | model | met |
-| resolution_stretch | ≤ 6 aF | 10.67 aF | ss_cold | model | stretch, missed |
+| resolution | ≤ 15 aF | 10.69 aF at −250 fF (9.645 to 10.69), over 512 consecutive outputs; 6.1 to 7.0 aF at 0, +2, −3 and +10 aF | ss_cold | model | met |
+| resolution_stretch | ≤ 6 aF | 10.69 aF | ss_cold | model | stretch, missed |
 | model_agreement | ≤ 3 counts | 0 counts at every corner (sums −32 to −46 and 34 to 48) | all | model and extracted | met |
 | model_sqnr | ≤ 3 dB | 1.86 dB (formula 113.8 dB, simulated 111.9 dB) | ideal model | model | met |
 | sequencer_bench | 0 | 0 failures | RTL | Icarus | met |
@@ -233,38 +233,38 @@ Every ngspice run uses one thread, and signoff runs them in parallel on all
 cores. CI's cost is kept in units of the run convert at tt, +250 fF, of the
 same run folder, as `../shared/tools/bench-cpu build/signoff/arete_ramp`
 prints them, because machines of this kind differ by up to seven times in
-speed. The table lists each bench of the clean-clone `.ci/run` of f8b0413
-(2026-12-23) on an 8-core machine, where one unit was 345 s (504 s in the run
-of 1a2bf4a, 832 s in a run of c425b26). A run's time is its wall time under
+speed. The table lists each bench of the clean-clone `.ci/run` of 803ef3c
+(2026-12-24) on an 8-core machine, where one unit was 517 s (345 s in the run
+of f8b0413, 832 s in a run of c425b26). A run's time is its wall time under
 the load of the whole run, with no more runs than cores.
 
 | Bench | Runs | Longest (units) | Sum (units) | Sum (min) |
 |---|---|---|---|---|
-| agreement (characterisation and 208 clocks of the whole circuit) | 6 | 4.11 | 23.8 | 137.1 |
-| wakeup (two single-circuit runs of 168 clocks) | 3 | 5.11 | 15.2 | 87.5 |
-| convert | 6 | 1.01 | 6.0 | 34.5 |
-| resolution (characterisation and the model) | 3 | 0.72 | 2.1 | 12.2 |
-| dac_dither | 3 | 0.55 | 1.6 | 9.2 |
-| bias_wakeup | 3 | 0.29 | 0.9 | 5.0 |
-| preamp_offset | 10 | 0.08 | 0.8 | 4.5 |
-| power | 1 | 0.76 | 0.8 | 4.4 |
-| sequencer_flow (two threads) | 1 | 0.26 | 0.3 | 1.5 |
-| model_sqnr | 1 | 0.11 | 0.1 | 0.7 |
-| other block benches and sequencer_tb | 26 | 0.14 | 1.1 | 6.5 |
-| total | 63 | | 52.7 | 303.0 |
+| agreement (characterisation and 208 clocks of the whole circuit) | 6 | 3.57 | 20.7 | 178.4 |
+| wakeup (two single-circuit runs of 168 clocks) | 3 | 4.53 | 13.5 | 116.2 |
+| convert | 6 | 1.06 | 5.9 | 50.8 |
+| resolution (characterisation and the model) | 3 | 0.67 | 1.9 | 16.5 |
+| dac_dither | 3 | 0.46 | 1.4 | 11.7 |
+| bias_wakeup | 3 | 0.30 | 0.9 | 7.3 |
+| preamp_offset | 10 | 0.09 | 0.7 | 6.4 |
+| power | 1 | 0.72 | 0.7 | 6.2 |
+| sequencer_flow (two threads) | 1 | 0.23 | 0.2 | 2.0 |
+| model_sqnr | 1 | 0.08 | 0.1 | 0.7 |
+| other block benches and sequencer_tb | 26 | 0.15 | 1.1 | 9.1 |
+| total | 63 | | 47.0 | 405.4 |
 
-The run took 52.7 units in all (49.3 in the run of 1a2bf4a), with 5.11 units
-for its longest bench, against a budget of 55 and 6. The stacked DAC made the
-unit itself, the tt convert run, about 9 % longer on one machine (Design
-notes, section 13). The whole `.ci/run`, with the preamplifier's DRC, LVS
-and extraction and both configurations' planted faults, took 55 minutes of
-wall time, and the CI run that landed f8b0413 took 106 minutes. On a 2-core
-machine with a unit of 464 s, 52.7 units are about 204 minutes of wall time,
-beyond CI's 120 minutes, which about 31 units would fit (17 units at 832 s a
-unit). The three whole-circuit benches that the specification fixes take
-45.0 units, the agreement run's characterisation included, so that goal stays
-listed in signoff/pending (simulation-time). The bench time-outs in
-signoff/arete_ramp.toml are sized for a unit of 832 s.
+The run took 47.0 units in all (52.7 in the run of f8b0413, whose unit was
+345 s), with 4.53 units for its longest bench (wakeup), against a budget of 55
+and 6. The stacked DAC made the unit itself, the tt convert run, about 9 %
+longer on one machine (Design notes, section 13). The whole `.ci/run`, with the
+preamplifier's DRC, LVS and extraction and both configurations' planted
+faults, took 71 minutes of wall time, and the CI run that landed c5b5956 took
+57 minutes. On a 2-core machine with a unit of 464 s, 47.0 units are about 182
+minutes of wall time, beyond CI's 120 minutes, which about 31 units would fit
+(17 units at 832 s a unit). The three whole-circuit benches that the
+specification fixes take 40.1 units, the agreement run's characterisation
+included, so that goal stays listed in signoff/pending (simulation-time). The
+bench time-outs in signoff/arete_ramp.toml are sized for a unit of 832 s.
 
 The DAC's dither legs grew the whole circuit from about 286 to 482 MOS
 devices, and the tt convert run at +250 fF from 104 to 171 s on one machine.
